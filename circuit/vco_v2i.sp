@@ -1,0 +1,36 @@
+* vco_v2i
+
+.subckt vco_v2i vctrl vmid hold en isum vbp vbn enb vdd vss
+
+* control inverters
+XM1 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p pd=1.68u as=0.17p ps=1.68u
+XM2 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p pd=2.68u as=0.34p ps=2.68u
+XM3 holdb hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p pd=1.68u as=0.17p ps=1.68u
+XM4 holdb hold vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p pd=2.68u as=0.34p ps=2.68u
+
+* precharge gate, vctrl to vmid
+* The PMOS is made long and wide because neither minimum-length device conducts at 0.6 V at ss_cold and 1.08 V.
+XM5 vctrl hold vmid vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p pd=8.68u as=1.36p ps=8.68u
+XM6 vctrl holdb vmid vdd sg13_lv_pmos w=48u l=0.5u ng=8 ad=8.16p pd=50.72u as=10.2p ps=63.4u $ below 2 kohm at 0.6 V, ss_cold
+
+* converter gate select
+* Take the gate from vmid while hold is high, because a large loop filter is still far from 0.6 V in the first count window.
+XM7 vctrl holdb gate vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p pd=2.68u as=0.34p ps=2.68u
+XM8 vctrl hold gate vdd sg13_lv_pmos w=6u l=0.5u ng=2 ad=1.02p pd=6.68u as=2.04p ps=13.36u $ L 0.5u passes 0.6 V at ss_cold
+XM9 vmid hold gate vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p pd=2.68u as=0.34p ps=2.68u
+XM10 vmid holdb gate vdd sg13_lv_pmos w=6u l=0.5u ng=2 ad=1.02p pd=6.68u as=2.04p ps=13.36u $ L 0.5u passes 0.6 V at ss_cold
+
+* converter device
+XM11 isum gate source vss sg13_lv_nmos w=1.4u l=0.5u ng=1 ad=0.476p pd=3.48u as=0.476p ps=3.48u $ nearly square law, as the ring spread asks
+XR1 source vss vss rppd w=1u l=1u b=0 $ light degeneration
+
+* load and mirror diode
+* isum and vbp are one node in DC, since the diode is plain. The short rppd only links the two ports and carries no DC current.
+XM12 isum vbp vdd vdd sg13_lv_pmos w=36u l=0.6u ng=6 ad=6.12p pd=38.04u as=8.16p ps=50.72u $ L 0.6u and WL 21.6 um2 for matching
+XR2 isum vbp vss rppd w=2u l=0.5u b=0
+
+* tail bias
+XM13 vbn vbp vdd vdd sg13_lv_pmos w=36u l=0.6u ng=6 ad=6.12p pd=38.04u as=8.16p ps=50.72u $ 1:1 copy, matched to the diode
+XM14 vbn vbn vss vss sg13_lv_nmos w=40u l=0.5u ng=8 ad=6.8p pd=42.72u as=8.5p ps=53.4u $ WL 20 um2 for matching, L of the tails
+
+.ends vco_v2i

@@ -1,0 +1,71 @@
+"""Sweep ring frequency against forced mirror current and fit alpha."""
+
+import argparse
+import math
+import pathlib
+
+import spice_run
+
+BENCH = spice_run.REPO / "bench" / "characterise" / "ring_alpha.sp"
+MEASURES = ["fring", "iring", "ibias", "vout_max", "vout_min", "vbp_avg", "vbn_avg", "vtail_min", "vtail_avg", "vswitch_max"]
+CURRENTS_UA = [40, 55, 75, 100, 140, 200, 280]
+TARGET_RING_HZ = 1.5e9
+
+
+def alpha_near(points, target):
+    """Return the log-log slope of f against I between the two points around target."""
+    points = sorted(points)
+    for (i1, f1), (i2, f2) in zip(points, points[1:]):
+        if f1 <= target <= f2:
+            return math.log(f2 / f1) / math.log(i2 / i1)
+    raise SystemExit(f"error: {target / 1e6:.0f} MHz not bracketed by the sweep")
+
+
+def current_for(points, target):
+    """Interpolate the current for a ring frequency on a log-log scale."""
+    points = sorted(points)
+    for (i1, f1), (i2, f2) in zip(points, points[1:]):
+        if f1 <= target <= f2:
+            slope = math.log(f2 / f1) / math.log(i2 / i1)
+            return i1 * (target / f1) ** (1 / slope)
+    return float("nan")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run-dir", type=pathlib.Path, required=True)
+    parser.add_argument("--corners", nargs="+", default=list(spice_run.CORNERS))
+    parser.add_argument("--currents", nargs="+", type=float, default=CURRENTS_UA)
+    args = parser.parse_args()
+    args.run_dir.mkdir(parents=True, exist_ok=True)
+
+    # write one deck a point
+    jobs = []
+    for corner in args.corners:
+        for current in args.currents:
+            deck = args.run_dir / f"ring_alpha_{corner}_{current:g}u.sp"
+            spice_run.write_deck(deck, BENCH, corner, {"iforce": f"{current:g}u"})
+            jobs.append(((corner, current), deck))
+    print(f"running {len(jobs)} ring transients", flush=True)
+    results = spice_run.run_all(jobs, MEASURES)
+
+    # tabulate f against I
+    print("\ncorner   I_uA  f_ring_MHz  f_out_MHz  I_ring_uA  vout_min  vbp  vbn  vtail_min  cpu_s")
+    for corner in args.corners:
+        for current in args.currents:
+            r = results[(corner, current)]
+            print(f"{corner:8s} {current:5g} {r['fring'] / 1e6:10.0f} {r['fring'] / 2e6:10.0f}"
+                  f" {-r['iring'] * 1e6:10.0f} {r['vout_min']:9.3f} {r['vbp_avg']:.3f} {r['vbn_avg']:.3f}"
+                  f" {r['vtail_min']:9.3f} {r['cpu_s']:6.1f}")
+
+    # fit alpha at 750 MHz out
+    print("\ncorner   alpha  I_750MHz_uA  I_1050MHz_uA")
+    for corner in args.corners:
+        points = [(current, results[(corner, current)]["fring"]) for current in args.currents]
+        alpha = alpha_near(points, TARGET_RING_HZ)
+        print(f"{corner:8s} {alpha:5.2f} {current_for(points, TARGET_RING_HZ):12.1f}"
+              f" {current_for(points, 2.1e9):13.1f}")
+
+
+if __name__ == "__main__":
+    main()
