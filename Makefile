@@ -1,0 +1,31 @@
+# nappe-skew build and checks
+
+PYTHON ?= /usr/bin/python3
+SIGNOFF ?= signoff
+
+.PHONY: all build test check signoff calibrate generated clean
+
+all: build
+
+-include rtl/rtl.mk
+
+build: cosim
+
+# Generated netlists must match their generators
+generated:
+	$(PYTHON) scripts/gen_dac.py --check
+
+test: build generated logic-test
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	$(SIGNOFF) run signoff/vco.toml
+
+check: test signoff
+
+# Calibrate the whole circuit at tt and print band, frequency and error
+calibrate: build
+	$(SIGNOFF) sim signoff/vco.toml calibration --corner tt
+
+clean:
+	rm -rf build

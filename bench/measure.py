@@ -1,0 +1,189 @@
+"""Waveform measurements for the VCO benches."""
+
+import math
+import sys
+from pathlib import Path
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_waves(path):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no waveform file {path}")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    if not names or names[0] != "time":
+        raise MeasureError(f"{path}: the first line names no columns (wr_vecnames unset?)")
+    columns = {name: [] for name in names}
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(words)} values for {len(names)} columns")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in '{line.strip()[:60]}'") from None
+        if not all(map(math.isfinite, values)):
+            raise MeasureError(f"{path}:{number}: a value is not finite")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    if len(columns["time"]) < 2:
+        raise MeasureError(f"{path}: fewer than two time points")
+    return columns
+
+
+def column(waves, name):
+    for key, values in waves.items():
+        if key.lower() == name.lower():
+            return values
+    raise MeasureError(f"no column {name}; there are {', '.join(waves)}")
+
+
+def crossings(time, values, level, edge):
+    """Interpolated times at which values pass level, rising or falling."""
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge is rise or fall, not {edge}")
+    found = []
+    for k in range(1, len(time)):
+        before, after = values[k - 1] - level, values[k] - level
+        if (edge == "rise" and before < 0 <= after) or (edge == "fall" and before >= 0 > after):
+            found.append(time[k - 1] + (time[k] - time[k - 1]) * before / (before - after))
+    return found
+
+
+def rising_window(time, values, level, start, periods):
+    edges = [t for t in crossings(time, values, level, "rise") if t >= start]
+    if len(edges) < periods + 1:
+        raise MeasureError(f"{len(edges)} rising edges after {start * 1e9:.3g} ns, {periods + 1} needed")
+    return edges[:periods + 1]
+
+
+def frequency(time, values, level, start, periods=8):
+    """Mean frequency over periods whole cycles after start, in Hz."""
+    edges = rising_window(time, values, level, start, periods)
+    return periods / (edges[-1] - edges[0])
+
+
+def duty(time, values, level, start, periods=8):
+    """Share of time above level over periods whole cycles after start, in percent."""
+    edges = rising_window(time, values, level, start, periods)
+    falls = [t for t in crossings(time, values, level, "fall") if edges[0] < t < edges[-1]]
+    if len(falls) != periods:
+        raise MeasureError(f"{len(falls)} falling edges inside {periods} periods")
+    high = sum(fall - rise for rise, fall in zip(edges, falls))
+    return 100 * high / (edges[-1] - edges[0])
+
+
+def start_time(time, values, supply, enable, cycles=4):
+    """Time from enable until the first of cycles full-swing periods begins.
+
+    A full-swing period goes below 10% and above 90% of the supply."""
+    low, high = 0.1 * supply, 0.9 * supply
+    events, state = [], None
+    for t, v in zip(time, values):
+        if t < enable:
+            continue
+        if v < low and state != "low":
+            state = "low"
+        elif v > high and state == "low":
+            state = "high"
+            events.append(t)
+    if len(events) < cycles:
+        raise MeasureError(f"{len(events)} full-swing cycles after enable, {cycles} needed")
+    first = [t for t in crossings(time, values, high, "rise") if t <= events[0]]
+    return first[-1] - enable
+
+
+def average(time, values, start, stop):
+    """Time average of values between start and stop, trapezoidal."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s is outside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
+    total = 0.0
+    for k in range(1, len(time)):
+        left, right = max(time[k - 1], start), min(time[k], stop)
+        if right <= left:
+            continue
+        span = time[k] - time[k - 1]
+        at = lambda t: values[k - 1] + (values[k] - values[k - 1]) * (t - time[k - 1]) / span
+        total += (at(left) + at(right)) / 2 * (right - left)
+    return total / (stop - start)
+
+
+def say(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+# Figures of each bench, from the waveforms its deck wrote
+
+SETTLE = 5e-9
+ENABLE = 0.2e-9
+
+
+def level_of(waves, supply_column):
+    return average(waves["time"], column(waves, supply_column), waves["time"][0], waves["time"][-1]) / 2
+
+
+def output_figures(waves, node, supply="v(vdd)", start=ENABLE + SETTLE):
+    time, values, level = waves["time"], column(waves, node), level_of(waves, supply)
+    return frequency(time, values, level, start) / 1e6, duty(time, values, level, start)
+
+
+def band_ends(waves):
+    low, duty_low = output_figures(waves, "v(fout_low)")
+    high, duty_high = output_figures(waves, "v(fout_high)")
+    say("f_low_mhz", low)
+    say("f_high_mhz", high)
+    say("duty_pct", duty_low)
+    say("duty_pct", duty_high)
+
+
+def bands(waves):
+    top, duty_top = output_figures(waves, "v(fout_top)")
+    bottom, duty_bottom = output_figures(waves, "v(fout_bottom)")
+    say("f_top_mhz", top)
+    say("f_next_bottom_mhz", bottom)
+    say("overlap_pct", 100 * (top / bottom - 1))
+    say("duty_pct", duty_top)
+    say("duty_pct", duty_bottom)
+
+
+def startup(waves):
+    for node in ("v(fout_low)", "v(fout_mid)"):
+        supply = 2 * level_of(waves, "v(vdd)")
+        say("t_start_ns", start_time(waves["time"], column(waves, node), supply, ENABLE) * 1e9)
+
+
+def pushing(waves):
+    low, _ = output_figures(waves, "v(fout_low)", "v(vdd_low)")
+    high, _ = output_figures(waves, "v(fout_high)", "v(vdd_high)")
+    supply_low, supply_high = (2 * level_of(waves, name) for name in ("v(vdd_low)", "v(vdd_high)"))
+    step = 100 * (supply_high - supply_low) / ((supply_high + supply_low) / 2)
+    say("f_low_supply_mhz", low)
+    say("f_high_supply_mhz", high)
+    say("pushing_ratio", abs(100 * (high - low) / ((high + low) / 2)) / step)
+
+
+BENCHES = {"band_ends": band_ends, "bands": bands, "startup": startup, "pushing": pushing}
+
+
+def main(argv):
+    if len(argv) != 3 or argv[1] not in BENCHES:
+        print(f"usage: measure.py {{{'|'.join(BENCHES)}}} WAVES", file=sys.stderr)
+        return 2
+    print(f"measuring {argv[1]} from {argv[2]}", file=sys.stderr)
+    try:
+        BENCHES[argv[1]](read_waves(argv[2]))
+    except MeasureError as error:
+        print(f"Error: {error}", flush=True)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

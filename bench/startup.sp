@@ -1,0 +1,24 @@
+VCO start-up after enable
+.include vco_fixture.sp
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.param vdd=1.2 vddd=1.2
+
+* supplies
+vsupply vdd 0 {vdd}
+vlogic vddd 0 {vddd}
+
+* slowest start at code 0 and 0.2 V, and mid-scale at 0.6 V
+xlow fout_low en_low vdd vddd 0 vco_fixture code=0 vctl=0.2
+xmid fout_mid en_mid vdd vddd 0 vco_fixture code=16 vctl=0.6
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(fout_low) v(fout_mid) v(vdd) v(xlow.vctrl) v(xmid.vctrl)
+tran 5p 30n
+wrdata waves.txt v(fout_low) v(fout_mid) v(vdd) v(xlow.vctrl) v(xmid.vctrl)
+.endc
+.end

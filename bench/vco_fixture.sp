@@ -1,0 +1,48 @@
+* VCO bench fixture
+.include ../circuit/vco.sp
+
+* One VCO with the chip around it: reference current, mid-control source, control
+* through 1 kohm, kit buffers from vddd on every digital input and the next stage on fout.
+* en rises at ten through a 50 ps edge; code and vctl are held.
+.subckt vco_fixture fout en vdd vddd vss code=16 vctl=0.6 ten=0.2n
+
+* split the band code into bits
+.param bit0={floor(code/1)-2*floor(code/2)}
+.param bit1={floor(code/2)-2*floor(code/4)}
+.param bit2={floor(code/4)-2*floor(code/8)}
+.param bit3={floor(code/8)-2*floor(code/16)}
+.param bit4={floor(code/16)-2*floor(code/32)}
+
+* bias block stand-ins
+iref vdd iref 10u
+rref vdd iref 1meg
+cref vdd iref 1p
+vmid vmid_source vss 0.6
+rmid vmid_source vmid 500
+vctrl vctrl_source vss {vctl}
+rctrl vctrl_source vctrl 1k
+
+* digital inputs through kit buffers
+vb0 b0_in vss {bit0*vddd}
+vb1 b1_in vss {bit1*vddd}
+vb2 b2_in vss {bit2*vddd}
+vb3 b3_in vss {bit3*vddd}
+vb4 b4_in vss {bit4*vddd}
+ven en_in vss pwl(0 0 {ten} 0 {ten+50p} {vddd})
+vhold hold_in vss 0
+xbuf0 b0 b0_in vddd vss sg13g2_buf_1
+xbuf1 b1 b1_in vddd vss sg13g2_buf_1
+xbuf2 b2 b2_in vddd vss sg13g2_buf_1
+xbuf3 b3 b3_in vddd vss sg13g2_buf_1
+xbuf4 b4 b4_in vddd vss sg13g2_buf_1
+xbufen en en_in vddd vss sg13g2_buf_2
+xbufhold hold hold_in vddd vss sg13g2_buf_1
+
+* device under test
+xvco vctrl vmid iref en hold b0 b1 b2 b3 b4 fout vdd vss vco
+
+* next stage on fout
+cload fout vss 20f
+xload fout_next fout vddd vss sg13g2_inv_1
+
+.ends vco_fixture

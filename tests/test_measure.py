@@ -1,0 +1,138 @@
+"""Tests of the bench waveform measurements."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+import measure  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+
+
+def square(frequency, duty, supply=1.2, stop=30e-9, edge=30e-12, delay=0.0, step=5e-12):
+    """A trapezoid of known frequency and duty, sampled like a transient."""
+    period, time, values = 1 / frequency, [], []
+    t = 0.0
+    while t <= stop:
+        phase = ((t - delay) % period) / period * period
+        high = duty / 100 * period
+        if phase < edge:
+            v = supply * phase / edge
+        elif phase < high:
+            v = supply
+        elif phase < high + edge:
+            v = supply * (1 - (phase - high) / edge)
+        else:
+            v = 0.0
+        time.append(t)
+        values.append(v if t >= delay else 0.0)
+        t += step
+    return time, values
+
+
+def write(path, columns):
+    names = list(columns)
+    rows = zip(*columns.values())
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+    return path
+
+
+def test_frequency_known_answer():
+    time, values = square(750e6, 50)
+    assert measure.frequency(time, values, 0.6, 5.2e-9) == pytest.approx(750e6, rel=1e-3)
+
+
+def test_frequency_not_half_or_double():
+    time, values = square(500e6, 50)
+    found = measure.frequency(time, values, 0.6, 5.2e-9)
+    assert abs(found / 500e6 - 1) < 0.01
+    assert abs(found / 1000e6 - 1) > 0.4 and abs(found / 250e6 - 1) > 0.4
+
+
+def test_duty_known_answer_both_phases():
+    for delay in (0.0, 0.37e-9):
+        time, values = square(600e6, 30, delay=delay)
+        assert measure.duty(time, values, 0.6, 5.2e-9) == pytest.approx(30, abs=0.3)
+
+
+def test_duty_swapped_edges_differ():
+    time, values = square(600e6, 30)
+    inverted = [1.2 - value for value in values]
+    assert measure.duty(time, inverted, 0.6, 5.2e-9) == pytest.approx(70, abs=0.3)
+
+
+def test_too_few_periods_fails():
+    time, values = square(200e6, 50, stop=20e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.frequency(time, values, 0.6, 5.2e-9)
+
+
+def test_flat_output_fails():
+    time = [k * 5e-12 for k in range(4000)]
+    with pytest.raises(measure.MeasureError):
+        measure.frequency(time, [0.6] * len(time), 0.6, 5.2e-9)
+
+
+def test_start_time_known_answer():
+    time, values = square(750e6, 50, delay=7.2e-9)
+    found = measure.start_time(time, values, 1.2, 0.2e-9)
+    assert found == pytest.approx(7.0e-9 + 0.9 * 30e-12, abs=5e-12)
+
+
+def test_start_time_half_swing_is_not_started():
+    time, values = square(750e6, 50)
+    with pytest.raises(measure.MeasureError):
+        measure.start_time(time, [0.3 + 0.5 * value for value in values], 1.2, 0.2e-9)
+
+
+def test_average_known_answer():
+    time = [0.0, 1.0, 2.0, 3.0]
+    assert measure.average(time, [0.0, 2.0, 2.0, 0.0], 0.0, 3.0) == pytest.approx(4 / 3)
+    assert measure.average(time, [0.0, 2.0, 2.0, 0.0], 0.5, 1.5) == pytest.approx(1.75)
+
+
+def test_average_outside_run_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.average([0.0, 1.0], [1.0, 1.0], 0.5, 2.0)
+
+
+def test_bands_overlap_sign_and_order(tmp_path, capsys):
+    time, top = square(800e6, 50)
+    _, bottom = square(700e6, 50)
+    path = write(tmp_path / "waves.txt", {"time": time, "v(fout_top)": top, "v(fout_bottom)": bottom, "v(vdd)": [1.2] * len(time)})
+    assert measure.main(["measure.py", "bands", str(path)]) == 0
+    printed = capsys.readouterr().out
+    assert "overlap_pct = 14.28" in printed
+    path = write(tmp_path / "swapped.txt", {"time": time, "v(fout_top)": bottom, "v(fout_bottom)": top, "v(vdd)": [1.2] * len(time)})
+    assert measure.main(["measure.py", "bands", str(path)]) == 0
+    assert "overlap_pct = -12.5" in capsys.readouterr().out
+
+
+def test_pushing_known_answer(tmp_path, capsys):
+    time, low = square(740e6, 50)
+    _, high = square(760e6, 50)
+    columns = {"time": time, "v(fout_low)": low, "v(fout_high)": high, "v(vdd_low)": [1.14] * len(time), "v(vdd_high)": [1.26] * len(time)}
+    assert measure.main(["measure.py", "pushing", str(write(tmp_path / "waves.txt", columns))]) == 0
+    assert "pushing_ratio = 0.2666" in capsys.readouterr().out
+    columns["v(fout_low)"], columns["v(fout_high)"] = high, low
+    assert measure.main(["measure.py", "pushing", str(write(tmp_path / "swapped.txt", columns))]) == 0
+    assert "pushing_ratio = 0.2666" in capsys.readouterr().out
+
+
+def test_missing_file_fails(tmp_path, capsys):
+    assert measure.main(["measure.py", "band_ends", str(tmp_path / "absent.txt")]) == 1
+    assert "Error:" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("name", ["garbled_waves.txt", "short_row_waves.txt"])
+def test_garbled_file_fails(name, capsys):
+    assert measure.main(["measure.py", "band_ends", str(CASES / name)]) == 1
+    assert "Error:" in capsys.readouterr().out
+
+
+def test_missing_column_fails(tmp_path, capsys):
+    time, values = square(750e6, 50)
+    path = write(tmp_path / "waves.txt", {"time": time, "v(fout_low)": values, "v(vdd)": [1.2] * len(time)})
+    assert measure.main(["measure.py", "band_ends", str(path)]) == 1
