@@ -8,8 +8,8 @@
 .subckt vco vctrl vmid iref en hold b0 b1 b2 b3 b4 fout vdd vss
 
 * bias and band
-xv2i vctrl vmid hold en isum vbp vbn enb vdd vss vco_v2i
-xdac b0 b1 b2 b3 b4 iref isum vdd vss vco_dac
+xv2i vctrl vmid hold en vbp vbn enb vdd vss vco_v2i
+xdac b0 b1 b2 b3 b4 iref vbp vdd vss vco_dac
 
 * oscillator and output path
 xring ringp ringn vbp vbn en enb vdd vss vco_ring
@@ -20,7 +20,6 @@ xdivider clk fout vdd vss vco_divider
 * vbp and vbn run the length of the ring row, about 60 um of Metal2 each
 cvbp vbp vss 8f
 cvbn vbn vss 8f
-cisum isum vss 4f
 cen en vss 6f
 cclk clk vss 3f
 

@@ -1,6 +1,6 @@
 * vco_v2i
 
-.subckt vco_v2i vctrl vmid hold en isum vbp vbn enb vdd vss
+.subckt vco_v2i vctrl vmid hold en vbp vbn enb vdd vss
 
 * control inverters
 XM1 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p pd=1.68u as=0.17p ps=1.68u
@@ -21,13 +21,12 @@ XM9 vmid hold gate vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p pd=2.68u as=0.34p
 XM10 vmid holdb gate vdd sg13_lv_pmos w=6u l=0.5u ng=2 ad=1.02p pd=6.68u as=2.04p ps=13.36u $ L 0.5u passes 0.6 V at ss_cold
 
 * converter device
-XM11 isum gate source vss sg13_lv_nmos w=1.4u l=0.5u ng=1 ad=0.476p pd=3.48u as=0.476p ps=3.48u $ nearly square law, as the ring spread asks
+XM11 vbp gate source vss sg13_lv_nmos w=1.4u l=0.5u ng=1 ad=0.476p pd=3.48u as=0.476p ps=3.48u $ nearly square law, as the ring spread asks
 XR1 source vss vss rppd w=1u l=1u b=0 $ light degeneration
 
 * load and mirror diode
-* isum and vbp are one node in DC, since the diode is plain. The short rppd only links the two ports and carries no DC current.
-XM12 isum vbp vdd vdd sg13_lv_pmos w=36u l=0.6u ng=6 ad=6.12p pd=38.04u as=8.16p ps=50.72u $ L 0.6u and WL 21.6 um2 for matching
-XR2 isum vbp vss rppd w=2u l=0.5u b=0
+* The band DAC sinks into this diode too, so vbp is the current-summing node.
+XM12 vbp vbp vdd vdd sg13_lv_pmos w=36u l=0.6u ng=6 ad=6.12p pd=38.04u as=8.16p ps=50.72u $ L 0.6u and WL 21.6 um2 for matching
 
 * tail bias
 XM13 vbn vbp vdd vdd sg13_lv_pmos w=36u l=0.6u ng=6 ad=6.12p pd=38.04u as=8.16p ps=50.72u $ 1:1 copy, matched to the diode

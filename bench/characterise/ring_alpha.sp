@@ -12,11 +12,11 @@ Vctrl vctrl 0 0
 Vmid vmid 0 0.6
 
 * forced mirror current
-* Hold vctrl at 0 V so the converter device is off and the ideal sink alone sets the isum current.
-Iforce isum 0 {iforce}
+* Hold vctrl at 0 V so the converter device is off and the ideal sink alone sets the vbp diode current.
+Iforce vbp 0 {iforce}
 
 * converter and ring
-XV vctrl vmid hold en isum vbp vbn enb vdd 0 vco_v2i
+XV vctrl vmid hold en vbp vbn enb vdd 0 vco_v2i
 XR outp outn vbp vbn en enb vddring 0 vco_ring
 
 * buffer input load and probe

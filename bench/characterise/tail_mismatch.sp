@@ -11,16 +11,16 @@ Vctrl vctrl 0 0.6
 Vmid vmid 0 0.6
 
 * band current at code 16
-Idac isum 0 {idac}
+Idac vbp 0 {idac}
 
 * stage inputs at the ring's mid level
 Vinp inp 0 {vsupply - 0.25}
 Vinn inn 0 {vsupply - 0.25}
 
-XV vctrl vmid hold en isum vbp vbn enb vdd 0 vco_v2i
+XV vctrl vmid hold en vbp vbn enb vdd 0 vco_v2i
 XS inp inn inn inp outp outn vbp vbn en vdd 0 vco_stage
 
-.save v(vbn) v(isum) @n.xs.xm9.nsg13_lv_nmos[ids] @n.xv.xm11.nsg13_lv_nmos[ids]
+.save v(vbn) v(vbp) @n.xs.xm9.nsg13_lv_nmos[ids] @n.xv.xm11.nsg13_lv_nmos[ids]
 .dc Vctrl 0.55 0.65 0.05
 
 .meas dc itail find @n.xs.xm9.nsg13_lv_nmos[ids] at=0.6

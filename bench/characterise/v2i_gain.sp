@@ -10,18 +10,18 @@ Vctrl vctrl 0 0.6
 Vmid vmid 0 0.6
 
 * band current from the converter's neighbour
-Idac isum 0 {idac}
+Idac vbp 0 {idac}
 
-XV vctrl vmid hold en isum vbp vbn enb vdd 0 vco_v2i
+XV vctrl vmid hold en vbp vbn enb vdd 0 vco_v2i
 
-.save v(isum) v(vbn) @n.xv.xm11.nsg13_lv_nmos[ids]
+.save v(vbp) v(vbn) @n.xv.xm11.nsg13_lv_nmos[ids]
 .dc Vctrl 0.2 1.0 0.05
 
 * converter current at three controls
 .meas dc g_02 find @n.xv.xm11.nsg13_lv_nmos[ids] at=0.2
 .meas dc g_06 find @n.xv.xm11.nsg13_lv_nmos[ids] at=0.6
 .meas dc g_10 find @n.xv.xm11.nsg13_lv_nmos[ids] at=1.0
-.meas dc vbp_10 find v(isum) at=1.0
+.meas dc vbp_10 find v(vbp) at=1.0
 .meas dc vbn_10 find v(vbn) at=1.0
 
 .end
