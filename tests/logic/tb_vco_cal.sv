@@ -1,0 +1,366 @@
+// Calibration logic testbench
+
+`timescale 1ns / 1ps
+
+module tb_vco_cal;
+
+  localparam real TARGET_HZ = 750.0e6;
+  localparam real COUNT_HZ = TARGET_HZ / 60.0;
+  localparam int STUCK_LOW = 1;
+  localparam int STUCK_HIGH = 2;
+  localparam int RUNNING = 0;
+
+  logic       clk_ref = 1'b0;
+  logic       en;
+  logic       fout = 1'b0;
+  logic [4:0] band;
+  logic       hold;
+  logic       done;
+
+  vco_cal dut (.clk_ref, .en, .fout, .band, .hold, .done);
+
+  int  seed = 7;
+  int  failures = 0;
+  int  cases = 0;
+  real worst_excess = 0.0;
+
+  // Frequency model
+  // f = base (1 + code ratio)^alpha, the current-law form of the VCO model, or a table.
+  real model_base = 500.0e6;
+  real model_ratio = 0.05;
+  real model_alpha = 0.7;
+  bit  model_from_table;
+  real model_table [0:31];
+  int  fout_mode;
+
+  function automatic real frequency(input logic [4:0] code);
+    if ((^code) === 1'bx) return model_base;
+    if (model_from_table) return model_table[code];
+    return model_base * ((1.0 + code * model_ratio) ** model_alpha);
+  endfunction
+
+  function automatic real magnitude(input real value);
+    return value < 0.0 ? -value : value;
+  endfunction
+
+  function automatic int nearest_code();
+    int best = 0;
+    for (int code = 1; code < 32; code++)
+      if (magnitude(frequency(code) - TARGET_HZ) < magnitude(frequency(best) - TARGET_HZ))
+        best = code;
+    return best;
+  endfunction
+
+  // Reference clock
+  always #5 clk_ref = ~clk_ref;
+
+  // Stop a case that hangs
+  real case_started_at = 0.0;
+  always #1000
+    if ($realtime - case_started_at > 6000.0) begin
+      $display("  error: case %0d hung", cases);
+      failures++;
+      $display("failures = %0d", failures);
+      $fatal(1, "tb_vco_cal hung");
+    end
+
+  // Behavioural fout
+  // Edge times are accumulated in real time, so rounding to 1 ps never builds up.
+  real next_edge = 0.0;
+  always begin
+    if (fout_mode == RUNNING) begin
+      next_edge = next_edge + 0.5e9 / frequency(band);
+      if (next_edge > $realtime) #(next_edge - $realtime);
+      fout = ~fout;
+    end else begin
+      fout = (fout_mode == STUCK_HIGH);
+      #1;
+      next_edge = $realtime;
+    end
+  end
+
+  // Check window timing
+  real band_changed_at = 0.0;
+  real window_opened_at = 0.0;
+  real enabled_at = 0.0;
+  real done_at = 0.0;
+
+  always @(band) band_changed_at = $realtime;
+  always @(posedge en) enabled_at = $realtime;
+  always @(posedge done) done_at = $realtime;
+
+  always @(posedge dut.window) begin
+    window_opened_at = $realtime;
+    if ($realtime - band_changed_at < 39.99) begin
+      $display("  error: window opened %0.2f ns after the code changed", $realtime - band_changed_at);
+      failures++;
+    end
+    if ($realtime - enabled_at < 189.99) begin
+      $display("  error: first window opened %0.2f ns after enable", $realtime - enabled_at);
+      failures++;
+    end
+  end
+
+  always @(negedge dut.window)
+    if (en && magnitude($realtime - window_opened_at - 160.0) > 0.01) begin
+      $display("  error: window lasted %0.2f ns", $realtime - window_opened_at);
+      failures++;
+    end
+
+  // Reference search
+  // Each window's count is read from the counter when the logic reads it, and the
+  // reference repeats the search on those counts to predict every code it applies.
+  int         generation = 0;
+  int         windows;
+  logic [4:0] result;
+  int         counted [0:31];
+
+  always @(negedge en) generation++;
+
+  task automatic clear_reference();
+    windows = 0;
+    result = 5'd0;
+    for (int code = 0; code < 32; code++) counted[code] = -1;
+  endtask
+
+  always @(posedge dut.window) begin : reference
+    int         started;
+    logic [4:0] code;
+    logic [4:0] trial;
+    int         count;
+
+    started = generation;
+    code = band;
+    @(negedge dut.window);
+    @(posedge clk_ref);
+    @(posedge clk_ref);
+    if (started == generation && en) begin
+      count = dut.count;
+      counted[code] = count;
+      check_count(code, count);
+      if (windows < 5) begin
+        trial = result | (5'd1 << (4 - windows));
+        if (code !== trial) begin
+          $display("  error: window %0d measured code %0d, expected trial %0d", windows + 1, code, trial);
+          failures++;
+        end
+        if (count <= 60) result = trial;
+      end else if (windows == 5 && (result != 5'd0 || code != 5'd0)) begin
+        $display("  error: sixth window measured code %0d after result %0d", code, result);
+        failures++;
+      end else if (windows > 5) begin
+        $display("  error: window %0d opened", windows + 1);
+        failures++;
+      end
+      windows++;
+    end
+  end
+
+  // Check a count against fout/2 over 160 ns
+  // Below 320 MHz the counter may still be moving when it is read, so it is not checked.
+  task automatic check_count(input logic [4:0] code, input int count);
+    real expected;
+    expected = fout_mode == RUNNING ? frequency(code) / 2.0 * 160.0e-9 : 0.0;
+    if (fout_mode == RUNNING && frequency(code) < 320.0e6) return;
+    if (expected >= 128.0 ? count != 127 : magnitude(count - expected) >= 1.0) begin
+      $display("  error: code %0d counted %0d, expected %0.2f", code, count, expected);
+      failures++;
+    end
+  endtask
+
+  function automatic logic [4:0] reference_choice();
+    int below;
+    int above;
+    if (result == 5'd31) return result;
+    below = counted[result] - 60;
+    above = counted[result + 1] - 60;
+    if (below < 0) below = -below;
+    if (above < 0) above = -above;
+    return above < below ? result + 5'd1 : result;
+  endfunction
+
+  // Check outputs after done
+  task automatic check_result(input string name, input int expected);
+    int   best;
+    real  excess;
+    logic [4:0] predicted;
+
+    best = nearest_code();
+    predicted = reference_choice();
+    excess = (magnitude(frequency(band) - TARGET_HZ) - magnitude(frequency(best) - TARGET_HZ)) / COUNT_HZ;
+    if (fout_mode == RUNNING && excess > worst_excess) worst_excess = excess;
+
+    $display("  %s: band %0d, nearest %0d, windows %0d, done %0.1f ns after enable",
+             name, band, best, windows, done_at - enabled_at);
+
+    if ((^{band, hold, done}) === 1'bx || !done || hold) begin
+      $display("  error: outputs band %b hold %b done %b", band, hold, done);
+      failures++;
+    end
+    if (band !== predicted) begin
+      $display("  error: band %0d differs from the reference search, %0d", band, predicted);
+      failures++;
+    end
+    if (expected >= 0 && band != expected) begin
+      $display("  error: band %0d, expected %0d", band, expected);
+      failures++;
+    end
+    // Allow two counts, because each of the two compared counts can be one off
+    if (fout_mode == RUNNING && excess >= 2.0) begin
+      $display("  error: %0.1f MHz is %0.2f counts further from 750 MHz than code %0d",
+               frequency(band) / 1.0e6, excess, best);
+      failures++;
+    end
+    if (done_at - enabled_at < 1200.0 || done_at - enabled_at > 1600.0) begin
+      $display("  error: done rose %0.1f ns after enable", done_at - enabled_at);
+      failures++;
+    end
+  endtask
+
+  // Run one calibration
+  task automatic calibrate(input string name, input int expected);
+    logic [4:0] final_band;
+
+    cases++;
+    case_started_at = $realtime;
+    en = 1'b0;
+    #(20.0 + ($urandom(seed) % 1000) / 100.0);
+    clear_reference();
+    en = 1'b1;
+    for (int step = 0; step < 400 && !done; step++) #10;
+    if (!done) begin
+      $display("  error: %s never finished", name);
+      failures++;
+      return;
+    end
+    check_result(name, expected);
+
+    // Check that the result holds
+    final_band = band;
+    #200;
+    if (band !== final_band || !done || hold) begin
+      $display("  error: outputs moved after done");
+      failures++;
+    end
+  endtask
+
+  task automatic set_law(input real base, input real ratio, input real alpha);
+    model_from_table = 1'b0;
+    model_base = base;
+    model_ratio = ratio;
+    model_alpha = alpha;
+    fout_mode = RUNNING;
+  endtask
+
+  // Place frequency at code on the current law
+  task automatic centre_law(input int code, input real frequency_hz, input real ratio, input real alpha);
+    set_law(frequency_hz / ((1.0 + code * ratio) ** alpha), ratio, alpha);
+  endtask
+
+  // Check an enable drop mid-search
+  // The drop comes a delay after enable, or after the opening or closing of the
+  // window that follows the given number of closed windows.
+  localparam int FROM_ENABLE = 0;
+  localparam int FROM_OPEN = 1;
+  localparam int FROM_CLOSE = 2;
+
+  task automatic interrupt(input string name, input int closed, input int origin,
+                           input real delay_ns, input real low_ns);
+    cases++;
+    case_started_at = $realtime;
+    en = 1'b0;
+    #20;
+    clear_reference();
+    en = 1'b1;
+    repeat (closed) @(negedge dut.window);
+    if (origin == FROM_OPEN) @(posedge dut.window);
+    if (origin == FROM_CLOSE) @(negedge dut.window);
+    #(delay_ns);
+    $display("  %s: en dropped in %s, window %0d", name, dut.phase.name(), windows + 1);
+    en = 1'b0;
+    #0.1;
+    if (band !== 5'd16 || hold !== 1'b1 || done !== 1'b0) begin
+      $display("  error: %s: reset gave band %b hold %b done %b", name, band, hold, done);
+      failures++;
+    end
+    #(low_ns);
+  endtask
+
+  initial begin
+    $display("tb_vco_cal: starting");
+    set_law(500.0e6, 0.05, 0.7);
+    en = 1'b0;
+    #100;
+
+    // Run the named cases
+    $display("named cases");
+
+    // Code 0 must be counted when f(0) lies just under 750 MHz
+    set_law(748.0e6, 0.04957, 0.9);
+    calibrate("code0_just_under", 0);
+
+    centre_law(13, 750.0e6, 0.12, 0.7);
+    calibrate("code13", 13);
+
+    centre_law(31, 750.0e6, 0.12, 0.7);
+    calibrate("code31", 31);
+
+    centre_law(16, 750.0e6, 0.12, 0.7);
+    calibrate("code16", 16);
+
+    centre_law(15, 750.0e6, 0.12, 0.7);
+    calibrate("code15", 15);
+
+    set_law(300.0e6, 0.01, 0.7);
+    calibrate("too_slow", 31);
+
+    set_law(40.0e6, 0.05, 0.7);
+    calibrate("far_too_slow", 31);
+
+    set_law(1.1e9, 0.05, 0.7);
+    calibrate("too_fast", 0);
+
+    set_law(1.7e9, 0.05, 0.7);
+    calibrate("saturated", 0);
+
+    fout_mode = STUCK_LOW;
+    calibrate("no_fout_low", 31);
+
+    fout_mode = STUCK_HIGH;
+    calibrate("no_fout_high", 31);
+
+    // Use uneven steps, as from a DAC with a heavy top bit
+    model_from_table = 1'b1;
+    fout_mode = RUNNING;
+    for (int code = 0; code < 32; code++)
+      model_table[code] = 560.0e6 + code * 11.0e6 + (code >= 16 ? 40.0e6 : 0.0);
+    calibrate("uneven_table", -1);
+
+    // Drop en mid-search and change the VCO while disabled
+    $display("enable toggling");
+    centre_law(24, 750.0e6, 0.12, 0.7);
+    interrupt("drop_in_settle", 0, FROM_ENABLE, 100.0, 50.0);
+    interrupt("drop_in_window", 0, FROM_OPEN, 80.0, 3.0);
+    interrupt("drop_in_read", 2, FROM_CLOSE, 12.0, 0.5);
+    interrupt("drop_in_wait", 3, FROM_CLOSE, 35.0, 20.0);
+    set_law(748.0e6, 0.04957, 0.9);
+    interrupt("drop_in_sixth", 5, FROM_OPEN, 100.0, 200.0);
+    centre_law(5, 750.0e6, 0.12, 0.7);
+    calibrate("after_drops", 5);
+
+    // Sweep the law
+    $display("parameter sweep");
+    for (int alpha_step = 0; alpha_step < 3; alpha_step++)
+      for (int base_step = 0; base_step < 36; base_step++) begin
+        set_law(400.0e6 + base_step * 10.0e6, 0.04 + 0.01 * alpha_step, 0.5 + 0.2 * alpha_step);
+        calibrate($sformatf("sweep_a%0.1f_f%0.0f", model_alpha, model_base / 1.0e6), -1);
+      end
+
+    $display("cases = %0d", cases);
+    $display("worst_excess_counts = %0.3f", worst_excess);
+    $display("failures = %0d", failures);
+    if (failures != 0) $fatal(1, "tb_vco_cal failed");
+    $finish;
+  end
+
+endmodule
