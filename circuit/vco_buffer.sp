@@ -1,0 +1,25 @@
+* Ring output buffer
+.subckt vco_buffer inp inn out vbn vdd vss
+
+* tail
+XMT tail vbn vss vss sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.4p pd=21.36u as=5.1p ps=32.04u $ half the vbn diode at its L, so the buffer takes half the isum current and follows the ring
+
+* input pair on diode loads
+XMA da inp tail vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2u keeps the input near 3 fF
+XMB db inn tail vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as XMA
+XLA da da vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ low gain, so the Miller part of the input capacitance stays small
+XLB db db vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as XLA
+
+* mirrors to a rail-to-rail node
+XPA dc da vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 1:1 copy of the da branch
+XND dc dc vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ diode for the pull-down copy
+XNO amp dc vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1:1 pull-down, equal to the pull-up so amp is not pushed to one rail
+XPO amp db vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 1:1 pull-up
+
+* restoring inverters
+XN1 mid amp vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1u needed for full swing on mid at 2.2 GHz, ss_hot
+XP1 mid amp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XN2 out mid vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives the divider clock, about 8 fF
+XP2 out mid vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+.ends vco_buffer
