@@ -9,7 +9,7 @@ all: build
 
 -include rtl/rtl.mk
 
-build: cosim
+build: rtl-cosim
 
 # Generated netlists must match their generators
 generated:

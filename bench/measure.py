@@ -169,7 +169,53 @@ def pushing(waves):
     say("pushing_ratio", abs(100 * (high - low) / ((high + low) / 2)) / step)
 
 
-BENCHES = {"band_ends": band_ends, "bands": bands, "startup": startup, "pushing": pushing}
+TARGET = 750e6
+FIRST_WINDOW = 200e-9
+AFTER_DONE = 20e-9
+
+
+def band_code(waves, at, level):
+    """The band code on b4..b0 at one time."""
+    code = 0
+    for bit in range(5):
+        code += (sample(waves["time"], column(waves, f"v(b{bit})"), at) > level) << bit
+    return code
+
+
+def sample(time, values, at):
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError(f"{at * 1e9:.4g} ns is outside the run")
+    for k in range(1, len(time)):
+        if time[k] >= at:
+            span = time[k] - time[k - 1]
+            return values[k] if span == 0 else values[k - 1] + (values[k] - values[k - 1]) * (at - time[k - 1]) / span
+    return values[-1]
+
+
+def calibration(waves):
+    time = waves["time"]
+    supply, logic = (2 * level_of(waves, name) for name in ("v(vdd)", "v(vddd)"))
+    enable = crossings(time, column(waves, "v(en)"), logic / 2, "rise")
+    done = crossings(time, column(waves, "v(done)"), logic / 2, "rise")
+    if not enable:
+        raise MeasureError("en never rises")
+    if not done:
+        raise MeasureError("done never rises")
+    start = done[0] + AFTER_DONE
+    edges = rising_window(time, column(waves, "v(fout)"), supply / 2, start, 8)
+    found = frequency(time, column(waves, "v(fout)"), supply / 2, start)
+    current = average(time, column(waves, "i(vsupply)"), edges[0], edges[-1])
+    say("band", band_code(waves, edges[-1], logic / 2))
+    say("t_done_ns", (done[0] - enable[0]) * 1e9)
+    say("vctrl_first_window_v", sample(time, column(waves, "v(vctrl)"), enable[0] + FIRST_WINDOW))
+    say("vctrl_v", sample(time, column(waves, "v(vctrl)"), edges[-1]))
+    say("f_mhz", found / 1e6)
+    say("count_equivalent", found * 80e-9)
+    say("f_error_pct", abs(100 * (found / TARGET - 1)))
+    say("p_analog_mw", abs(current) * supply * 1e3)
+
+
+BENCHES = {"band_ends": band_ends, "bands": bands, "startup": startup, "pushing": pushing, "calibration": calibration}
 
 
 def main(argv):

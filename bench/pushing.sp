@@ -20,7 +20,7 @@ xhigh fout_high en_high vdd_high vddd_high 0 vco_fixture code=16 vctl=0.6
 set wr_singlescale
 set wr_vecnames
 save v(fout_low) v(fout_high) v(vdd_low) v(vdd_high)
-tran 5p 25n
+tran 10p 25n
 wrdata waves.txt v(fout_low) v(fout_high) v(vdd_low) v(vdd_high)
 .endc
 .end

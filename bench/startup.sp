@@ -18,7 +18,7 @@ xmid fout_mid en_mid vdd vddd 0 vco_fixture code=16 vctl=0.6
 set wr_singlescale
 set wr_vecnames
 save v(fout_low) v(fout_mid) v(vdd) v(xlow.vctrl) v(xmid.vctrl)
-tran 5p 30n
+tran 10p 40n
 wrdata waves.txt v(fout_low) v(fout_mid) v(vdd) v(xlow.vctrl) v(xmid.vctrl)
 .endc
 .end

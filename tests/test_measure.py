@@ -136,3 +136,50 @@ def test_missing_column_fails(tmp_path, capsys):
     time, values = square(750e6, 50)
     path = write(tmp_path / "waves.txt", {"time": time, "v(fout_low)": values, "v(vdd)": [1.2] * len(time)})
     assert measure.main(["measure.py", "band_ends", str(path)]) == 1
+
+
+def calibration_waves(frequency, code, done_at=1.3e-6, supply=1.2, current=-1.5e-3):
+    step, stop = 10e-12, done_at + 60e-9
+    time = [k * step for k in range(int(stop / step) + 1)]
+    _, fout = square(frequency, 50, stop=stop, step=step)
+    fout = fout[:len(time)]
+    columns = {"time": time, "v(fout)": fout, "v(vctrl)": [0.6] * len(time),
+               "v(en)": [supply if t > 20e-9 else 0.0 for t in time],
+               "v(done)": [supply if t > done_at else 0.0 for t in time], "v(hold)": [0.0] * len(time)}
+    for bit in range(5):
+        columns[f"v(b{bit})"] = [supply * ((code >> bit) & 1)] * len(time)
+    columns.update({"v(vdd)": [supply] * len(time), "v(vddd)": [supply] * len(time), "i(vsupply)": [current] * len(time)})
+    return columns
+
+
+def figures(printed):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in printed.split("\n") if " = " in line}
+
+
+def test_calibration_known_answer(tmp_path, capsys):
+    path = write(tmp_path / "waves.txt", calibration_waves(780e6, 13))
+    assert measure.main(["measure.py", "calibration", str(path)]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["band"] == 13
+    assert found["f_mhz"] == pytest.approx(780, rel=1e-3)
+    assert found["f_error_pct"] == pytest.approx(4.0, abs=0.01)
+    assert found["p_analog_mw"] == pytest.approx(1.8, rel=1e-3)
+    assert found["t_done_ns"] == pytest.approx(1280, abs=0.1)
+
+
+def test_calibration_error_is_a_magnitude_both_sides(tmp_path, capsys):
+    low = write(tmp_path / "low.txt", calibration_waves(720e6, 18))
+    high = write(tmp_path / "high.txt", calibration_waves(780e6, 18))
+    assert measure.main(["measure.py", "calibration", str(low)]) == 0
+    below = figures(capsys.readouterr().out)
+    assert measure.main(["measure.py", "calibration", str(high)]) == 0
+    above = figures(capsys.readouterr().out)
+    assert below["f_error_pct"] == pytest.approx(4.0, abs=0.01) and above["f_error_pct"] == pytest.approx(4.0, abs=0.01)
+    assert below["band"] == above["band"] == 18
+
+
+def test_calibration_without_done_fails(tmp_path, capsys):
+    columns = calibration_waves(750e6, 16)
+    columns["v(done)"] = [0.0] * len(columns["time"])
+    assert measure.main(["measure.py", "calibration", str(write(tmp_path / "waves.txt", columns))]) == 1
+    assert "done never rises" in capsys.readouterr().out
