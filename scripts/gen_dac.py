@@ -2,6 +2,7 @@
 """Band DAC netlist generator"""
 
 import argparse
+import sys
 import math
 from pathlib import Path
 
@@ -75,15 +76,23 @@ def netlist(base_current, lsb_current):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--base", type=float, default=20.0, help="I_b in uA")
-    parser.add_argument("--lsb", type=float, default=2.0, help="I_lsb in uA")
+    parser.add_argument("--base", type=float, default=25.0, help="I_b in uA")
+    parser.add_argument("--lsb", type=float, default=4.8, help="I_lsb in uA")
     parser.add_argument("--output", type=Path,
                         default=Path(__file__).resolve().parent.parent / "circuit" / "vco_dac.sp")
+    parser.add_argument("--check", action="store_true", help="compare with the output file and write nothing")
     arguments = parser.parse_args()
     if not (0 < arguments.lsb < REFERENCE_CURRENT and arguments.lsb <= arguments.base < 1000):
         parser.error("I_lsb must lie between 0 and 10 uA, and I_b between I_lsb and 1 mA")
 
-    arguments.output.write_text(netlist(arguments.base, arguments.lsb))
+    text = netlist(arguments.base, arguments.lsb)
+    if arguments.check:
+        if not arguments.output.is_file() or arguments.output.read_text() != text:
+            print(f"{arguments.output} differs from what gen_dac.py writes for I_b {arguments.base:g} uA and I_lsb {arguments.lsb:g} uA")
+            sys.exit(1)
+        print(f"{arguments.output} is what gen_dac.py writes")
+        return
+    arguments.output.write_text(text)
     print(f"wrote {arguments.output} with I_b {arguments.base:g} uA and I_lsb {arguments.lsb:g} uA")
 
 
