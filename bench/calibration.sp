@@ -4,7 +4,7 @@ VCO calibration with the logic
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.param vdd=1.2 vddd=1.2
+.param vdd=1.2 vddd=1.2 cloop=10p tstop=1.58u
 
 * supplies
 vsupply vdd 0 {vdd}
@@ -18,8 +18,16 @@ vmid vmid_source 0 0.6
 rmid vmid_source vmid 500
 
 * loop filter stand-in, discharged at start
-cloop vctrl 0 10p
+cloop vctrl 0 {cloop}
 .ic v(vctrl)=0
+
+* loop stand-in after done
+* The loop holds vctrl at 0.6 V once calibration ends, so the final
+* frequency is read at 0.6 V control whatever the filter size.
+vloop loop_source 0 0.6
+rloop loop_source loop_out 100
+sloop loop_out vctrl done 0 loop_switch
+.model loop_switch sw vt={vddd/2} vh=0.05 ron=1 roff=1e12
 
 * reference clock and enable through kit buffers
 vclk clk_source 0 pulse(0 {vddd} 2n 50p 50p 4.95n 10n)
@@ -51,11 +59,12 @@ xvco vctrl vmid iref en hold b0 b1 b2 b3 b4 fout vdd 0 vco
 cload fout 0 20f
 xload fout_next fout vddd 0 sg13g2_inv_1
 
+.csparam tstop={tstop}
 .control
 set wr_singlescale
 set wr_vecnames
 save v(fout) v(vctrl) v(en) v(done) v(hold) v(b0) v(b1) v(b2) v(b3) v(b4) v(vdd) v(vddd) i(vsupply)
-tran 10p 1.58u
+tran 10p $&tstop
 wrdata waves.txt v(fout) v(vctrl) v(en) v(done) v(hold) v(b0) v(b1) v(b2) v(b3) v(b4) v(vdd) v(vddd) i(vsupply)
 .endc
 .end

@@ -201,14 +201,16 @@ def calibration(waves):
         raise MeasureError("en never rises")
     if not done:
         raise MeasureError("done never rises")
-    start = done[0] + AFTER_DONE
-    edges = rising_window(time, column(waves, "v(fout)"), supply / 2, start, 8)
-    found = frequency(time, column(waves, "v(fout)"), supply / 2, start)
+    edges = [t for t in crossings(time, column(waves, "v(fout)"), supply / 2, "rise") if t >= done[0] + AFTER_DONE]
+    if len(edges) < 9:
+        raise MeasureError(f"{len(edges)} rising edges of fout after done, 9 needed")
+    edges = edges[-9:]
+    found = 8 / (edges[-1] - edges[0])
     current = average(time, column(waves, "i(vsupply)"), edges[0], edges[-1])
     say("band", band_code(waves, edges[-1], logic / 2))
     say("t_done_ns", (done[0] - enable[0]) * 1e9)
     say("vctrl_first_window_v", sample(time, column(waves, "v(vctrl)"), enable[0] + FIRST_WINDOW))
-    say("vctrl_v", sample(time, column(waves, "v(vctrl)"), edges[-1]))
+    say("vctrl_v", average(time, column(waves, "v(vctrl)"), edges[0], edges[-1]))
     say("f_mhz", found / 1e6)
     say("count_equivalent", found * 80e-9)
     say("f_error_pct", abs(100 * (found / TARGET - 1)))

@@ -10,8 +10,10 @@ XM4 holdb hold vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p pd=2.68u as=0.34p
 
 * precharge gate, vctrl to vmid
 * The PMOS is made long and wide because neither minimum-length device conducts at 0.6 V at ss_cold and 1.08 V.
-XM5 vctrl hold vmid vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p pd=8.68u as=1.36p ps=8.68u
-XM6 vctrl holdb vmid vdd sg13_lv_pmos w=48u l=0.5u ng=8 ad=8.16p pd=50.72u as=10.2p ps=63.4u $ below 2 kohm at 0.6 V, ss_cold
+* The series resistor keeps a discharged loop filter from pulling vmid down through its 500 ohm source while the converter gate sits on vmid.
+XM5 vctrl hold pre vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p pd=8.68u as=1.36p ps=8.68u
+XM6 vctrl holdb pre vdd sg13_lv_pmos w=48u l=0.5u ng=8 ad=8.16p pd=50.72u as=10.2p ps=63.4u $ below 2 kohm at 0.6 V, ss_cold
+XR2 pre vmid vss rppd w=0.5u l=38u b=0 $ 20 kohm: vmid droops 15 mV into a discharged filter, and 10 pF still settles in 1 us
 
 * converter gate select
 * Take the gate from vmid while hold is high, because a large loop filter is still far from 0.6 V in the first count window.
@@ -21,15 +23,15 @@ XM9 vmid hold gate vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p pd=2.68u as=0.34p
 XM10 vmid holdb gate vdd sg13_lv_pmos w=6u l=0.5u ng=2 ad=1.02p pd=6.68u as=2.04p ps=13.36u $ L 0.5u passes 0.6 V at ss_cold
 
 * converter device
-XM11 vbp gate source vss sg13_lv_nmos w=1.4u l=0.5u ng=1 ad=0.476p pd=3.48u as=0.476p ps=3.48u $ nearly square law, as the ring spread asks
-XR1 source vss vss rppd w=1u l=1u b=0 $ light degeneration
+XM11 vbp gate source vss sg13_lv_nmos w=2.8u l=0.5u ng=1 ad=0.952p pd=6.28u as=0.952p ps=6.28u $ nearly square law; 60 uA at 0.6 V, tt, a quarter of the mid-band current
+XR1 source vss vss rppd w=2u l=1u b=0 $ light degeneration, 130 ohm
 
 * load and mirror diode
 * The band DAC sinks into this diode too, so vbp is the current-summing node.
-XM12 vbp vbp vdd vdd sg13_lv_pmos w=36u l=0.6u ng=6 ad=6.12p pd=38.04u as=8.16p ps=50.72u $ L 0.6u and WL 21.6 um2 for matching
+XM12 vbp vbp vdd vdd sg13_lv_pmos w=36u l=0.5u ng=6 ad=6.12p pd=38.04u as=8.16p ps=50.72u $ WL 18 um2 for matching, L of the ring loads at vbp
 
 * tail bias
-XM13 vbn vbp vdd vdd sg13_lv_pmos w=36u l=0.6u ng=6 ad=6.12p pd=38.04u as=8.16p ps=50.72u $ 1:1 copy, matched to the diode
+XM13 vbn vbp vdd vdd sg13_lv_pmos w=9.3u l=0.5u ng=2 ad=1.581p pd=9.98u as=3.162p ps=19.96u $ 0.26 of the diode current, so that both tails of a stage take 0.7 of it
 XM14 vbn vbn vss vss sg13_lv_nmos w=40u l=0.5u ng=8 ad=6.8p pd=42.72u as=8.5p ps=53.4u $ WL 20 um2 for matching, L of the tails
 
 .ends vco_v2i

@@ -1,9 +1,10 @@
 Design review of the plan
 =========================
 
-The plan was reviewed against the specification before any circuit was drawn. The findings below were
-worked by hand from the kit's model and Liberty files, and the plan was changed as the table says. Each
-finding names the test or run that covers it. A second reading of the plan added C1 and C2.
+The plan was read against the specification before any circuit was drawn. The findings R1 to R12 are
+estimates from the kit's model and Liberty files, and the plan was changed as the table says. Each finding
+names the test or run that covers it. A second reading of the plan added C1 and C2, which were then run on
+the circuit.
 
 .. list-table::
    :header-rows: 1
@@ -50,8 +51,8 @@ finding names the test or run that covers it. A second reading of the plan added
      - Pulling vbn to vss while disabled made enable wait for I_b to recharge 1.6 pF, and short tails give
        1.2 %/% of pushing.
      - serious
-     - vbp and vbn stay biased while disabled; a series switch in each tail stops the ring; tails at L of
-       0.3 um or more.
+     - vbp and vbn stay biased while disabled; a series switch above each tail stops the ring; tails at L
+       0.5 um.
      - startup at ss_cold, code 0, 0.2 V; pushing at tt.
    * - R7
      - The sixth window counted k+1 only, so with every bit rejected code 0 was never counted and code 1
@@ -64,7 +65,8 @@ finding names the test or run that covers it. A second reading of the plan added
      - At ss_cold and 1.08 V neither minimum-length device of the hold gate conducts at 0.6 V.
      - moderate
      - A long, wide PMOS in the gate, below 2 kohm at ss_cold, and a first wait of 150 ns.
-     - calibration at ss_cold prints vctrl at the first window.
+     - calibration at ss_cold. Since C1 the converter's gate sits on vmid during the search, so the gate's
+       own select switch is what must pass 0.6 V, and vctrl at the first window is printed for the record.
    * - R9
      - Benches that start vctrl on a discharged 10 pF through 1 kohm read 4.5% low at code 30.
      - moderate
@@ -84,14 +86,16 @@ finding names the test or run that covers it. A second reading of the plan added
    * - R12
      - A bands run that settles a loop capacitor takes 1.7 CPU-minutes, so CI needs 54 minutes on 8 cores.
      - moderate
-     - Points start from their operating point and measure 8 periods, under 25 ns each.
+     - Points start from their operating point and measure 8 periods after 5 ns, in 40 to 45 ns of
+       simulated time so that the lowest band still gives 8 periods.
      - The whole sign-off run, with each bench's time recorded.
    * - C1
      - With a 1 nF loop filter on vctrl the 500 ohm vmid source alone gives 0.5 us, so control is 0.19 to
        0.30 V in the first window and the search can end 6% high.
      - serious
-     - While hold is high the converter's gate is switched to vmid and away from vctrl.
-     - calibration with a 1 nF loop filter (pending).
+     - While hold is high the converter's gate is switched to vmid and away from vctrl, and the precharge
+       of vctrl goes through 20 kohm, so that a discharged filter pulls vmid down by 15 mV at most.
+     - The own row cal_loop_filter, calibration at tt with 1 nF discharged.
    * - C2
      - The pushing bench stepped vdd alone, while en and the code come from vddd, hiding the tail switches'
        share of pushing.

@@ -35,12 +35,12 @@ BUFFER_POWER_LIMIT = 0.5e-3
 # Bias each buffer point at the isum current that runs the ring there, since the
 # buffer tail copies vbn. These are scripts/ring_alpha.py figures on the ring
 # schematic, isum current (uA) against divided output (MHz), and follow the ring.
-RING_CURRENTS = (40, 55, 75, 100, 140, 200, 280)
+RING_CURRENTS = (100, 140, 200, 280, 400, 560, 800, 1100)
 RING_OUTPUTS = {
-    "tt": (401, 473, 575, 692, 889, 1167, 1515),
-    "ss_hot": (352, 399, 473, 587, 767, 1024, 1345),
-    "ss_cold": (335, 375, 411, 469, 594, 802, 1074),
-    "ff_cold": (550, 624, 700, 813, 1001, 1284, 1641),
+    "tt": (274, 349, 449, 568, 725, 909, 1146, 1396),
+    "ss_hot": (242, 309, 400, 506, 646, 805, 991, 1162),
+    "ss_cold": (202, 265, 350, 454, 593, 756, 957, 1146),
+    "ff_cold": (318, 400, 512, 644, 818, 1021, 1285, 1572),
 }
 
 DIVIDER_FREQUENCIES = (0.001e9, 0.005e9, 0.02e9, 0.1e9, 0.5e9, 1.0e9, 1.5e9, 2.0e9, 2.66e9, 4.0e9, 6.0e9, 8.0e9)
@@ -133,6 +133,13 @@ def period_matches(first, last, count, expected):
     return abs((last - first) / count - expected) <= PERIOD_TOLERANCE * expected
 
 
+def duty_of(rise, fall, period):
+    """High fraction of a period from one rising edge and the next falling edge, in either order"""
+    if not period > 0:
+        raise SimulationError(f"period {period} is not positive")
+    return ((fall - rise) % period) / period
+
+
 # buffer
 
 def ring_current(corner, frequency):
@@ -211,7 +218,7 @@ def divider_case(runner, corner, frequency):
         working = (period_matches(rise_first, rise_last, 8, 2 / frequency)
                    and period_matches(clock_first, clock_ninth, 8, 1 / frequency)
                    and low < 0.1 * supply and high > 0.9 * supply)
-        duty = ((fall_first - rise_first) % period) / period
+        duty = duty_of(rise_first, fall_first, period)
     return {"working": working, "duty": duty, "power": -current * supply}
 
 

@@ -36,6 +36,7 @@ def main():
     parser.add_argument("--run-dir", type=pathlib.Path, required=True)
     parser.add_argument("--corners", nargs="+", default=list(spice_run.CORNERS))
     parser.add_argument("--currents", nargs="+", type=float, default=CURRENTS_UA)
+    parser.add_argument("--workers", type=int, default=2, help="ngspice runs at once, one thread each")
     args = parser.parse_args()
     args.run_dir.mkdir(parents=True, exist_ok=True)
 
@@ -47,7 +48,7 @@ def main():
             spice_run.write_deck(deck, BENCH, corner, {"iforce": f"{current:g}u"})
             jobs.append(((corner, current), deck))
     print(f"running {len(jobs)} ring transients", flush=True)
-    results = spice_run.run_all(jobs, MEASURES)
+    results = spice_run.run_all(jobs, MEASURES, args.workers)
 
     # tabulate f against I
     print("\ncorner   I_uA  f_ring_MHz  f_out_MHz  I_ring_uA  vout_min  vbp  vbn  vtail_min  cpu_s")

@@ -183,3 +183,16 @@ def test_calibration_without_done_fails(tmp_path, capsys):
     columns["v(done)"] = [0.0] * len(columns["time"])
     assert measure.main(["measure.py", "calibration", str(write(tmp_path / "waves.txt", columns))]) == 1
     assert "done never rises" in capsys.readouterr().out
+
+
+def test_calibration_reads_the_last_periods(tmp_path, capsys):
+    # 700 MHz while the loop settles after done, then 750 MHz for the last 40 ns
+    columns = calibration_waves(700e6, 16)
+    time = columns["time"]
+    settled = time[-1] - 40e-9
+    _, late = square(750e6, 50, stop=time[-1], step=10e-12, delay=settled)
+    columns["v(fout)"] = [b if t >= settled else a for t, a, b in zip(time, columns["v(fout)"], late[:len(time)])]
+    assert measure.main(["measure.py", "calibration", str(write(tmp_path / "waves.txt", columns))]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["f_mhz"] == pytest.approx(750, rel=2e-3)
+    assert found["f_error_pct"] < 0.2

@@ -25,19 +25,19 @@ CLN outn 0 5f
 Ediff diff 0 outp outn 1
 
 .option method=gear reltol=1e-4
-.tran 1p 25n
+.tran 1p 45n
 
-* period over 8 cycles after 5 ns
-.meas tran tcycles trig v(diff) val=0 rise=1 td=5n targ v(diff) val=0 rise=9 td=5n
+* period over 8 cycles after 20 ns, past the slow start of the lowest currents
+.meas tran tcycles trig v(diff) val=0 rise=1 td=20n targ v(diff) val=0 rise=9 td=20n
 .meas tran fring param='8/tcycles'
-.meas tran vout_max max v(outp) from=5n to=25n
-.meas tran vout_min min v(outp) from=5n to=25n
-.meas tran iring avg i(vddring) from=5n to=25n
-.meas tran ibias avg i(vdd) from=5n to=25n
-.meas tran vbp_avg avg v(vbp) from=5n to=25n
-.meas tran vbn_avg avg v(vbn) from=5n to=25n
-.meas tran vtail_min min v(xr.x4.tailm) from=5n to=25n
-.meas tran vtail_avg avg v(xr.x4.tailm) from=5n to=25n
-.meas tran vswitch_max max v(xr.x4.swm) from=5n to=25n
+.meas tran vout_max max v(outp) from=20n to=45n
+.meas tran vout_min min v(outp) from=20n to=45n
+.meas tran iring avg i(vddring) from=20n to=45n
+.meas tran ibias avg i(vdd) from=20n to=45n
+.meas tran vbp_avg avg v(vbp) from=20n to=45n
+.meas tran vbn_avg avg v(vbn) from=20n to=45n
+.meas tran vtail_min min v(xr.x4.tailm) from=20n to=45n
+.meas tran vtail_avg avg v(xr.x4.tailm) from=20n to=45n
+.meas tran vswitch_max max v(xr.x4.swm) from=20n to=45n
 
 .end
