@@ -31,6 +31,7 @@ XR1 source vss vss rppd w=2u l=1u b=0 $ light degeneration, 130 ohm
 XM12 vbp vbp vdd vdd sg13_lv_pmos w=36u l=0.5u ng=6 ad=6.12p pd=38.04u as=8.16p ps=50.72u $ WL 18 um2 for matching, L of the ring loads at vbp
 
 * tail bias
+* This copy is 4.65 um2, under the 15 um2 of the other bias mirrors, because a larger copy at the diode's L costs its current in vbn bias power.
 XM13 vbn vbp vdd vdd sg13_lv_pmos w=9.3u l=0.5u ng=2 ad=1.581p pd=9.98u as=3.162p ps=19.96u $ 0.26 of the diode current, so that both tails of a stage take 0.7 of it
 XM14 vbn vbn vss vss sg13_lv_nmos w=40u l=0.5u ng=8 ad=6.8p pd=42.72u as=8.5p ps=53.4u $ WL 20 um2 for matching, L of the tails
 

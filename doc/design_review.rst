@@ -35,8 +35,12 @@ the circuit.
      - The mirror chain alone gives about 2.5% frequency sigma at ss_hot, so half of all 40-sample sets miss
        6%. The kit's 2 nm sigma of L is 1.5% of current at 0.13 um and width does not average it.
      - serious
-     - Bias mirrors at L of 0.5 um or more and W L of 15 um2 or more (20 um2 for the vbn diode).
-     - A 40-sample DC run of the tail current in the frequency plan; mismatch_freq.
+     - Bias mirrors at L of 0.5 um or more and W L of 15 um2 or more (20 um2 for the vbn diode). One
+       exception stands: the PMOS copy into the vbn diode is 4.65 um2, because it carries only 0.26 of
+       the diode current and a larger copy at the same L would cost about 0.3 mW (listed as
+       mirror_copy_area).
+     - A 40-sample DC run of the tail current in the frequency plan (1.38% sigma at ss_hot); mismatch_freq
+       (2.02% worst of 40 samples in the CI run).
    * - R4
      - Biased dummy buffer inputs on four stages add 0.48 mW and break the 3 mW limit.
      - serious

@@ -27,7 +27,7 @@ def mos(name, drain, gate, source, kind, finger, length, fingers=1, reason=""):
 def unit(label, gate, fingers, finger, first):
     drain = f"d{label}"
     source_reason = "one line a unit for its own mismatch draw, L 2u against drain-induced shift, 0.15 V overdrive" if first else ""
-    switch_reason = "a finger a grain, so its drop is a few mV of the isum headroom" if first else ""
+    switch_reason = "one 1 um finger for each 5 uA, so its drop is a few mV of the isum headroom" if first else ""
     return [
         mos(f"XMU{label}", drain, "iref", "vss", "nmos", finger, GRAIN_LENGTH, fingers, source_reason),
         mos(f"XMS{label}", "isum", gate, drain, "nmos", SWITCH_WIDTH, 0.13, fingers, switch_reason),

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plot of ring output frequency against mirror current"""
+"""Plot of ring output frequency against mirror current, from the ring table of char_blocks.py"""
 
 from pathlib import Path
 
@@ -8,22 +8,16 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-# scripts/ring_alpha.py --currents 100 140 200 280 400 560 800 1100, schematic
-CURRENTS_UA = (100, 140, 200, 280, 400, 560, 800, 1100)
-OUTPUT_MHZ = {
-    "tt": (274, 349, 449, 568, 725, 909, 1146, 1396),
-    "ss_hot": (242, 309, 400, 506, 646, 805, 991, 1162),
-    "ss_cold": (202, 265, 350, 454, 593, 756, 957, 1146),
-    "ff_cold": (318, 400, 512, 644, 818, 1021, 1285, 1572),
-}
+from char_blocks import RING_CURRENTS, RING_OUTPUTS  # noqa: E402
+
 OUTPUT = Path(__file__).resolve().parent.parent / "doc" / "ring_frequency.png"
 
 
 def main():
     # draw one curve a corner on log axes
     figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
-    for corner, outputs in OUTPUT_MHZ.items():
-        axes.loglog(CURRENTS_UA, outputs, marker="o", markersize=3, label=corner)
+    for corner, outputs in RING_OUTPUTS.items():
+        axes.loglog(RING_CURRENTS, outputs, marker="o", markersize=3, label=corner)
 
     # mark the band and the target
     axes.axhspan(500, 1000, color="0.9", zorder=0)
