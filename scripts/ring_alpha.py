@@ -8,7 +8,7 @@ import spice_run
 
 BENCH = spice_run.REPO / "bench" / "characterise" / "ring_alpha.sp"
 MEASURES = ["fring", "iring", "ibias", "vout_max", "vout_min", "vbp_avg", "vbn_avg", "vtail_min", "vtail_avg", "vswitch_max"]
-CURRENTS_UA = [40, 55, 75, 100, 140, 200, 280]
+CURRENTS_UA = [100, 140, 200, 280, 400, 560, 800, 1100]
 TARGET_RING_HZ = 1.5e9
 
 

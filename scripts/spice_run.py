@@ -81,7 +81,7 @@ def run_deck(deck, names):
 
 
 def run_all(jobs, names, workers=2):
-    """Run (key, deck) jobs, at most two at once, and exit non-zero after them if any failed."""
+    """Run (key, deck) jobs, at most workers at once, and exit non-zero after them if any failed."""
     results = {}
     errors = []
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
