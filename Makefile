@@ -3,13 +3,14 @@
 PYTHON ?= /usr/bin/python3
 SIGNOFF ?= signoff
 
-.PHONY: all build test check signoff calibrate generated clean
+.PHONY: all build test check signoff calibrate generated clean crossings plan
 
 all: build
 
 -include rtl/rtl.mk
+-include layout/layout.mk
 
-build: rtl-cosim
+build: rtl-cosim layout
 
 # Generated netlists must match their generators
 generated:
@@ -26,6 +27,10 @@ check: test signoff
 # Calibrate the whole circuit at tt and print band, frequency and error
 calibrate: build
 	$(SIGNOFF) sim signoff/vco.toml calibration --corner tt
+
+# Run the whole-circuit benches at the crossings of the ranges and write doc/crossings.md
+crossings: build
+	$(PYTHON) scripts/crossings.py --jobs 4
 
 clean:
 	rm -rf build

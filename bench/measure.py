@@ -123,19 +123,20 @@ def say(name, value):
 
 SETTLE = 5e-9
 ENABLE = 0.2e-9
+LOW_BAND_PERIODS = 4
 
 
 def level_of(waves, supply_column):
     return average(waves["time"], column(waves, supply_column), waves["time"][0], waves["time"][-1]) / 2
 
 
-def output_figures(waves, node, supply="v(vdd)", start=ENABLE + SETTLE):
+def output_figures(waves, node, supply="v(vdd)", start=ENABLE + SETTLE, periods=8):
     time, values, level = waves["time"], column(waves, node), level_of(waves, supply)
-    return frequency(time, values, level, start) / 1e6, duty(time, values, level, start)
+    return frequency(time, values, level, start, periods) / 1e6, duty(time, values, level, start, periods)
 
 
 def band_ends(waves):
-    low, duty_low = output_figures(waves, "v(fout_low)")
+    low, duty_low = output_figures(waves, "v(fout_low)", periods=LOW_BAND_PERIODS)
     high, duty_high = output_figures(waves, "v(fout_high)")
     say("f_low_mhz", low)
     say("f_high_mhz", high)

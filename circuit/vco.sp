@@ -8,11 +8,11 @@
 .subckt vco vctrl vmid iref en hold b0 b1 b2 b3 b4 fout vdd vss
 
 * bias and band
-xv2i vctrl vmid hold en vbp vbn enb vdd vss vco_v2i
-xdac b0 b1 b2 b3 b4 iref vbp vdd vss vco_dac
+xv2i vctrl vmid hold en vbp vbn vcas vcasd enb vdd vss vco_v2i
+xdac b0 b1 b2 b3 b4 iref vbp vcasd vdd vss vco_dac
 
 * oscillator and output path
-xring ringp ringn vbp vbn en enb vdd vss vco_ring
+xring ringp ringn vbp vbn vcas enb vdd vss vco_ring
 xbuffer ringp ringn clk vbn vdd vss vco_buffer
 xdivider clk fout vdd vss vco_divider
 

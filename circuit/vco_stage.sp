@@ -1,6 +1,6 @@
 * vco_stage
 
-.subckt vco_stage inp inn skp skn outp outn vbp vbn en vdd vss
+.subckt vco_stage inp inn skp skn outp outn vbp vbn vcas vdd vss
 
 * main pair
 XM1 outp inp swm vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p pd=9.36u as=2.04p ps=14.04u $ wide for tail headroom at ss_hot
@@ -14,15 +14,18 @@ XM4 outn skn sws vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p pd=4.68u as=1.36p p
 * The biased loads are a third of the vbp diode at its L, so each carries a third of the diode current at every corner.
 * With both tails at 0.7 of the diode current, the biased load carries 95% of the half tail current and the diode load
 * the rest, so the stage keeps a gain near 3 in weak inversion and the ring runs down to the lowest band.
+* Their density sets vbp, and so the headroom of the DAC and converter under it at the band top of the slow corners.
 XM5 outp outp vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6 ad=2.04p pd=14.04u as=2.72p ps=18.72u $ short, for a low swing at the band top
-XM6 outp vbp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2 ad=2.04p pd=12.68u as=4.08p ps=25.36u $ one third of the vbp diode, same L and finger
+XM6 outp vbp vdd vdd sg13_lv_pmos w=24u l=0.3u ng=4 ad=4.08p pd=25.36u as=6.12p ps=38.04u $ one third of the vbp diode, same L and finger; vbp 0.34 V at 900 uA, ss_cold
 XM7 outn outn vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6 ad=2.04p pd=14.04u as=2.72p ps=18.72u $ as XM5
-XM8 outn vbp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2 ad=2.04p pd=12.68u as=4.08p ps=25.36u $ as XM6
+XM8 outn vbp vdd vdd sg13_lv_pmos w=24u l=0.3u ng=4 ad=4.08p pd=25.36u as=6.12p ps=38.04u $ as XM6
 
-* tail switches
-* Put the switches above the tails, so that the tail drains, not their sources, move at enable. A switch below the tail let the source float up while disabled, and closing it pulled vbn down by 80 mV through the tail gates.
-XM11 swm en tailm vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=2.72p pd=18.72u as=3.4p ps=23.4u $ wide for a drop below 50 mV
-XM12 sws en tails vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p pd=9.36u as=2.04p ps=14.04u
+* tail cascodes
+* The cascodes also stop the ring, because vcas is pulled to vss while en is low. They sit above the tails, so the
+* tail sources stay at vss and only the tail drains move at enable. Their gate holds the tail drains still against
+* vdd, which would otherwise raise the tail current by drain-induced threshold shift.
+XM11 swm vcas tailm vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=2.72p pd=18.72u as=3.4p ps=23.4u $ wide, so it takes little of the headroom at the slow band top
+XM12 sws vcas tails vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p pd=9.36u as=2.04p ps=14.04u $ half of XM11, as its tail
 
 * tails
 * Keep the tails at the vbn diode's L, because a shorter tail moves its ratio to the diode by a factor of two between ss_hot and ss_cold.

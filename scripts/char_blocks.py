@@ -12,20 +12,17 @@ import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spice_run  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "bench" / "characterise"
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = PDK / "libs.tech" / "ngspice" / "models"
 STDCELLS = PDK / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
-OSDI = PDK / "libs.tech" / "ngspice" / "osdi"
-OSDI_MODELS = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 
-CORNERS = {
-    "tt": ("mos_tt", "res_typ", "cap_typ", 1.2, 27),
-    "ss_hot": ("mos_ss", "res_wcs", "cap_wcs", 1.08, 85),
-    "ss_cold": ("mos_ss", "res_wcs", "cap_wcs", 1.08, -20),
-    "ff_cold": ("mos_ff", "res_bcs", "cap_bcs", 1.32, -20),
-}
+CORNERS = {name: (setting["mos"], setting["res"], setting["cap"], setting["vdd"], setting["temp"])
+           for name, setting in spice_run.CORNERS.items()}
 
 BUFFER_SWINGS = (0.3, 0.5)
 BUFFER_FREQUENCIES = (1.0e9, 1.5e9, 2.0e9, 2.2e9, 2.66e9, 3.2e9, 4.0e9, 5.0e9)
@@ -69,8 +66,7 @@ class Runner:
         self.environment = dict(os.environ, SPICE_USERINIT_DIR=str(run_directory))
 
         # Load the kit's compiled models and keep ngspice on one thread per run.
-        lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {OSDI / model}" for model in OSDI_MODELS]
-        (run_directory / ".spiceinit").write_text("\n".join(lines) + "\n")
+        spice_run.write_start_file(run_directory)
 
     def deck(self, bench, corner, parameters):
         mos, resistor, capacitor, supply, temperature = CORNERS[corner]

@@ -1,7 +1,7 @@
 * DAC characterisation
 .include ../../circuit/vco_dac.sp
 
-.param visum=0.6 bit0=0 bit1=0 bit2=0 bit3=0 bit4=0
+.param visum=0.6 vcasd=0.86 bit0=0 bit1=0 bit2=0 bit3=0 bit4=0
 
 * supplies
 Vdd vdd 0 {vsupply}
@@ -25,7 +25,8 @@ Xbuf3 b3 in3 vddd 0 sg13g2_buf_1
 Xbuf4 b4 in4 vddd 0 sg13g2_buf_1
 
 * DAC into a held mirror voltage
-Xdut b0 b1 b2 b3 b4 iref isum vdd 0 vco_dac
+Xdut b0 b1 b2 b3 b4 iref isum vcasd vdd 0 vco_dac
+Vcasd vcasd 0 {vcasd}
 Visum isum 0 {visum}
 
 * step every code at each isum voltage

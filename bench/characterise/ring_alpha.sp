@@ -1,6 +1,7 @@
 * Ring frequency against mirror current
 
 .include ../../circuit/vco_v2i.sp
+.include ../../circuit/vco_dac.sp
 .include ../../circuit/vco_ring.sp
 
 * supply and controls
@@ -16,8 +17,13 @@ Vmid vmid 0 0.6
 Iforce vbp 0 {iforce}
 
 * converter and ring
-XV vctrl vmid hold en vbp vbn enb vdd 0 vco_v2i
-XR outp outn vbp vbn en enb vddring 0 vco_ring
+* cascode bias from the band DAC, its band current led away to a held node
+Iref vdd iref 10u
+Vaway away 0 0.6
+XD 0 0 0 0 0 iref away vcasd vdd 0 vco_dac
+
+XV vctrl vmid hold en vbp vbn vcas vcasd enb vdd 0 vco_v2i
+XR outp outn vbp vbn vcas enb vddring 0 vco_ring
 
 * buffer input load and probe
 CLP outp 0 5f

@@ -1,6 +1,7 @@
 * Tail current in mismatch
 
 .include ../../circuit/vco_v2i.sp
+.include ../../circuit/vco_dac.sp
 .include ../../circuit/vco_stage.sp
 
 * supply and controls
@@ -17,7 +18,12 @@ Idac vbp 0 {idac}
 Vinp inp 0 {vsupply - 0.25}
 Vinn inn 0 {vsupply - 0.25}
 
-XV vctrl vmid hold en vbp vbn enb vdd 0 vco_v2i
+* cascode bias from the band DAC, its band current led away to a held node
+Iref vdd iref 10u
+Vaway away 0 0.6
+XD 0 0 0 0 0 iref away vcasd vdd 0 vco_dac
+
+XV vctrl vmid hold en vbp vbn vcas vcasd enb vdd 0 vco_v2i
 XS inp inn inn inp outp outn vbp vbn en vdd 0 vco_stage
 
 .save v(vbn) v(vbp) @n.xs.xm9.nsg13_lv_nmos[ids] @n.xv.xm11.nsg13_lv_nmos[ids]

@@ -1,6 +1,7 @@
 * Converter current against control
 
 .include ../../circuit/vco_v2i.sp
+.include ../../circuit/vco_dac.sp
 
 * supply and controls
 Vdd vdd 0 {vsupply}
@@ -12,7 +13,12 @@ Vmid vmid 0 0.6
 * band current from the converter's neighbour
 Idac vbp 0 {idac}
 
-XV vctrl vmid hold en vbp vbn enb vdd 0 vco_v2i
+* cascode bias from the band DAC, its band current led away to a held node
+Iref vdd iref 10u
+Vaway away 0 0.6
+XD 0 0 0 0 0 iref away vcasd vdd 0 vco_dac
+
+XV vctrl vmid hold en vbp vbn vcas vcasd enb vdd 0 vco_v2i
 
 .save v(vbp) v(vbn) @n.xv.xm11.nsg13_lv_nmos[ids]
 .dc Vctrl 0.2 1.0 0.05

@@ -1,0 +1,17 @@
+# Layouts of the drawn blocks
+
+PDK_ROOT ?= /opt/pdk
+KLAYOUT ?= klayout
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+DRAWN := vco_ring vco_v2i
+GDS := $(DRAWN:%=build/gds/%.gds)
+
+.PHONY: layout
+
+layout: $(GDS)
+
+# Draw one block from its script
+# IHP's PCells are run one at a time in KLayout's batch mode.
+build/gds/%.gds: layout/%.py layout/kit.py circuit/%.sp
+	mkdir -p $(@D)
+	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/$*.py -rd output=$@
