@@ -20,6 +20,7 @@ ROWS = [
 ]
 # the precharge resistor stands beside the NMOS rows, in segments of the PCell
 BESIDE = "xr2"
+# groups with a tied-off dummy at each end
 DUMMIES = {"xm12", "xm13", "xm14"}
 RAILS = {"nmos": "vss", "pmos": "vdd"}
 
@@ -34,6 +35,8 @@ RAIL_CLEARANCE = 1.0
 FACING_GAP = 1.6
 BAR = 0.5
 WELL_CLEARANCE = 1.0
+WELL_ENCLOSURE = 0.31
+RESISTOR_END = 0.61
 TIE_HEIGHT = 1.0
 LANE_WIDTH = 0.26
 LANE_PITCH = 0.6
@@ -418,15 +421,17 @@ def main():
     listed = [name for _, _, groups in ROWS for group in groups for name in group] + [BESIDE]
     if sorted(listed) != sorted(devices):
         raise ValueError(f"the rows list {sorted(listed)} but vco_v2i has {sorted(devices)}")
-    for _, kind, groups in ((None, row[0], row[2]) for row in ROWS):
-        for group in groups:
-            for name in group:
-                device = devices[name]
-                expected = RAILS[kind]
-                if isinstance(device, Mos) and (device.kind != kind or device.body != expected):
-                    raise ValueError(f"{name}: a {device.kind} with body {device.body} in a {kind} row")
-    if devices[BESIDE].body != "vss":
-        raise ValueError(f"{BESIDE}: its body must be vss")
+    if [(kind, side) for kind, side, _ in ROWS] != [("pmos", "top"), ("pmos", "bottom"), ("nmos", "bottom"), ("nmos", "top")]:
+        raise ValueError("the rows must be two PMOS rows above two NMOS rows, each pair with its rails outside")
+    for kind, _, groups in ROWS:
+        for name in (name for group in groups for name in group):
+            device = devices[name]
+            if isinstance(device, Mos) and (device.kind != kind or device.body != RAILS[kind]):
+                raise ValueError(f"{name}: a {device.kind} with body {device.body} in a {kind} row")
+            if isinstance(device, Resistor) and (kind != "nmos" or device.body != "vss"):
+                raise ValueError(f"{name}: an rppd must stand in an NMOS row with its body at vss")
+    if devices[BESIDE].body != "vss" or "vss" in devices[BESIDE].ends:
+        raise ValueError(f"{BESIDE}: the resistor beside the rows needs its body at vss and neither end on vss")
 
     layout = pya.Layout()
     layout.dbu = 0.001
@@ -458,14 +463,14 @@ def main():
     upper["gate_edge"] = kit.snap(middle_bar + BAR + RAIL_CLEARANCE + upper["height"])
     ring_top = kit.snap(upper["gate_edge"] + RAIL_CLEARANCE)
     well_bottom = kit.snap(ring_top + BAR + WELL_CLEARANCE)
-    low_tie = kit.snap(well_bottom + 0.31)
+    low_tie = kit.snap(well_bottom + WELL_ENCLOSURE)
     second, first = rows[1], rows[0]
     second["rail_y"] = low_tie + TIE_HEIGHT
     second["gate_edge"] = kit.snap(low_tie + TIE_HEIGHT + RAIL_CLEARANCE + second["height"])
     first["gate_edge"] = kit.snap(second["gate_edge"] + FACING_GAP)
     high_tie = kit.snap(first["gate_edge"] + first["height"] + RAIL_CLEARANCE)
     first["rail_y"] = high_tie
-    well_top = kit.snap(high_tie + TIE_HEIGHT + 0.31)
+    well_top = kit.snap(high_tie + TIE_HEIGHT + WELL_ENCLOSURE)
 
     # draw the groups
     print("drawing the device groups")
@@ -478,12 +483,12 @@ def main():
 
     # draw the precharge resistor in segments beside the NMOS rows
     resistor = devices[BESIDE]
-    room = ring_top - BAR - 2 * RAIL_CLEARANCE - 1.22
+    room = ring_top - BAR - 2 * RAIL_CLEARANCE - 2 * RESISTOR_END
     segments = next(count for count in range(1, 64)
                     if resistor.length / count <= room and abs(kit.snap(resistor.length / count) * count - resistor.length) < 1e-6)
     nmos_width = max(lower["width"], upper["width"])
     resistor_x = kit.snap(nmos_width + RAIL_CLEARANCE / 2 + BAR + RAIL_CLEARANCE)
-    resistor_y = kit.snap(BAR + RAIL_CLEARANCE + 0.61)
+    resistor_y = kit.snap(BAR + RAIL_CLEARANCE + RESISTOR_END)
     first_head, last_head = kit_resistor(top, resistor, resistor_x, resistor_y, segments)
     print(f"  {BESIDE}: {segments} segments of {resistor.length / segments:g} um")
     pins = [unit_pin for row in rows for unit in row["units"] for unit_pin in unit.pins]
@@ -502,7 +507,7 @@ def main():
 
     # draw the well and its ties
     pmos_width = max(first["width"], second["width"])
-    kit.box(top, "NWell", -0.6, well_bottom, pmos_width + 0.6, well_top)
+    kit.box(top, "NWell", -0.3 - WELL_ENCLOSURE, well_bottom, pmos_width + 0.3 + WELL_ENCLOSURE, well_top)
     for tie_y in (low_tie, high_tie):
         kit.well_tie(top, -0.3, tie_y, pmos_width + 0.6)
         pins.append(Pin("vdd", "Metal1", tie_y + TIE_HEIGHT / 2, 0.0, pmos_width, "well tie"))
@@ -510,11 +515,12 @@ def main():
     # route every net on lanes and tracks
     print("routing")
     ports = subckt["ports"]
-    routed = [pin for pin in pins if pin.net != "vss"]
-    tracks = assign_tracks(routed, ports)
-    assign_lanes(routed, tracks)
-    spans = draw_routes(top, routed, tracks)
-    print(f"  {len(routed)} lanes on {len(tracks)} tracks")
+    if any(pin.net == "vss" for pin in pins):
+        raise ValueError("a vss pin off the substrate ring has no route")
+    tracks = assign_tracks(pins, ports)
+    assign_lanes(pins, tracks)
+    spans = draw_routes(top, pins, tracks)
+    print(f"  {len(pins)} lanes on {len(tracks)} tracks")
 
     # label the ports
     for port in ports:
