@@ -23,16 +23,16 @@ XM9 vmid hold gate vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p pd=2.68u as=0.34p
 XM10 vmid holdb gate vdd sg13_lv_pmos w=6u l=0.5u ng=2 ad=1.02p pd=6.68u as=2.04p ps=13.36u $ L 0.5u passes 0.6 V at ss_cold
 
 * converter device
-XM11 vbp gate source vss sg13_lv_nmos w=9u l=1u ng=2 ad=1.53p pd=9.68u as=3.06p ps=19.36u $ nearly square law; L 1u for the widest ratio of G(1.0 V, slow) to G(0.6 V, ff_hot)
+XM11 vbp gate source vss sg13_lv_nmos w=6.8u l=1u ng=2 ad=1.156p pd=7.48u as=2.312p ps=14.96u $ nearly square law; L 1u for the widest ratio of G(1.0 V, slow) to G(0.6 V, ff_hot)
 XR1 source vss vss rppd w=2u l=1u b=0 $ light degeneration, 130 ohm
 
 * load and mirror diode
 * The band DAC sinks into this diode too, so vbp is the current-summing node.
-XM12 vbp vbp vdd vdd sg13_lv_pmos w=72u l=0.3u ng=12 ad=12.24p pd=76.08u as=14.28p ps=88.76u $ WL 21.6 um2 for matching, L of the ring loads at vbp
+XM12 vbp vbp vdd vdd sg13_lv_pmos w=54u l=0.3u ng=9 ad=10.2p pd=63.4u as=10.2p ps=63.4u $ WL 16.2 um2 for matching; the ring loads share its L and 6 um finger
 
 * tail bias
-* This copy is 5.6 um2, under the 15 um2 of the other bias mirrors, because a larger copy at the diode's L costs its current in vbn bias power.
-XM13 vbn vbp vdd vdd sg13_lv_pmos w=18.6u l=0.3u ng=4 ad=3.162p pd=19.96u as=4.743p ps=29.94u $ 0.26 of the diode current, so that both tails of a stage take 0.7 of it
+* This copy is 5.4 um2, under the 15 um2 of the other bias mirrors, because a larger copy at the diode's L costs its current in vbn bias power.
+XM13 vbn vbp vdd vdd sg13_lv_pmos w=18u l=0.3u ng=3 ad=4.08p pd=25.36u as=4.08p ps=25.36u $ a third of the diode, so that both tails of a stage take 0.9 of it
 XM14 vbn vbn vss vss sg13_lv_nmos w=40u l=0.5u ng=8 ad=6.8p pd=42.72u as=8.5p ps=53.4u $ WL 20 um2 for matching, L of the tails
 
 * ring cascode switch

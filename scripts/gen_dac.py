@@ -67,11 +67,11 @@ def netlist(base_current, lsb_current, finger_current):
         "* Feed the stack from the reference, not from vbp, because a feed that copies the band current has a stable",
         "* state with no current at all. Two stacked diodes put vcasd near two thresholds, about 0.86 V at tt and near",
         "* the supply at the slow corners.",
-        mos("XMF", "feed", "iref", "vss", "nmos", grain_width, GRAIN_LENGTH, 2 * reference, "20 uA, twice the reference"),
+        mos("XMF", "feed", "iref", "vss", "nmos", grain_width, GRAIN_LENGTH, reference, "10 uA, a copy of the reference"),
         mos("XMPA", "feed", "feed", "vdd", "pmos", 4.0, 1.0, 2, "L 1u against drain-induced shift of the copy", "vdd"),
         mos("XMPB", "vcasd", "feed", "vdd", "pmos", 4.0, 1.0, 2, "", "vdd"),
-        mos("XMK1", "vcasd", "vcasd", "stack", "nmos", 3.0, 0.5, 1),
-        mos("XMK2", "stack", "stack", "vss", "nmos", 3.0, 0.5, 1),
+        mos("XMK1", "vcasd", "vcasd", "stack", "nmos", 1.5, 0.5, 1),
+        mos("XMK2", "stack", "stack", "vss", "nmos", 1.5, 0.5, 1),
         mos("XMCAP", "vss", "vcasd", "vss", "nmos", 10.0, 5.0, 2, "about 1 pF, so that the ring's vcas line takes its charge at enable"),
         "",
         f"* reference diode, {reference} fingers of {finger_current:.4g} uA",
@@ -94,9 +94,9 @@ def netlist(base_current, lsb_current, finger_current):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--base", type=float, default=90.0, help="I_b in uA")
-    parser.add_argument("--lsb", type=float, default=17.5, help="I_lsb in uA")
-    parser.add_argument("--finger", type=float, default=2.5, help="current of one finger in uA")
+    parser.add_argument("--base", type=float, default=200 / 3, help="I_b in uA")
+    parser.add_argument("--lsb", type=float, default=40 / 3, help="I_lsb in uA")
+    parser.add_argument("--finger", type=float, default=10 / 3, help="current of one finger in uA")
     parser.add_argument("--output", type=Path,
                         default=Path(__file__).resolve().parent.parent / "circuit" / "vco_dac.sp")
     parser.add_argument("--check", action="store_true", help="compare with the output file and write nothing")

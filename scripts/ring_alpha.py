@@ -8,7 +8,8 @@ import spice_run
 
 BENCH = spice_run.REPO / "bench" / "characterise" / "ring_alpha.sp"
 MEASURES = ["fring", "iring", "ibias", "vout_max", "vout_min", "vbp_avg", "vbn_avg", "vtail_min", "vtail_avg", "vswitch_max"]
-CURRENTS_UA = [100, 140, 200, 280, 400, 560, 800, 1100]
+CURRENTS_UA = [120, 200, 300, 450, 650, 900, 1100]
+OUTPUTS_MHZ = [500, 750, 1000, 1050]
 TARGET_RING_HZ = 1.5e9
 
 
@@ -59,13 +60,12 @@ def main():
                   f" {-r['iring'] * 1e6:10.0f} {r['vout_min']:9.3f} {r['vbp_avg']:.3f} {r['vbn_avg']:.3f}"
                   f" {r['vtail_min']:9.3f} {r['cpu_s']:6.1f}")
 
-    # fit alpha at 750 MHz out
-    print("\ncorner   alpha  I_750MHz_uA  I_1050MHz_uA")
+    # fit alpha at 750 MHz out and interpolate the plan's currents
+    print("\ncorner   alpha " + " ".join(f"I_{output}MHz_uA" for output in OUTPUTS_MHZ))
     for corner in args.corners:
         points = [(current, results[(corner, current)]["fring"]) for current in args.currents]
         alpha = alpha_near(points, TARGET_RING_HZ)
-        print(f"{corner:8s} {alpha:5.2f} {current_for(points, TARGET_RING_HZ):12.1f}"
-              f" {current_for(points, 2.1e9):13.1f}")
+        print(f"{corner:8s} {alpha:5.2f} " + " ".join(f"{current_for(points, 2e6 * output):13.1f}" for output in OUTPUTS_MHZ))
 
 
 if __name__ == "__main__":

@@ -24,7 +24,7 @@ Vaway away 0 0.6
 XD 0 0 0 0 0 iref away vcasd vdd 0 vco_dac
 
 XV vctrl vmid hold en vbp vbn vcas vcasd enb vdd 0 vco_v2i
-XS inp inn inn inp outp outn vbp vbn en vdd 0 vco_stage
+XS inp inn inn inp outp outn vbp vbn vcas vdd 0 vco_stage
 
 .save v(vbn) v(vbp) @n.xs.xm9.nsg13_lv_nmos[ids] @n.xv.xm11.nsg13_lv_nmos[ids]
 .dc Vctrl 0.55 0.65 0.05

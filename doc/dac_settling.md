@@ -8,6 +8,8 @@ The calibration run at tt (bench calibration of the CI run of `signoff run signo
 
 The gate node of the DAC units (iref) has a high impedance and a large capacitance. The reference diode carries only the 10 uA of iref, so its transconductance is about 0.2 mS, and the 39 units of 9 um by 2 um and the bench's 1 pF put about 6 pF on the node, a time constant near 30 to 60 ns. When a unit is switched, its drain jumps by about 0.4 V between vss and vbp, and its gate-drain overlap kicks the shared gate, which then recovers with that time constant. A run of the bench fixture at tt with bit 3 switched on at 100 ns (code 16 to 24, experiment deck under /tmp, not kept) shows it: iref steps up by 10 mV and recovers with a time constant near 50 ns, and the output reads 998 MHz 10 ns after the step, 964 MHz at 80 ns and 954 MHz at 180 ns. At the start of calibration the logic's outputs move from 0 to code 16, which gives the same kick.
 
-## Status
+## Fix
 
-Not fixed in this version. The calibration still lands within 1.1% of 750 MHz at the four corners and within 1.9% with a 1 nF loop filter at tt, because the trials nearest the target move by a smaller code step and settle closer. The fix must keep each unit's drain still while it is switched, without steering the unused current to vdd, which would add up to 0.56 mW against the 3 mW power limit. Two ways are open: a unity-gain buffer that drives the unit gates from the reference diode, or a cascode between each unit and its switch with a weak keep-alive current, so that the unit drain stays at a fixed voltage. The item stands in signoff/pending as dac_reference_settling.
+The shared DAC cascode of the design note on supply pushing holds the switched side of every unit at the common node, about 0.3 to 0.38 V, instead of at vbp (0.5 to 0.9 V). A unit's drain now moves by less than half as much when it is switched, and the kicks of the units that turn off and on in one step cancel more closely. A copied-up reference that tripled the transconductance on the unit gates was tried first and dropped, because its PMOS mirror doubled the supply pushing of the band current.
+
+The own row trial_settling holds it: the bench bench/dac_step.sp steps the code from 15 to 16 (every bit changes) and compares the frequency over 8 periods from 40 ns after the step, when a count window opens, with the frequency 320 ns after it. On the schematic (`signoff sim signoff/vco.toml dac_step --corner tt,ss_cold`), the error is 0.39% at tt and 0.34% at ss_cold, against 0.5%.

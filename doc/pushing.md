@@ -24,6 +24,14 @@ Each was run as the whole pushing bench at tt on a copy of the circuits.
 
 None meets the limit, and the best (0.67 %/%) costs four times the tail and DAC area for a tenth of the figure, so the first cut keeps its sizes and the row stays on the pending list with the measured 0.77 %/%.
 
-## Next step
+## Second round of attempts
 
-The tails need drain voltage that does not follow vdd. The plan is to turn each tail switch into a cascode: its gate goes to a bias that tracks a replica of the switch and tail (on while en is high, pulled to vss while it is low) instead of to en itself, which also removes the effect of vddd on the switch drop. The converter and DAC need the same at vbp, which first needs more headroom at the slow corners; both wait for the load rework named in the frequency plan.
+The tails' drain voltage had to stop following vdd, and the band current had to stop following vbp. Each attempt below was run as the whole pushing bench at tt (`signoff sim signoff/vco.toml pushing --corner tt`, schematic) unless it says otherwise.
+
+| Attempt | Change | Pushing (%/%) | Side effect |
+|---|---|---|---|
+| 4 | Tail switches turned into cascodes with a gate bias from two stacked NMOS diodes, and the DAC reference copied up three times to speed the unit gates | 0.66 | The ring alone fell from 0.41 to 0.18 %/% at a forced 450 uA, but the PMOS copy of the reference raised the DAC current by 8% over the step. Not taken. |
+| 5 | Attempt 4 without the copied-up reference, and one shared NMOS cascode between the DAC units and vbp, gate at the same bias | 0.29 | The band current now rises 2% over the step (was 4%). Taken. |
+| 5, final sizes | I_lsb 17.5 uA and converter 9 um by 1 um (design note on the band top) | 0.31 | Code 16 runs at 801 MHz at tt. |
+
+The cascode bias vcasd is about 0.86 V at tt, so the cascodes leave the tails about 0.2 V of drain voltage there. At the slow corners it rises to 0.92 to 0.97 V, near the supply, and the cascodes only pass the current, which keeps the band top (design note on the band top). The bias is fed from the reference current, and the design note on the cascode bias says why.
