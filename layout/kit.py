@@ -18,7 +18,7 @@ LABEL_PURPOSE = 25
 
 # rules in um
 CONT, CONT_SPACE, CONT_ENCLOSURE = 0.16, 0.18, 0.07
-VIA, VIA_SPACE = 0.19, 0.22
+VIA = 0.19
 ENDCAP = 0.05
 SIDE = {"Metal1": 0.01, "Metal2": 0.005, "Metal3": 0.005, "Metal4": 0.005, "Metal5": 0.005}
 MIN_WIDTH = {"Metal1": 0.16, "Metal2": 0.2, "Metal3": 0.2, "Metal4": 0.2, "Metal5": 0.2}
@@ -33,6 +33,11 @@ def snap(value):
 
 def dbu(value):
     return int(round(value * 1000))
+
+
+def microns(value):
+    """A length in um as the kit's PCells take it, such as '2u'."""
+    return f"{snap(value):.3f}".rstrip("0").rstrip(".") + "u"
 
 
 def layer(layout, name, purpose=None):
@@ -130,7 +135,7 @@ def shapes_of(variant, name):
 def finger(cell, kind, width, length, x, y):
     """One gate of an nmos or pmos PCell (ng=1). Returns the columns' centres and the gate's x range, all in um.
     Fingers placed a column pitch apart share their end column, whose shapes then coincide."""
-    variant = device(cell, kind, {"w": f"{width:g}u", "l": f"{length:g}u", "ng": 1}, x, y)
+    variant = device(cell, kind, {"w": microns(width), "l": microns(length), "ng": "1"}, x, y)
     columns = sorted(shapes_of(variant, "Metal1"))
     gate = shapes_of(variant, "GatPoly")[0]
     return {"columns": [x + (left + right) / 2 for left, _, right, _ in (columns[0], columns[-1])],
@@ -141,10 +146,16 @@ def substrate_ring(cell, x1, y1, x2, y2, width=0.5):
     """A closed p+ substrate-tie ring whose outer edge is the given box, with one row of contacts along each side.
     The corners carry no contacts, so rings that share a side can overlap."""
     sides = [(x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2), (x1, y1, x1 + width, y2), (x2 - width, y1, x2, y2)]
+
+    # draw the tie layers
+    # Substrate (40/0) covers the Activ as in the kit's ptap1, because Magic extracts p+ Activ without it as
+    # diffusion, not as a tie.
     for left, bottom, right, top in sides:
         for name in ("Activ", "Substrate", "Metal1"):
             box(cell, name, left, bottom, right, top)
         box(cell, "pSD", left - PSD_ENCLOSURE, bottom - PSD_ENCLOSURE, right + PSD_ENCLOSURE, top + PSD_ENCLOSURE)
+
+    # place contacts along each side
     pitch, clear = CONT + CONT_SPACE + 0.02, width + CONT_SPACE
     for left, bottom, right, top in sides:
         horizontal = right - left > top - bottom
@@ -161,7 +172,7 @@ def substrate_ring(cell, x1, y1, x2, y2, width=0.5):
 def well_tie(cell, x, y, length):
     """An ntap1 strip of the given length and 1 um high, its Activ's lower left corner at (x, y).
     Its height is 1 um because a narrower ntap1 breaks the nBuLay width rule."""
-    return device(cell, "ntap1", {"w": f"{snap(length):g}u", "l": "1u"}, x, y)
+    return device(cell, "ntap1", {"w": microns(length), "l": "1u"}, x, y)
 
 
 def read_subckt(path, name):

@@ -345,7 +345,7 @@ def draw_row(bay, plan, shape, y0):
             raise ValueError(f"row {' '.join(plan['names'])}: {net} has one column and no lane")
         kit.box(cell, "Metal2", min(xs) - 0.15, y - STRAP_WIDTH / 2, max(xs) + 0.15, y + STRAP_WIDTH / 2)
 
-    bay.rows.append({"names": plan["names"], "kind": kind, "y0": y0, "width": width})
+    bay.rows.append({"names": plan["names"], "y0": y0, "width": width})
 
 
 def paired(net, nets):
@@ -510,8 +510,10 @@ def main():
                 ends.setdefault(net, []).append(-start.width + start.lanes[net])
     # Interleave the tracks two pairs at a time (ap bp an bn), so that the two nets of a pair lie 3.2 um apart and
     # their lanes reach them over nearly equal lengths. The shortest pair goes last, alone, at the top.
-    stems = sorted({net[:-1] for net in ends if len(ends[net]) > 1},
-                   key=lambda stem: -max(max(ends[stem + "p"]) - min(ends[stem + "p"]), max(ends[stem + "n"]) - min(ends[stem + "n"])))
+    def span(stem):
+        return max(max(ends[stem + end]) - min(ends[stem + end]) for end in "pn")
+
+    stems = sorted({net[:-1] for net in ends if len(ends[net]) > 1}, key=lambda stem: (-span(stem), stem))
     order = []
     for index in range(0, len(stems), 2):
         group = stems[index:index + 2]
@@ -551,13 +553,15 @@ def main():
         width = start.width if edge == left else pitch
         kit.substrate_ring(top, edge - BAR / 2, 0, edge + width + BAR / 2, mesh_top, BAR)
 
+    # extend the global lines over the start bay
+    for net, y in stage.global_lines.items():
+        kit.box(top, "Metal2", left - BAR / 2, y - GLOBAL_WIDTH / 2, 0, y + GLOBAL_WIDTH / 2)
+
     # draw the well and its tie
     kit.box(top, "NWell", -0.3, stage.nwell_bottom, right + 0.3, stage.height)
     kit.well_tie(top, 0.2, stage.tie_bottom, right - 0.4)
 
-    # extend global lines to the left edge and label the ports
-    for net, y in stage.global_lines.items():
-        kit.box(top, "Metal2", left - BAR / 2, y - GLOBAL_WIDTH / 2, 0, y + GLOBAL_WIDTH / 2)
+    # label the ports
     labels = {}
     for net, y in stage.global_lines.items():
         labels[net] = ("Metal2", left, y)
