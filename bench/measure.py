@@ -145,8 +145,8 @@ def band_ends(waves):
 
 
 def bands(waves):
-    top, duty_top = output_figures(waves, "v(fout_top)")
-    bottom, duty_bottom = output_figures(waves, "v(fout_bottom)")
+    top, duty_top = output_figures(waves, "v(fout_top)", periods=LOW_BAND_PERIODS)
+    bottom, duty_bottom = output_figures(waves, "v(fout_bottom)", periods=LOW_BAND_PERIODS)
     say("f_top_mhz", top)
     say("f_next_bottom_mhz", bottom)
     say("overlap_pct", 100 * (top / bottom - 1))

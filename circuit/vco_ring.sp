@@ -15,17 +15,4 @@ X4 n3p n3n n2n n2p outp outn vbp vbn vcas vdd vss vco_stage
 XM1 n0p enb vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p pd=2.68u as=0.34p ps=2.68u $ weak, unbalances the stopped ring by tens of mV
 XM2 n0n vss vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p pd=2.68u as=0.34p ps=2.68u $ off, matches the junction load
 
-* wire loads
-* These are wire estimates for the folded row 0 4 1 3 2, at 1.8 fF a pitch of main plus skew wire.
-C0P n0p vss 11f
-C0N n0n vss 11f
-C1P n1p vss 5.5f
-C1N n1n vss 5.5f
-C2P n2p vss 7f
-C2N n2n vss 7f
-C3P n3p vss 9f
-C3N n3n vss 9f
-C4P outp vss 4f
-C4N outn vss 4f
-
 .ends vco_ring

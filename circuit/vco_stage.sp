@@ -16,7 +16,7 @@ XM4 outn skn sws vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p pd=4.68u as=1.36p p
 * and the diode load the rest, so the stage keeps its gain in weak inversion and the ring runs down to the lowest band.
 * Their density sets vbp, and so the headroom of the DAC and converter under it at the band top of the slow corners.
 XM5 outp outp vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6 ad=2.04p pd=14.04u as=2.72p ps=18.72u $ short, for a low swing at the band top
-XM6 outp vbp vdd vdd sg13_lv_pmos w=24u l=0.3u ng=4 ad=4.08p pd=25.36u as=6.12p ps=38.04u $ four ninths of the vbp diode, same L and finger; vbp 0.34 V at the slow band top
+XM6 outp vbp vdd vdd sg13_lv_pmos w=24u l=0.3u ng=4 ad=4.08p pd=25.36u as=6.12p ps=38.04u $ four ninths of the vbp diode at its L; vbp 0.34 V at the slow band top
 XM7 outn outn vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6 ad=2.04p pd=14.04u as=2.72p ps=18.72u $ as XM5
 XM8 outn vbp vdd vdd sg13_lv_pmos w=24u l=0.3u ng=4 ad=4.08p pd=25.36u as=6.12p ps=38.04u $ as XM6
 

@@ -4,7 +4,9 @@ Design review of the plan
 The plan was read against the specification before any circuit was drawn. The findings R1 to R12 are
 estimates from the kit's model and Liberty files, and the plan was changed as the table says. Each finding
 names the test or run that covers it. A second reading of the plan added C1 and C2, which were then run on
-the circuit.
+the circuit. The first whole circuit was then rerun and read (V1 to V7), the changed plan was read once more
+(W1 to W5), and the rework of the bias and stage topology was read by one reviewer given only the
+specification and the changed plan (N1 to N4).
 
 .. list-table::
    :header-rows: 1
@@ -106,6 +108,94 @@ the circuit.
      - moderate
      - vddd steps together with vdd in the pushing bench, with code and control held.
      - pushing at tt.
+   * - V1
+     - At ff, 1.32 V, 85 C the lowest band at 0.2 V ran at 579.7 MHz against at most 500 MHz, and
+       calibration landed on band 0 with no band below it. 750 MHz needed 265 uA of mirror current there.
+     - serious
+     - ff_hot is a fifth sign-off corner. The cascodes in place of the tail switches slow the ff corners at
+       low current, so 750 MHz needs 374 uA at ff_hot, and I_b is 66.7 uA.
+     - band_ends and calibration at ff_hot.
+   * - V2
+     - The band top missed at ss_hot and ss_cold (907.9 and 913.5 MHz), because vbp fell to 0.12 to
+       0.15 V at the band-top current and the DAC and converter left saturation.
+     - serious
+     - Loads and vbp diode at half the density (L 0.3 um, 6 um fingers), I_lsb and the converter resized.
+       The attempts are in the design note on the band top.
+     - band_high at ss_hot and ss_cold.
+   * - V3
+     - Supply pushing was 0.77 %/% at tt, because the tail drains and the DAC and converter drains followed
+       vdd.
+     - serious
+     - Cascodes in place of the tail switches and one shared DAC cascode, gate vcasd from a stack fed by
+       the reference (design note on supply pushing).
+     - pushing at tt.
+   * - V4
+     - The DAC gate node settled with a time constant near 50 ns after a code change, so a trial was
+       counted up to 5% from its settled frequency.
+     - moderate
+     - The shared DAC cascode halves the drain step of a switched unit (design note on slow settling after a
+       band change).
+     - The own row trial_settling, code 15 to 16, at tt and ss_cold.
+   * - V5
+     - The characterisation scripts read a start file from a folder that no project file made, and kept a
+       second corner table.
+     - moderate
+     - One runner writes its own start file in each run folder and reads the corners from the limits file.
+     - ``make plan`` on a clean clone.
+   * - V6
+     - CI took 120 CPU-minutes with four corners, with the longest run last.
+     - moderate
+     - The calibration bench is first in the configuration, the bands runs measure 4 periods in 28 ns at a
+       20 ps step (checked at ss_cold against 10 ps: within 0.6%), and band_ends runs 32 ns.
+     - The CPU-minutes of the whole CI run.
+   * - V7
+     - A discharged 1 nF loop filter reaches only about 6% of vmid by the time hold falls.
+     - minor
+     - Stated in the datasheet.
+     - The own row cal_loop_filter.
+   * - W1
+     - With five corners the converter must add G(1.0 V, slow) - G(0.6 V, ff_hot) of at least 156 uA,
+       saturated at the band-top current.
+     - serious
+     - The cascodes lowered the corner spread of the current for 750 MHz from 2.1 to 1.65, which narrows
+       the span; the converter is 6.8 um by 1 um, and its figures are in the frequency plan.
+     - band_high at ss_hot and ss_cold, calibration at ff_hot.
+   * - W4
+     - One power law of f against I misses by about 2.6% at the span's ends.
+     - serious
+     - The model's law is left to the model's own work; the ring tables of the frequency plan bracket the
+       span.
+     - model_agreement (pending).
+   * - W5
+     - The planned model fault stops the ring at most points, and a crash is no catch.
+     - serious
+     - A fault that moves the model's figure is chosen with the model.
+     - The model fault (pending).
+   * - N1
+     - At ss, -20 C, code 31 and 1.0 V the converter sized at 5.6 um by 1 um sits in triode under vbp of
+       0.34 V, and the top band lands between 880 and 960 MHz.
+     - serious
+     - I_lsb raised and the converter widened, after the whole circuit gave 922 MHz at ss_hot.
+     - band_high at ss_hot and ss_cold.
+   * - N2
+     - Supply current is a fixed multiple of the vbp diode current, about 5 times it, so 750 MHz at tt
+       costs 3.0 to 3.15 mW.
+     - serious
+     - The calibration run at tt gave 3.05 mW. The vbp diode, DAC and converter were scaled to three
+       quarters, with the loads at four ninths of the diode, and the cascode stack feed halved.
+     - power at tt.
+   * - N3
+     - With en already high while the supply and reference come up, the DAC unit gates (about 9 pF) charge
+       from 10 uA for 0.25 to 0.4 us before the ring can start.
+     - moderate
+     - The datasheet asks for en to rise at least 1 us after the supply and the reference are valid.
+     - Not run; listed in the pending list as power_up_enable.
+   * - N4
+     - With en low both ring outputs sit at vdd, so the buffer's output node has no defined level and the
+       restoring inverters can draw crowbar current.
+     - minor
+     - Not fixed yet.
+     - Listed in the pending list as standby_output_level.
 
 Not taken: counting over 32 reference periods to halve the count error, because the specification fixes 16
 periods and a target count of 60.

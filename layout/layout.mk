@@ -12,6 +12,8 @@ layout: $(GDS)
 
 # Draw one block from its script
 # IHP's PCells are run one at a time in KLayout's batch mode.
+build/gds/vco_ring.gds: circuit/vco_stage.sp
+
 build/gds/%.gds: layout/%.py layout/kit.py circuit/%.sp
 	mkdir -p $(@D)
 	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/$*.py -rd output=$@
