@@ -1,5 +1,6 @@
 # vco_v2i layout
 
+import bisect
 import os
 import statistics
 import sys
@@ -45,6 +46,7 @@ LANE_CLEARANCE = 0.3
 TRACK_WIDTH = 0.3
 TRACK_PITCH = 0.7
 SEGMENT_SPACING = 2.0
+MAX_SPARE = 12.0
 
 
 # netlist
@@ -364,24 +366,38 @@ def assign_tracks(pins, ports):
     return {net: value[0] for net, value in tracks.items()}
 
 
+class NoLane(ValueError):
+    pass
+
+
 def assign_lanes(pins, tracks):
-    """A vertical Metal3 lane for every pin, within its own span and clear of every lane that overlaps it in y."""
-    taken = []
-    for pin in sorted(pins, key=lambda p: p.high - p.low):
+    """A vertical Metal3 lane for every pin, within its own span and clear of every lane that overlaps it in y.
+    The pin with the fewest free places left goes first, the longer lane first among equals, and it takes the
+    place that blocks the fewest places of the lanes beside it."""
+    reach, free = {}, {}
+    for pin in pins:
         low, high = lane_extent(pin.y, tracks[pin.net])
-        bottom, top = low - LANE_CLEARANCE / 2, high + LANE_CLEARANCE / 2
+        reach[id(pin)] = (low - LANE_CLEARANCE / 2, high + LANE_CLEARANCE / 2)
+        places = {kit.snap(pin.low + step * 0.05) for step in range(int((pin.high - pin.low) / 0.05) + 1)}
+        free[id(pin)] = sorted(x for x in places if x <= pin.high + 1e-9)
+    pending = list(pins)
+    while pending:
+        pin = min(pending, key=lambda p: (len(free[id(p)]), reach[id(p)][0] - reach[id(p)][1]))
+        if not free[id(pin)]:
+            raise NoLane(f"no free lane for {pin.net} of {pin.owner}")
+        pending.remove(pin)
+        bottom, top = reach[id(pin)]
+        beside = [other for other in pending if reach[id(other)][0] < top and bottom < reach[id(other)][1]]
+
+        # take the least blocking place, nearest the middle among equals
+        def blocked(x):
+            return sum(bisect.bisect_right(free[id(other)], x + LANE_PITCH - 1e-9)
+                       - bisect.bisect_left(free[id(other)], x - LANE_PITCH + 1e-9) for other in beside)
+
         centre = (pin.low + pin.high) / 2
-        candidates = sorted({kit.snap(pin.low + step * 0.05) for step in range(int((pin.high - pin.low) / 0.05) + 1)},
-                            key=lambda x: abs(x - centre))
-        for x in candidates:
-            if x > pin.high + 1e-9:
-                continue
-            if all(abs(x - other) >= LANE_PITCH - 1e-9 or top <= under or over <= bottom for other, under, over in taken):
-                pin.x = x
-                taken.append((x, bottom, top))
-                break
-        else:
-            raise ValueError(f"no free lane for {pin.net} of {pin.owner}")
+        pin.x = min(free[id(pin)], key=lambda x: (blocked(x), abs(x - centre), x))
+        for other in beside:
+            free[id(other)] = [x for x in free[id(other)] if abs(x - pin.x) >= LANE_PITCH - 1e-9]
 
 
 def lane_extent(y, track_y):
@@ -412,42 +428,18 @@ def draw_routes(cell, pins, tracks):
 
 # block assembly
 
-def main():
-    output = globals().get("output") or os.path.join(ROOT, "build", "gds", "vco_v2i.gds")
-    path = os.path.join(ROOT, "circuit", "vco_v2i.sp")
-    print(f"reading {os.path.relpath(path, ROOT)}")
-    subckt = kit.read_subckt(path, "vco_v2i")
-    devices = read_devices(subckt)
-    listed = [name for _, _, groups in ROWS for group in groups for name in group] + [BESIDE]
-    if sorted(listed) != sorted(devices):
-        raise ValueError(f"the rows list {sorted(listed)} but vco_v2i has {sorted(devices)}")
-    if [(kind, side) for kind, side, _ in ROWS] != [("pmos", "top"), ("pmos", "bottom"), ("nmos", "bottom"), ("nmos", "top")]:
-        raise ValueError("the rows must be two PMOS rows above two NMOS rows, each pair with its rails outside")
-    for kind, _, groups in ROWS:
-        for name in (name for group in groups for name in group):
-            device = devices[name]
-            if isinstance(device, Mos) and (device.kind != kind or device.body != RAILS[kind]):
-                raise ValueError(f"{name}: a {device.kind} with body {device.body} in a {kind} row")
-            if isinstance(device, Resistor) and (kind != "nmos" or device.body != "vss"):
-                raise ValueError(f"{name}: an rppd must stand in an NMOS row with its body at vss")
-    if devices[BESIDE].body != "vss" or "vss" in devices[BESIDE].ends:
-        raise ValueError(f"{BESIDE}: the resistor beside the rows needs its body at vss and neither end on vss")
-
-    layout = pya.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("vco_v2i")
-
+def draw_block(top, devices, ports, spare):
     # plan the groups
     print("planning the device groups")
     rows = []
     for kind, rail_side, groups in ROWS:
-        units = [Unit(layout, group, devices, kind, rail_side) for group in groups]
+        units = [Unit(top.layout(), group, devices, kind, rail_side) for group in groups]
         rows.append({"kind": kind, "rail_side": rail_side, "units": units,
                      "height": max(unit.height for unit in units),
                      "width": sum(unit.width for unit in units) + UNIT_GAP * (len(units) - 1)})
 
     # widen the groups of the narrower rows, to give their lanes room
-    block_width = max(row["width"] for row in rows)
+    block_width = max(row["width"] for row in rows) + spare
     for row in rows:
         extra = (block_width - row["width"]) / len(row["units"])
         for unit in row["units"]:
@@ -514,7 +506,6 @@ def main():
 
     # route every net on lanes and tracks
     print("routing")
-    ports = subckt["ports"]
     if any(pin.net == "vss" for pin in pins):
         raise ValueError("a vss pin off the substrate ring has no route")
     tracks = assign_tracks(pins, ports)
@@ -530,6 +521,51 @@ def main():
             kit.label(top, "Metal4", port, spans[port][0], tracks[port])
         else:
             raise ValueError(f"port {port} of vco_v2i has no metal to label")
+
+
+def main():
+    output = globals().get("output") or os.path.join(ROOT, "build", "gds", "vco_v2i.gds")
+    path = os.path.join(ROOT, "circuit", "vco_v2i.sp")
+    print(f"reading {os.path.relpath(path, ROOT)}")
+    subckt = kit.read_subckt(path, "vco_v2i")
+    devices = read_devices(subckt)
+    listed = [name for _, _, groups in ROWS for group in groups for name in group] + [BESIDE]
+    if sorted(listed) != sorted(devices):
+        raise ValueError(f"the rows list {sorted(listed)} but vco_v2i has {sorted(devices)}")
+    if [(kind, side) for kind, side, _ in ROWS] != [("pmos", "top"), ("pmos", "bottom"), ("nmos", "bottom"), ("nmos", "top")]:
+        raise ValueError("the rows must be two PMOS rows above two NMOS rows, each pair with its rails outside")
+    for kind, _, groups in ROWS:
+        for name in (name for group in groups for name in group):
+            device = devices[name]
+            if isinstance(device, Mos) and (device.kind != kind or device.body != RAILS[kind]):
+                raise ValueError(f"{name}: a {device.kind} with body {device.body} in a {kind} row")
+            if isinstance(device, Resistor) and (kind != "nmos" or device.body != "vss"):
+                raise ValueError(f"{name}: an rppd must stand in an NMOS row with its body at vss")
+    if devices[BESIDE].body != "vss" or "vss" in devices[BESIDE].ends:
+        raise ValueError(f"{BESIDE}: the resistor beside the rows needs its body at vss and neither end on vss")
+
+    layout = pya.Layout()
+    layout.dbu = 0.001
+
+    # draw the block, wider each time its lanes do not fit
+    # Every try draws into the same layout, because kit.device keeps its PCell variants by the layout's id.
+    spare = 0.0
+    while True:
+        top = layout.create_cell("vco_v2i")
+        try:
+            draw_block(top, devices, subckt["ports"], spare)
+            break
+        except NoLane as error:
+            if spare >= MAX_SPARE:
+                raise
+            spare = kit.snap(spare + LANE_PITCH)
+            print(f"  {error}, so the rows are redrawn {spare:g} um wider")
+            layout.delete_cell(top.cell_index())
+
+    # drop the cells of the failed tries
+    for cell in layout.top_cells():
+        if cell.cell_index() != top.cell_index():
+            layout.prune_cell(cell.cell_index(), -1)
 
     box = top.dbbox()
     print(f"vco_v2i {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2")
