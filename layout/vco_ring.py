@@ -29,9 +29,13 @@ STRAP_WIDTH = 0.26
 LANE_WIDTH = 0.26
 LANE_PITCH = 0.9
 GLOBAL_WIDTH = 0.3
+TRACK_METAL = "Metal5"
 TRACK_WIDTH = 0.3
 TRACK_PITCH = 1.6
 POLY_PAD = 0.3
+# Output drain columns keep only this much Metal1 around their strap, to cut their sidewall capacitance.
+OUTPUT_COLUMN = 1.2
+PIN_PURPOSE = 2
 
 
 class Mos:
@@ -167,6 +171,8 @@ class Bay:
         self.devices, self.width, self.globals = devices, width, globals_
         self.lanes, self.lane_span, self.rows, self.global_lines = lanes, {}, [], {}
         self.vdd_lanes = vdd_lanes
+        self.outputs = {device.drain for device in devices.values()} & set(lanes)
+        self.trims = []
 
     def lane(self, net, y):
         low, high = self.lane_span.get(net, (y, y))
@@ -327,6 +333,9 @@ def draw_row(bay, plan, shape, y0):
         for cx in xs:
             kit.box(cell, "Metal1", cx - 0.105, y - 0.145, cx + 0.105, y + 0.145)
             via_cut(cell, "Via1", cx, y)
+            if net in bay.outputs and width > OUTPUT_COLUMN:
+                low = max(y0, min(y - OUTPUT_COLUMN / 2, y0 + width - OUTPUT_COLUMN))
+                bay.trims.append((cx, y0, width, low, low + OUTPUT_COLUMN))
         xs += [cx for cx, name in columns if name in paired(net, nets)]
         if net == rail and kind == "nmos":
             xs += [0.0, bay.width]
@@ -437,6 +446,33 @@ def build_bay(layout, name, devices, rows, globals_, ring_nets, width=None):
     return bay
 
 
+def trim_columns(bay):
+    """Cut the output drain columns down to their windows, with the contacts outside them."""
+    if not bay.trims:
+        return
+    cell, layout = bay.cell, bay.cell.layout()
+    cell.flatten(False)
+    cut = kit.layer(layout, "Cont")
+    removed = pya.Region()
+    for cx, y0, width, low, high in bay.trims:
+        for bottom, top in ((y0, low), (high, y0 + width)):
+            if top > bottom:
+                removed.insert(pya.Box(kit.dbu(cx - 0.08), kit.dbu(bottom), kit.dbu(cx + 0.08), kit.dbu(top)))
+    for metal in (kit.layer(layout, "Metal1"), kit.layer(layout, "Metal1", PIN_PURPOSE)):
+        kept = pya.Region(cell.shapes(metal)) - removed
+        cell.shapes(metal).clear()
+        cell.shapes(metal).insert(kept)
+    for cx, y0, width, low, high in bay.trims:
+        inside = pya.Box(kit.dbu(cx - 0.08), kit.dbu(y0), kit.dbu(cx + 0.08), kit.dbu(y0 + width))
+        window = pya.Box(kit.dbu(cx - 0.08), kit.dbu(low + 0.05), kit.dbu(cx + 0.08), kit.dbu(high - 0.05))
+        found = [shape for shape in cell.shapes(cut).each_overlapping(inside)]
+        gone = [shape for shape in found if (window & shape.bbox()) != shape.bbox()]
+        if len(gone) == len(found):
+            raise ValueError(f"{bay.cell.name}: no contact left in the column at x {cx}")
+        for shape in gone:
+            cell.shapes(cut).erase(shape)
+
+
 def finish_lanes(bay):
     for net, x in bay.lanes.items():
         if net not in bay.lane_span:
@@ -455,7 +491,7 @@ def drop(cell, x, span, y):
     if high - low < 0.3:
         low, high = (low + high) / 2 - 0.15, (low + high) / 2 + 0.15
     kit.box(cell, "Metal3", x - LANE_WIDTH / 2, low - 0.15, x + LANE_WIDTH / 2, high + 0.15)
-    via_cut(cell, "Via3", x, y)
+    kit.via(cell, "Metal3", TRACK_METAL, x, y, along="x")
 
 
 def main():
@@ -526,6 +562,8 @@ def main():
         raise ValueError(f"ring nets {sorted(ends)} do not come in p and n pairs")
 
     # draw the lanes of both bays
+    trim_columns(stage)
+    trim_columns(start)
     finish_lanes(stage)
     finish_lanes(start)
 
@@ -534,7 +572,7 @@ def main():
         top.insert(pya.CellInstArray(stage.cell.cell_index(), pya.Trans(kit.dbu(slot_x[stage_index]), 0)))
     top.insert(pya.CellInstArray(start.cell.cell_index(), pya.Trans(kit.dbu(-start.width), kit.dbu(start_shift))))
 
-    # run tracks on Metal4 and drop to the lanes
+    # run the tracks and drop to the lanes
     for stage_index, conn in enumerate(connections):
         for port in per_stage:
             drop(top, slot_x[stage_index] + stage.lanes[port], stage.lane_span[port], tracks[conn[port]])
@@ -544,7 +582,7 @@ def main():
             drop(top, -start.width + start.lanes[net], (low + start_shift, high + start_shift), tracks[net])
     for net, xs in ends.items():
         if net in tracks:
-            kit.box(top, "Metal4", min(xs) - 0.2, tracks[net] - TRACK_WIDTH / 2, max(xs) + 0.2, tracks[net] + TRACK_WIDTH / 2)
+            kit.box(top, TRACK_METAL, min(xs) - 0.2, tracks[net] - TRACK_WIDTH / 2, max(xs) + 0.2, tracks[net] + TRACK_WIDTH / 2)
 
     # draw the substrate mesh
     left, right = -start.width, len(ORDER) * pitch
@@ -569,7 +607,7 @@ def main():
     labels["vdd"] = ("Metal1", 1.0, stage.tie_bottom + 0.5)
     for net in ring_sub["ports"]:
         if net in tracks:
-            labels[net] = ("Metal4", min(ends[net]), tracks[net])
+            labels[net] = (TRACK_METAL, min(ends[net]), tracks[net])
     for net in start.lanes:
         if net in ring_sub["ports"] and net not in labels:
             labels[net] = ("Metal3", -start.width + start.lanes[net], start.lane_span[net][0] + start_shift)
@@ -578,6 +616,10 @@ def main():
             raise ValueError(f"port {port} of vco_ring has no metal to label")
         metal, x, y = labels[port]
         kit.label(top, metal, port, x, y)
+
+    # drop the device cells that the trimmed bays no longer use
+    for cell in [cell for cell in layout.top_cells() if cell.cell_index() != top.cell_index()]:
+        layout.delete_cell(cell.cell_index())
 
     box = top.dbbox()
     print(f"vco_ring {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2")
