@@ -30,11 +30,12 @@ LANE_WIDTH = 0.26
 LANE_PITCH = 0.9
 GLOBAL_WIDTH = 0.3
 TRACK_METAL = "Metal5"
-TRACK_WIDTH = 0.3
+TRACK_WIDTH = 0.2
 TRACK_PITCH = 1.6
 POLY_PAD = 0.3
 # Output drain columns keep only this much Metal1 around their strap, to cut their sidewall capacitance.
-OUTPUT_COLUMN = 1.2
+# It still holds two contacts on every finger width.
+OUTPUT_COLUMN = 0.8
 PIN_PURPOSE = 2
 
 
@@ -336,7 +337,8 @@ def draw_row(bay, plan, shape, y0):
             if net in bay.outputs and width > OUTPUT_COLUMN:
                 low = max(y0, min(y - OUTPUT_COLUMN / 2, y0 + width - OUTPUT_COLUMN))
                 bay.trims.append((cx, y0, width, low, low + OUTPUT_COLUMN))
-        xs += [cx for cx, name in columns if name in paired(net, nets)]
+        if net not in bay.outputs:
+            xs += [cx for cx, name in columns if name in paired(net, nets)]
         if net == rail and kind == "nmos":
             xs += [0.0, bay.width]
             for edge in (0.0, bay.width):
@@ -467,8 +469,8 @@ def trim_columns(bay):
         window = pya.Box(kit.dbu(cx - 0.08), kit.dbu(low + 0.05), kit.dbu(cx + 0.08), kit.dbu(high - 0.05))
         found = [shape for shape in cell.shapes(cut).each_overlapping(inside)]
         gone = [shape for shape in found if (window & shape.bbox()) != shape.bbox()]
-        if len(gone) == len(found):
-            raise ValueError(f"{bay.cell.name}: no contact left in the column at x {cx}")
+        if len(found) - len(gone) < 2:
+            raise ValueError(f"{bay.cell.name}: fewer than two contacts left in the column at x {cx}")
         for shape in gone:
             cell.shapes(cut).erase(shape)
 
