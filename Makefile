@@ -10,7 +10,7 @@ all: build
 -include rtl/rtl.mk
 -include layout/layout.mk
 
-build: rtl-cosim layout
+build: rtl-cosim layout extract
 
 # Generated netlists must match their generators
 generated:
@@ -32,13 +32,13 @@ calibrate: build
 	$(SIGNOFF) sim signoff/vco.toml calibration --corner tt
 
 # Reproduce the frequency plan's tables in build/plan
-plan:
+plan: extract
 	mkdir -p build/plan
-	$(PYTHON) scripts/ring_alpha.py --run-dir build/plan/ring --workers 4 | tee build/plan/ring.txt
-	for current in 100 400 650; do \
+	$(PYTHON) scripts/ring_alpha.py --run-dir build/plan/ring --workers 4 --ring build/merged/vco_ring.spice | tee build/plan/ring.txt
+	for current in 75 300 500; do \
 	  $(PYTHON) scripts/v2i_gain.py --run-dir build/plan/v2i_$$current --idac-ua $$current | tee build/plan/v2i_$$current.txt || exit 1; \
 	done
-	$(PYTHON) scripts/tail_mismatch.py --run-dir build/plan/mismatch --idac-ua 400 | tee build/plan/mismatch.txt
+	$(PYTHON) scripts/tail_mismatch.py --run-dir build/plan/mismatch --idac-ua 280 | tee build/plan/mismatch.txt
 
 # Run the whole-circuit benches at the crossings of the ranges and write doc/crossings.md
 crossings: build

@@ -18,7 +18,7 @@ xhigh fout_high en_high vdd vddd 0 vco_fixture code=31 vctl=1.0
 set wr_singlescale
 set wr_vecnames
 save v(fout_low) v(fout_high) v(vdd) v(xlow.vctrl) v(xhigh.vctrl)
-tran 10p 32n
+tran 10p 40n
 wrdata waves.txt v(fout_low) v(fout_high) v(vdd) v(xlow.vctrl) v(xhigh.vctrl)
 .endc
 .end

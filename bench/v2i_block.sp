@@ -13,7 +13,7 @@ Vmid mid_source 0 0.6
 Rmid mid_source vmid 500
 
 * band current from the DAC
-Iband vbp 0 360u
+Iband vbp 0 280u
 
 * cascode bias from the band DAC, its band current led to a held node
 Iref vdd iref 10u

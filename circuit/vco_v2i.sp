@@ -28,12 +28,12 @@ XR1 source vss vss rppd w=2u l=1u b=0 $ light degeneration, 130 ohm
 
 * load and mirror diode
 * The band DAC sinks into this diode too, so vbp is the current-summing node.
-XM12 vbp vbp vdd vdd sg13_lv_pmos w=54u l=0.3u ng=12 ad=9.18p pd=58.08u as=10.71p ps=67.76u $ WL 16.2 um2 for matching, L of the ring loads at vbp
+XM12 vbp vbp vdd vdd sg13_lv_pmos w=40.5u l=0.3u ng=12 ad=6.885p pd=44.58u as=8.033p ps=52.01u $ WL 12.2 um2, under the 15 um2 of the other mirrors, because it sets the density of the ring loads at its L
 
 * tail bias
 * This copy is 5.4 um2, under the 15 um2 of the other bias mirrors, because a larger copy at the diode's L costs its current in vbn bias power.
-XM13 vbn vbp vdd vdd sg13_lv_pmos w=18u l=0.3u ng=4 ad=3.06p pd=19.36u as=4.59p ps=29.04u $ a third of the diode in its finger, so that both tails of a stage take 0.9 of it
-XM14 vbn vbn vss vss sg13_lv_nmos w=40u l=0.5u ng=8 ad=6.8p pd=42.72u as=8.5p ps=53.4u $ WL 20 um2 for matching, L of the tails
+XM13 vbn vbp vdd vdd sg13_lv_pmos w=13.5u l=0.3u ng=4 ad=2.295p pd=14.86u as=3.443p ps=22.29u $ a third of the diode in its finger, so that both tails of a stage take 0.9 of it
+XM14 vbn vbn vss vss sg13_lv_nmos w=30u l=0.5u ng=6 ad=5.1p pd=32.04u as=6.8p ps=42.72u $ WL 15 um2, L of the tails
 
 * ring cascode switch
 * The DAC holds vcasd, with its gate capacitor, while en is low, so at enable the ring's vcas line takes its charge at once.

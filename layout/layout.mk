@@ -6,9 +6,20 @@ KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 DRAWN := vco_ring vco_v2i
 GDS := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: layout
+MERGED := $(DRAWN:%=build/merged/%.spice)
+
+.PHONY: layout extract
 
 layout: $(GDS)
+
+# Extract the drawn blocks and merge their fingers
+# The kit models a multi-finger device through ng, so parallel fingers are joined into one device with their
+# junction areas, and tied-off dummies, which carry no current, are dropped. Every capacitor stays.
+extract: $(MERGED)
+
+build/merged/%.spice: build/gds/%.gds scripts/merge_fingers.py
+	$(SIGNOFF) extract signoff/$*.toml $*
+	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice $@
 
 # Draw one block from its script
 # IHP's PCells are run one at a time in KLayout's batch mode.

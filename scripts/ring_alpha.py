@@ -8,7 +8,7 @@ import spice_run
 
 BENCH = spice_run.REPO / "bench" / "characterise" / "ring_alpha.sp"
 MEASURES = ["fring", "iring", "ibias", "vout_max", "vout_min", "vbp_avg", "vbn_avg", "vtail_min", "vtail_avg", "vswitch_max"]
-CURRENTS_UA = [120, 200, 300, 450, 650, 900, 1100]
+CURRENTS_UA = [90, 150, 220, 330, 480, 680, 850]
 OUTPUTS_MHZ = [500, 750, 1000, 1050]
 TARGET_RING_HZ = 1.5e9
 
@@ -38,15 +38,29 @@ def main():
     parser.add_argument("--corners", nargs="+", default=list(spice_run.CORNERS))
     parser.add_argument("--currents", nargs="+", type=float, default=CURRENTS_UA)
     parser.add_argument("--workers", type=int, default=2, help="ngspice runs at once, one thread each")
+    parser.add_argument("--ring", type=pathlib.Path, help="ring netlist in place of the schematic, such as the extracted one")
     args = parser.parse_args()
     args.run_dir.mkdir(parents=True, exist_ok=True)
+
+    # take the extracted ring where one is given
+    bench = BENCH
+    if args.ring:
+        if not args.ring.is_file():
+            raise SystemExit(f"error: no ring netlist {args.ring}")
+        text = BENCH.read_text()
+        schematic = ".include ../../circuit/vco_ring.sp"
+        if schematic not in text:
+            raise SystemExit(f"error: {BENCH.name} does not include the ring schematic")
+        body = text.replace(schematic, f".include {args.ring.resolve()}").replace("../../circuit/", f"{spice_run.REPO}/circuit/")
+        bench = args.run_dir / "ring_alpha_extracted.sp"
+        bench.write_text(body)
 
     # write one deck a point
     jobs = []
     for corner in args.corners:
         for current in args.currents:
             deck = args.run_dir / f"ring_alpha_{corner}_{current:g}u.sp"
-            spice_run.write_deck(deck, BENCH, corner, {"iforce": f"{current:g}u"})
+            spice_run.write_deck(deck, bench, corner, {"iforce": f"{current:g}u"})
             jobs.append(((corner, current), deck))
     print(f"running {len(jobs)} ring transients", flush=True)
     results = spice_run.run_all(jobs, MEASURES, args.workers)
