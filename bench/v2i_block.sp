@@ -26,7 +26,7 @@ XV vctrl vmid hold en vbp vbn vcas vcasd enb vdd 0 vco_v2i
 
 * tail copy of the vbn diode, drain held at 0.4 V
 Vtail tail 0 0.4
-XMT tail vbn 0 0 sg13_lv_nmos w=40u l=0.5u ng=8 ad=6.8p pd=42.72u as=8.5p ps=53.4u
+XMT tail vbn 0 0 sg13_lv_nmos w=30u l=0.5u ng=6 ad=5.1p pd=32.04u as=6.8p ps=42.72u
 
 .control
 op
