@@ -1,5 +1,7 @@
 # nappe-skew build and checks
 
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 PYTHON ?= /usr/bin/python3
 SIGNOFF ?= signoff
 

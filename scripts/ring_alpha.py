@@ -52,7 +52,8 @@ def main():
         if schematic not in text:
             raise SystemExit(f"error: {BENCH.name} does not include the ring schematic")
         body = text.replace(schematic, f".include {args.ring.resolve()}").replace("../../circuit/", f"{spice_run.REPO}/circuit/")
-        bench = args.run_dir / "ring_alpha_extracted.sp"
+        body = body.replace("xr.x4.", "xr.x4_")
+        bench = args.run_dir.resolve() / "ring_alpha_extracted.sp"
         bench.write_text(body)
 
     # write one deck a point
