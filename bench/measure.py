@@ -9,6 +9,10 @@ class MeasureError(Exception):
     pass
 
 
+class NoOscillation(MeasureError):
+    pass
+
+
 def read_waves(path):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
@@ -60,7 +64,7 @@ def crossings(time, values, level, edge):
 def rising_window(time, values, level, start, periods):
     edges = [t for t in crossings(time, values, level, "rise") if t >= start]
     if len(edges) < periods + 1:
-        raise MeasureError(f"{len(edges)} rising edges after {start * 1e9:.3g} ns, {periods + 1} needed")
+        raise NoOscillation(f"{len(edges)} rising edges after {start * 1e9:.3g} ns, {periods + 1} needed")
     return edges[:periods + 1]
 
 
@@ -123,7 +127,7 @@ def say(name, value):
 
 SETTLE = 5e-9
 ENABLE = 0.2e-9
-LOW_BAND_PERIODS = 4
+BAND_PERIODS = 4
 
 
 def level_of(waves, supply_column):
@@ -136,17 +140,25 @@ def output_figures(waves, node, supply="v(vdd)", start=ENABLE + SETTLE, periods=
 
 
 def band_ends(waves):
-    low, duty_low = output_figures(waves, "v(fout_low)", periods=LOW_BAND_PERIODS)
-    high, duty_high = output_figures(waves, "v(fout_high)")
-    say("f_low_mhz", low)
-    say("f_high_mhz", high)
-    say("duty_pct", duty_low)
-    say("duty_pct", duty_high)
+    # Print each end on its own, because a ring that runs too slowly to measure at one end must not hide the
+    # other end's figure. The missing figure then leaves its row unmeasured, which never passes it.
+    measured = []
+    for name, node in (("f_low_mhz", "v(fout_low)"), ("f_high_mhz", "v(fout_high)")):
+        try:
+            found, duty_found = output_figures(waves, node, periods=BAND_PERIODS)
+        except NoOscillation as error:
+            print(f"{name} not measured: {error}", flush=True)
+            continue
+        say(name, found)
+        say("duty_pct", duty_found)
+        measured.append(name)
+    if not measured:
+        raise MeasureError("neither band end oscillates")
 
 
 def bands(waves):
-    top, duty_top = output_figures(waves, "v(fout_top)", periods=LOW_BAND_PERIODS)
-    bottom, duty_bottom = output_figures(waves, "v(fout_bottom)", periods=LOW_BAND_PERIODS)
+    top, duty_top = output_figures(waves, "v(fout_top)", periods=BAND_PERIODS)
+    bottom, duty_bottom = output_figures(waves, "v(fout_bottom)", periods=BAND_PERIODS)
     say("f_top_mhz", top)
     say("f_next_bottom_mhz", bottom)
     say("overlap_pct", 100 * (top / bottom - 1))

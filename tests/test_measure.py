@@ -121,6 +121,17 @@ def test_pushing_known_answer(tmp_path, capsys):
     assert "pushing_ratio = 0.2666" in capsys.readouterr().out
 
 
+def test_band_ends_reports_the_end_that_runs(tmp_path, capsys):
+    time, high = square(1100e6, 50)
+    columns = {"time": time, "v(fout_low)": [1.2] * len(time), "v(fout_high)": high, "v(vdd)": [1.2] * len(time)}
+    assert measure.main(["measure.py", "band_ends", str(write(tmp_path / "waves.txt", columns))]) == 0
+    printed = capsys.readouterr().out
+    assert "f_high_mhz = 1100" in printed
+    assert "f_low_mhz = " not in printed and "f_low_mhz not measured" in printed
+    columns["v(fout_high)"] = [0.0] * len(time)
+    assert measure.main(["measure.py", "band_ends", str(write(tmp_path / "stopped.txt", columns))]) == 1
+
+
 def test_missing_file_fails(tmp_path, capsys):
     assert measure.main(["measure.py", "band_ends", str(tmp_path / "absent.txt")]) == 1
     assert "Error:" in capsys.readouterr().out
