@@ -1,92 +1,97 @@
 # Frequency plan
 
-The ring runs at twice the output frequency, and its frequency follows the mirror current at isum as f ~ I^alpha. The band DAC and the converter (vco_v2i) both sink into isum, which is the vbp node, so the plan is a budget of isum current: a base I_b, 31 steps of I_lsb and the converter's G(vctrl). This page gives the measured ring and converter figures at the specification's four corners and the sizes chosen from them. Every figure is from the schematic (junction areas and estimated wire loads included), not from a layout, and every table names the command that made it. The figures are of the stage as it now stands: biased loads at a third of the vbp diode and both tails at 0.7 of the diode current (see the design note on the ring at the lowest band, doc/ring_low_current.md).
+The ring runs at twice the output frequency, and its frequency follows the mirror current at the vbp diode (isum) as roughly I^alpha. The band DAC and the converter both sink into isum, so the plan is a budget of isum current: a base I_b, 31 steps of I_lsb and the converter's G(vctrl). A third of isum is copied into the vbn diode, and both tails of a stage carry 2.7 times that, so the ring carries 4.5 times isum. This page gives the ring and converter figures at the five sign-off corners and the margins of the plan's inequalities. `make plan` reproduces every table below in build/plan on a clean clone.
 
 ## Ring frequency against mirror current
 
-These figures are from `python3 scripts/ring_alpha.py --run-dir DIR --workers 5 --currents 100 140 200 280 400 560 800 1100`. The script runs bench/characterise/ring_alpha.sp once a point, with an ideal sink forcing the isum current into the converter's own diode (vctrl at 0 V, so the converter device is off) and 5 fF on each side of stage 4 for the buffer input. Each point enables the ring at 0.2 ns, waits 20 ns, past the slow start of the lowest currents, and measures 8 periods. One 45 ns transient takes 52 to 57 s of CPU on one thread.
+These figures are from `make plan`, which runs `scripts/ring_alpha.py --ring build/merged/vco_ring.spice`: the extracted ring (fingers joined, as in the sign-off, see the design note on the drawn ring) biased by the converter's schematic, with an ideal sink forcing isum into the vbp diode (vctrl at 0 V) and 5 fF on each side of stage 4 for the buffer input. Each point enables the ring at 0.2 ns and measures 8 periods after 20 ns. Output frequency in MHz:
 
-| I at isum (uA) | tt (MHz out) | ss_hot (MHz out) | ss_cold (MHz out) | ff_cold (MHz out) |
-|---|---|---|---|---|
-| 100 | 274 | 242 | 202 | 318 |
-| 140 | 349 | 309 | 265 | 400 |
-| 200 | 449 | 400 | 350 | 512 |
-| 280 | 568 | 506 | 454 | 644 |
-| 400 | 725 | 646 | 593 | 818 |
-| 560 | 909 | 805 | 756 | 1021 |
-| 800 | 1146 | 991 | 957 | 1285 |
-| 1100 | 1396 | 1162 | 1146 | 1572 |
-
-| I at isum (uA) | ring current tt (uA) | vbp tt (V) | vbp ss_hot (V) | vbp ss_cold (V) | vbp ff_cold (V) |
+| isum (uA) | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| 100 | 487 | 0.659 | 0.511 | 0.482 | 0.817 |
-| 140 | 643 | 0.622 | 0.470 | 0.448 | 0.783 |
-| 200 | 862 | 0.576 | 0.419 | 0.406 | 0.742 |
-| 280 | 1139 | 0.526 | 0.364 | 0.359 | 0.696 |
-| 400 | 1532 | 0.463 | 0.294 | 0.301 | 0.639 |
-| 560 | 2030 | 0.392 | 0.216 | 0.236 | 0.575 |
-| 800 | 2739 | 0.302 | 0.116 | 0.153 | 0.493 |
-| 1100 | 3569 | 0.205 | 0.010 | 0.064 | 0.404 |
+| 90 | 271 | 250 | 217 | 297 | 364 |
+| 150 | 394 | 367 | 328 | 429 | 506 |
+| 220 | 523 | 488 | 446 | 565 | 649 |
+| 330 | 704 | 654 | 612 | 755 | 845 |
+| 480 | 925 | 844 | 811 | 987 | 1076 |
+| 680 | 1178 | 1051 | 1030 | 1262 | 1330 |
+| 850 | 1360 | 1214 | 1195 | 1470 | 1506 |
 
-The plot doc/ring_frequency.png is drawn from the first table by `python3 scripts/plot_frequency_plan.py`. The exponent is the log-log slope between the two points around 750 MHz out, and the currents are interpolated on the same scale.
+The exponent is the log-log slope between the two points around 750 MHz, and the currents are interpolated on the same scale.
 
-| Corner | alpha | I for 750 MHz (uA) | I for 1.05 GHz (uA) |
-|---|---|---|---|
-| tt | 0.67 | 421 | 699 |
-| ss_hot | 0.65 | 502 | 898 |
-| ss_cold | 0.72 | 554 | 943 |
-| ff_cold | 0.67 | 352 (I0) | 585 |
+| Corner | alpha | I for 500 MHz (uA) | I for 750 MHz (uA) | I for 1.0 GHz (uA) | I for 1.05 GHz (uA) |
+|---|---|---|---|---|---|
+| tt | 0.73 | 207.0 | 359.8 | 537.3 | 576.3 |
+| ss_hot | 0.68 | 227.7 | 403.7 | 628.6 | 679.1 |
+| ss_cold | 0.75 | 254.7 | 432.6 | 651.0 | 699.5 |
+| ff_cold | 0.72 | 185.7 | 326.9 | 489.0 | 524.0 |
+| ff_hot | 0.65 | 147.4 | 274.9 | 428.7 | 462.5 |
 
-The corner spread at 750 MHz is 1.57 (ss_cold against ff_cold), down from 2.2 in the first cut, because the tails now run at a lower share of the current and keep more headroom. The second table shows the limit of this topology at the slow corners: the vbp diode needs most of the supply at the currents of the band top, and at 800 uA vbp is 0.12 to 0.15 V at ss_hot and ss_cold, too low for the converter and DAC devices that sink into it.
+The cascodes above the tails slow the ff corners at low current, where vcasd (0.78 V at ff_hot) leaves the tails only 0.2 to 0.3 V. So the current for 750 MHz spreads by 1.57 between ss_cold and ff_hot, against 2.1 on the first circuit, and that is what lets one converter bridge the five corners. At the top of the slow corners vbp stays at 0.25 V or more at 850 uA, because the loads and the vbp diode run at half the density of the first circuit.
 
 ## Converter current against control
 
-These figures are from `python3 scripts/v2i_gain.py --run-dir DIR --idac-ua 360`, which sweeps vctrl on bench/characterise/v2i_gain.sp with 360 uA of band current (code 16) beside the converter and reads the converter device's own drain current. The converter device is 2.8 um by 0.5 um on a 130 ohm rppd degeneration, so it is nearly square-law.
+These figures are from `scripts/v2i_gain.py` in `make plan`, the converter's own drain current with an ideal band current beside it, each at the band current where the figure is used: code 0 for G(0.2 V), mid-band for G(0.6 V) and the band top for G(1.0 V). The converter is 6.8 um by 1 um on a 130 ohm rppd degeneration.
 
-| Corner | G(0.2 V) (uA) | G(0.6 V) (uA) | G(1.0 V) (uA) | vbp at 1.0 V (V) |
+| Corner | G(0.2 V) at 75 uA of band current | G(0.6 V) at 300 uA | G(1.0 V) at 500 uA | vbp at 1.0 V and 500 uA (V) |
 |---|---|---|---|---|
-| tt | 0.3 | 79.8 | 291.2 | 0.357 |
-| ss_hot | 0.3 | 53.3 | 163.8 | 0.232 |
-| ss_cold | 0.0 | 52.7 | 225.1 | 0.227 |
-| ff_cold | 0.3 | 116.6 | 434.3 | 0.494 |
+| tt | 1.0 | 124.8 | 413.7 | 0.408 |
+| ss_hot | 1.1 | 87.0 | 242.3 | 0.283 |
+| ss_cold | 0.0 | 94.1 | 331.7 | 0.262 |
+| ff_cold | 1.2 | 178.1 | 609.5 | 0.546 |
+| ff_hot | 6.9 | 148.6 | 444.6 | 0.580 |
+
+At 1.0 V the converter is in triode at the slow corners, so G(1.0 V) falls with the band current under it (ss_hot: 303.9 uA at 75 uA of band current, 242.3 uA at 500 uA).
 
 ## Band current
 
-The chosen values are I_b = 120 uA and I_lsb = 15 uA of isum current (`python3 scripts/gen_dac.py`, which writes circuit/vco_dac.sp with every unit of 15 uA as one device of three identical 5 uA fingers, and the base as eight such units).
+The DAC is written by `scripts/gen_dac.py` (I_b 66.7 uA, I_lsb 13.3 uA, every unit one device of 3.33 uA fingers), and every unit draws through one shared cascode. Its currents in the whole bias (converter and DAC schematics with the bench's reference, 1 Mohm beside it, operating points at code 0 and code 31) are:
 
-I_b is set by the bottom of the range: at ff_cold, 120 uA gives about 360 MHz out, below the 475 MHz of the plan, and G(0.2 V) is below 1 uA at every corner.
-
-I_lsb is set by the band step. The step at 0.6 V near 750 MHz is alpha x I_lsb / I, computed from the tables above; ff_cold is the worst corner because its current at 750 MHz is the lowest.
-
-| Corner | alpha | I at 750 MHz (uA) | Band step at 0.6 V | Code near 750 MHz at 0.6 V |
+| Corner | isum at code 0, 0.2 V (uA) | I_lsb (uA) | isum at code 0, 0.6 V (uA) | isum at code 31, 1.0 V (uA) |
 |---|---|---|---|---|
-| tt | 0.67 | 421 | 2.39% | 14 to 15 |
-| ss_hot | 0.65 | 502 | 1.94% | 22 |
-| ss_cold | 0.72 | 554 | 1.95% | 25 |
-| ff_cold | 0.67 | 352 | 2.86% | 7 |
+| tt | 74.3 | 13.9 | 200.1 | 915.7 |
+| ss_hot | 72.1 | 13.5 | 160.3 | 726.1 |
+| ss_cold | 69.5 | 13.2 | 165.7 | 804.6 |
+| ff_cold | 76.2 | 14.2 | 254.8 | 1121.6 |
+| ff_hot | 82.9 | 14.4 | 226.2 | 964.1 |
 
-## Coverage checks
+## Margins of the plan
 
-| Check | Requirement | Estimate from the tables |
-|---|---|---|
-| Band step at 0.6 V | below 3.3% | 2.86% worst (ff_cold), met |
-| f(0, 0.2 V) at ff_cold | below 475 MHz | about 360 MHz (120 uA), met |
-| G(0.6 V, ff_cold) | below I0 - I_b = 232 uA | 117 uA, met |
-| f(31, 0.6 V) at ff_cold | below 1.33 GHz | about 1.18 GHz (702 uA), met |
-| f(31, 0.6 V) at ss_cold | above 790 MHz | about 840 MHz (638 uA) if the DAC stays in saturation at vbp near 0.2 V; the band_ends and calibration runs decide |
-| f(31, 1.0 V) at ss_cold | above 1.05 GHz | needs 943 uA, and vbp would fall to about 0.1 V: not met |
+| Inequality | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Band step at 0.6 V near 750 MHz, alpha I_lsb / I(750 MHz), below 3.3% | 2.83% | 2.27% | 2.29% | 3.12% | 3.40%, over |
+| isum at code 31, 1.0 V against I for 1.05 GHz | | 726 against 679 uA | 805 against 700 uA | | |
+| isum at code 0, 0.2 V against I for 475 MHz | | | | | 83 against 135 uA |
+| Code that gives 750 MHz at 0.6 V, (I(750) - isum at code 0, 0.6 V) / I_lsb | 11.5 | 18.1 | 20.2 | 5.1 | 3.4 |
+| isum at code 31, 0.6 V against I for 1.33 GHz out | 631 against 820 uA | | | 694 against 737 uA | 678 against 680 uA, at the limit |
 
-The band top at the slow corners is out of reach for this first cut: the vbp diode takes most of the supply at the current that 1 GHz needs. Widening the vbp diode and its load copies lowers vbp's drop but adds load drain capacitance; a lower-swing load (a replica-biased load, or loads whose gate is not the current-summing node) is the next step, and band_high at ss_hot and ss_cold stays on the pending list until then.
+The W1 inequality of the plan, G(1.0 V, slow) - G(0.6 V, ff_hot) against I(1.05 GHz, slow) - I(750 MHz, ff_hot) - 29 I_lsb, holds with 88 uA against 13 uA at ss_hot (G(1.0 V) at the band top from the operating points, 236 uA) and 178 uA against 34 uA at ss_cold.
+
+Two margins are thin. The band step at ff_hot is 3.40% against the plan's 3.3%, so the calibration bound there is half a step plus one count, 3.37%, still under the specification's 4%. Code 31 at 0.6 V at ff_hot runs at the logic's 1.33 GHz clock limit; the search only reaches code 31 at a slow corner, and the calibration runs at ff_hot end on band 3.
+
+## Extracted against schematic
+
+The ring and the converter are signed off extracted. The estimated wire loads of the schematic ring were removed when the ring was drawn, so the schematic figures below are without wiring.
+
+| Ring output net | n0p | n0n | n1p | n1n | n2p | n2n | n3p | n3n | outp | outn |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Schematic estimate (fF) | 11 | 11 | 5.5 | 5.5 | 7 | 7 | 9 | 9 | 4 | 4 |
+| Extracted, `signoff extract` (fF) | 19.3 | 18.6 | 15.4 | 15.2 | 17.5 | 15.4 | 16.5 | 14.9 | 15.1 | 14.3 |
+
+| Row | Corner | Schematic | Extracted |
+|---|---|---|---|
+| ring_freq, ring at 560 uA (MHz) | tt | 1224.9 | 905.0 |
+| | ss_cold | 1088.0 | 795.9 |
+| | ff_hot | 1375.3 | 1040.1 |
+| tail_bias, converter at code 16 (uA) | tt | 140.2 | 140.2 |
+| | ss_cold | 120.8 | 120.8 |
+| | ff_hot | 157.8 | 157.8 |
+
+The ring figures are from `signoff run signoff/vco_ring.toml` (extracted, finger by finger) and `signoff sim signoff/vco_ring.toml ring_block --schematic`; the converter's from `signoff run signoff/vco_v2i.toml`, whose operating point does not see wiring. The ring loses 26% to the layout: the output nets carry 14 to 19 fF of wiring, and the finger-by-finger simulation adds about a third to the gate capacitance of each device (design note on the drawn ring). The whole-circuit rows of the README are on the extracted blocks with fingers joined.
 
 ## Mismatch of the tail current
 
-This figure is from `python3 scripts/tail_mismatch.py --run-dir DIR --idac-ua 450`, which runs bench/characterise/tail_mismatch.sp at ss_hot with 450 uA of band current (code 22, the code near 750 MHz there) and vctrl at 0.6 V. Each sample loads mos_ss_mismatch, res_wcs_mismatch and cap_wcs_mismatch and draws with `.option seed=N` for N from 1 to 40, one ngspice run a seed. The script stops when the current does not change between seeds.
+`scripts/tail_mismatch.py` in `make plan` runs one main tail of the stage schematic at ss_hot with 280 uA of band current (code 16) and vctrl at 0.6 V, over 40 fixed seeds of the kit's mismatch sections. The main tail current is 180.7 uA nominal, and its sigma over the samples is 1.72% of the mean (175.7 to 188.7 uA). It contains every device in the chain, including the vbp diode and the vbn diode, which sit below the plan's 15 um2 and 20 um2 (listed as mirror_copy_area). mismatch_freq holds the frequency.
 
-| Run | Main tail current |
-|---|---|
-| Nominal | 213.9 uA |
-| 40 samples, mean | 214.0 uA |
-| 40 samples, sigma/mean | 1.38% |
-| 40 samples, range | 208.0 to 220.4 uA |
+## Time steps
 
-The figure contains every device in the chain (converter device, DAC units, PMOS copy at 9.3 um, vbn diode and this one tail) and is above the 0.8% allowed from one mirror. The share of each device has not been separated yet.
+The bands bench measures 4 periods in 34 ns at a 20 ps step. At ss_cold, codes 0, 15 and 30, on the schematic before the layout, a 20 ps step read within 0.55% of a 10 ps step in the same window (top of band 30: 1075.9 against 1081.8 MHz), against a smallest overlap margin of 46%. Every other bench keeps 10 ps.
