@@ -26,18 +26,19 @@ CORNERS = {name: (setting["mos"], setting["res"], setting["cap"], setting["vdd"]
 
 BUFFER_SWINGS = (0.3, 0.5)
 BUFFER_FREQUENCIES = (1.0e9, 1.5e9, 2.0e9, 2.2e9, 2.66e9, 3.2e9, 4.0e9, 5.0e9)
-BUFFER_REQUIRED_TOP = {"tt": 2.66e9, "ss_hot": 2.2e9, "ss_cold": 2.2e9, "ff_cold": 2.66e9}
+BUFFER_REQUIRED_TOP = {"tt": 2.8e9, "ss_hot": 2.2e9, "ss_cold": 2.3e9, "ff_cold": 3.4e9, "ff_hot": 3.2e9}
 BUFFER_POWER_LIMIT = 0.5e-3
 
 # Bias each buffer point at the isum current that runs the ring there, since the
-# buffer tail copies vbn. These are scripts/ring_alpha.py figures on the ring
-# schematic, isum current (uA) against divided output (MHz), and follow the ring.
-RING_CURRENTS = (100, 140, 200, 280, 400, 560, 800, 1100)
+# buffer tail copies vbn. These are `make plan` figures on the extracted ring,
+# isum current (uA) against divided output (MHz), and follow the ring.
+RING_CURRENTS = (90, 150, 220, 330, 480, 680, 850)
 RING_OUTPUTS = {
-    "tt": (274, 349, 449, 568, 725, 909, 1146, 1396),
-    "ss_hot": (242, 309, 400, 506, 646, 805, 991, 1162),
-    "ss_cold": (202, 265, 350, 454, 593, 756, 957, 1146),
-    "ff_cold": (318, 400, 512, 644, 818, 1021, 1285, 1572),
+    "tt": (271, 394, 523, 704, 925, 1178, 1360),
+    "ss_hot": (250, 367, 488, 654, 844, 1051, 1214),
+    "ss_cold": (217, 328, 446, 612, 811, 1030, 1195),
+    "ff_cold": (297, 429, 565, 755, 987, 1262, 1470),
+    "ff_hot": (364, 506, 649, 845, 1076, 1330, 1506),
 }
 
 DIVIDER_FREQUENCIES = (0.001e9, 0.005e9, 0.02e9, 0.1e9, 0.5e9, 1.0e9, 1.5e9, 2.0e9, 2.66e9, 4.0e9, 6.0e9, 8.0e9)

@@ -24,7 +24,7 @@ def main():
     axes.axhline(750, color="0.5", linewidth=0.8, linestyle="--")
     axes.set_xlabel("mirror current at isum (uA)")
     axes.set_ylabel("fout (MHz)")
-    axes.set_title("Ring frequency against mirror current (schematic)", fontsize=9)
+    axes.set_title("Ring frequency against mirror current (extracted ring)", fontsize=9)
     axes.legend(fontsize=8)
     axes.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()
