@@ -205,3 +205,22 @@ def value(text):
     if not match:
         raise ValueError(f"cannot read the number {text!r}")
     return float(match[1]) * scales.get(match[2], 1.0)
+
+
+class Mos:
+    def __init__(self, element):
+        name, nodes, model, params = element
+        if len(nodes) != 4 or model not in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            raise ValueError(f"{name}: expected a four-terminal sg13_lv_nmos or sg13_lv_pmos, found {model} on {nodes}")
+        if value(params.get("m", "1")) != 1:
+            raise ValueError(f"{name}: m= is not drawn; repeat the device instead")
+        self.name, self.kind = name, model[-4:]
+        self.drain, self.gate, self.source, self.body = nodes
+        self.fingers = int(value(params.get("ng", "1")))
+        self.length = snap(value(params["l"]) * 1e6)
+        self.finger_width = snap(value(params["w"]) * 1e6 / self.fingers)
+        if abs(self.finger_width * self.fingers - value(params["w"]) * 1e6) > 1e-6:
+            raise ValueError(f"{name}: w does not split into {self.fingers} fingers on the {GRID} um grid")
+        if self.finger_width < 0.3:
+            raise ValueError(f"{name}: fingers of {self.finger_width} um are under the 0.3 um that the PCell draws whole")
+        self.source_outer = value(params.get("as", "0")) >= value(params.get("ad", "0"))

@@ -39,27 +39,11 @@ OUTPUT_COLUMN = 0.8
 PIN_PURPOSE = 2
 
 
-class Mos:
-    def __init__(self, element):
-        name, nodes, model, params = element
-        if len(nodes) != 4 or model not in ("sg13_lv_nmos", "sg13_lv_pmos"):
-            raise ValueError(f"{name}: expected a four-terminal sg13_lv_nmos or sg13_lv_pmos, found {model} on {nodes}")
-        if kit.value(params.get("m", "1")) != 1:
-            raise ValueError(f"{name}: m= is not drawn; repeat the device instead")
-        self.name, self.kind = name, model[-4:]
-        self.drain, self.gate, self.source, self.body = nodes
-        self.fingers = int(kit.value(params.get("ng", "1")))
-        self.length = kit.snap(kit.value(params["l"]) * 1e6)
-        self.finger_width = kit.snap(kit.value(params["w"]) * 1e6 / self.fingers)
-        if self.finger_width < 0.3:
-            raise ValueError(f"{name}: fingers of {self.finger_width} um are under the 0.3 um that the PCell draws whole")
-
-
 def devices_of(subckt):
     found = {}
     for element in subckt["elements"]:
         if element[0].startswith("xm"):
-            found[element[0]] = Mos(element)
+            found[element[0]] = kit.Mos(element)
         elif element[0][0] == "c":
             print(f"  {element[0]}: wire-load capacitor, not drawn")
         elif element[2] != "vco_stage":

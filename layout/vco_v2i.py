@@ -51,25 +51,6 @@ MAX_SPARE = 12.0
 
 # netlist
 
-class Mos:
-    def __init__(self, element):
-        name, nodes, model, params = element
-        if len(nodes) != 4 or model not in ("sg13_lv_nmos", "sg13_lv_pmos"):
-            raise ValueError(f"{name}: expected a four-terminal sg13_lv_nmos or sg13_lv_pmos, found {model} on {nodes}")
-        if kit.value(params.get("m", "1")) != 1:
-            raise ValueError(f"{name}: m= is not drawn; repeat the device instead")
-        self.name, self.kind = name, model[-4:]
-        self.drain, self.gate, self.source, self.body = nodes
-        self.fingers = int(kit.value(params.get("ng", "1")))
-        self.length = kit.snap(kit.value(params["l"]) * 1e6)
-        self.finger_width = kit.snap(kit.value(params["w"]) * 1e6 / self.fingers)
-        if abs(self.finger_width * self.fingers - kit.value(params["w"]) * 1e6) > 1e-6:
-            raise ValueError(f"{name}: w does not split into {self.fingers} fingers on the {kit.GRID} um grid")
-        if self.finger_width < 0.3:
-            raise ValueError(f"{name}: fingers of {self.finger_width} um are under the 0.3 um that the PCell draws whole")
-        self.source_outer = kit.value(params.get("as", "0")) >= kit.value(params.get("ad", "0"))
-
-
 class Resistor:
     def __init__(self, element):
         name, nodes, model, params = element
@@ -87,7 +68,7 @@ def read_devices(subckt):
     devices = {}
     for element in subckt["elements"]:
         if element[0].startswith("xm"):
-            devices[element[0]] = Mos(element)
+            devices[element[0]] = kit.Mos(element)
         elif element[0].startswith("xr"):
             devices[element[0]] = Resistor(element)
         else:
@@ -537,7 +518,7 @@ def main():
     for kind, _, groups in ROWS:
         for name in (name for group in groups for name in group):
             device = devices[name]
-            if isinstance(device, Mos) and (device.kind != kind or device.body != RAILS[kind]):
+            if isinstance(device, kit.Mos) and (device.kind != kind or device.body != RAILS[kind]):
                 raise ValueError(f"{name}: a {device.kind} with body {device.body} in a {kind} row")
             if isinstance(device, Resistor) and (kind != "nmos" or device.body != "vss"):
                 raise ValueError(f"{name}: an rppd must stand in an NMOS row with its body at vss")
