@@ -2,7 +2,7 @@
 .subckt vco_buffer inp inn out vbn vdd vss
 
 * tail
-XMT tail vbn vss vss sg13_lv_nmos w=15u l=0.5u ng=3 ad=3.4p pd=21.36u as=3.4p ps=21.36u $ half the vbn diode at its L, so the buffer takes 0.13 of the isum current and follows the ring
+XMT tail vbn vss vss sg13_lv_nmos w=30u l=0.5u ng=6 ad=5.1p pd=32.04u as=6.8p ps=42.72u $ as the vbn diode; at half of it one of 40 mismatch samples at ss_hot left amp short of the inverter threshold
 
 * input pair on diode loads
 XMA da inp tail vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2u keeps the input near 3 fF

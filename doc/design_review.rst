@@ -145,8 +145,10 @@ specification and the changed plan (N1 to N4).
    * - V6
      - CI took 120 CPU-minutes with four corners, with the longest run last.
      - moderate
-     - The calibration bench is first in the configuration, the bands runs measure 4 periods in 28 ns at a
-       20 ps step (checked at ss_cold against 10 ps: within 0.6%), and band_ends runs 32 ns.
+     - The bands runs measure 4 periods in 34 ns at a 20 ps step (checked at ss_cold against 10 ps: within
+       0.6%), band_ends measures 4 periods, and the drawn blocks are simulated with their fingers joined,
+       which runs 3.6 times faster than finger by finger (design note on the drawn ring). The calibration
+       bench is listed first in the configuration.
      - The CPU-minutes of the whole CI run.
    * - V7
      - A discharged 1 nF loop filter reaches only about 6% of vmid by the time hold falls.
@@ -181,8 +183,9 @@ specification and the changed plan (N1 to N4).
      - Supply current is a fixed multiple of the vbp diode current, about 5 times it, so 750 MHz at tt
        costs 3.0 to 3.15 mW.
      - serious
-     - The calibration run at tt gave 3.05 mW. The vbp diode, DAC and converter were scaled to three
-       quarters, with the loads at four ninths of the diode, and the cascode stack feed halved.
+     - The calibration run at tt gave 3.05 mW on the schematic and 3.70 mW on the first layout. The bias
+       branch and the stage were scaled to three quarters, the ring layout was compacted (design note on the
+       drawn ring), and the cascode stack's feed was halved.
      - power at tt.
    * - N3
      - With en already high while the supply and reference come up, the DAC unit gates (about 9 pF) charge
