@@ -224,3 +224,10 @@ class Mos:
         if self.finger_width < 0.3:
             raise ValueError(f"{name}: fingers of {self.finger_width} um are under the 0.3 um that the PCell draws whole")
         self.source_outer = value(params.get("as", "0")) >= value(params.get("ad", "0"))
+
+
+def spread(counts, order):
+    """Names of a group of devices in an order that spreads each one evenly along a row."""
+    slots = sorted((((index + 0.5) / count, order.index(name), name)
+                    for name, count in counts.items() for index in range(count)))
+    return [name for _, _, name in slots]

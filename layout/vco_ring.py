@@ -53,17 +53,11 @@ def devices_of(subckt):
 
 # finger sequences
 
-def spread(counts, order):
-    slots = sorted((((index + 0.5) / count, order.index(name), name)
-                    for name, count in counts.items() for index in range(count)))
-    return [name for _, _, name in slots]
-
-
 def palindrome(units, order):
     odd = [name for name in order if units.get(name, 0) % 2]
     if len(odd) > 1:
         return None
-    half = spread({name: units[name] // 2 for name in order if units.get(name, 0) >= 2}, order)
+    half = kit.spread({name: units[name] // 2 for name in order if units.get(name, 0) >= 2}, order)
     return half + odd + half[::-1]
 
 
@@ -110,7 +104,7 @@ def arrange(names, devices, counts):
     # spread pairs, with single fingers at the ends
     odd = [name for name in names if counts[name] % 2]
     if len(odd) <= 2:
-        units = spread({name: counts[name] // 2 for name in names if counts[name] >= 2}, names)
+        units = kit.spread({name: counts[name] // 2 for name in names if counts[name] >= 2}, names)
         body = [name for name in units for _ in range(2)]
         orders.append(odd[:1] + body + odd[1:] if len(odd) == 2 else body + odd)
 

@@ -78,18 +78,12 @@ def read_devices(subckt):
 
 # finger order
 
-def spread(counts, order):
-    slots = sorted((((index + 0.5) / count, order.index(name), name)
-                    for name, count in counts.items() for index in range(count)))
-    return [name for _, _, name in slots]
-
-
 def centroid_units(units, order):
     """A palindrome of two-finger units, so every device of the group has its centroid in the middle."""
     odd = [name for name in order if units[name] % 2]
     if len(odd) > 1:
         raise ValueError(f"{' '.join(order)}: more than one device with an odd number of finger pairs")
-    half = spread({name: units[name] // 2 for name in order if units[name] >= 2}, order)
+    half = kit.spread({name: units[name] // 2 for name in order if units[name] >= 2}, order)
     return half + odd + half[::-1]
 
 
