@@ -2,7 +2,6 @@
 """Whole-circuit benches at the crossings of the specified ranges"""
 
 import argparse
-import csv
 import subprocess
 import sys
 import tomllib
@@ -34,18 +33,21 @@ def corner_table(name, process, supply, temperature, passives):
     return "\n".join(lines)
 
 
+def table(header, entries):
+    return [header] + [f"{key} = {value!r}".replace("'", '"') for key, value in entries.items()] + [""]
+
+
 def scratch_configuration(project):
     """The project's cells and benches at the crossings, with no rows."""
-    keep = ["[models]", f'no_liberty = "{project["models"]["no_liberty"]}"', "", "[library]"]
-    for key, value in project["library"].items():
-        keep.append(f"{key} = {value!r}".replace("'", '"'))
-    text = ['kind = "models"', 'kit = "ihp-sg13g2"', ""] + keep + [""]
+    text = ['kind = "models"', 'kit = "ihp-sg13g2"', ""]
+    text += table("[models]", {"no_liberty": project["models"]["no_liberty"]})
+    text += table("[library]", project["library"])
     for cell in project.get("cell", []):
-        text += ["[[cell]]"] + [f"{key} = {value!r}".replace("'", '"') for key, value in cell.items()] + [""]
+        text += table("[[cell]]", cell)
     text += [corner_table(*crossing[:5]) + "\n" for crossing in CROSSINGS]
     for bench in project["bench"]:
         if bench["name"] in BENCHES:
-            text += ["[[bench]]"] + [f"{key} = {value!r}".replace("'", '"') for key, value in bench.items()] + [""]
+            text += table("[[bench]]", bench)
     return "\n".join(text)
 
 
