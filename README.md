@@ -20,7 +20,7 @@ The circuits are hand-written SPICE on the kit's sg13_lv devices and rppd, one b
 
 ## Results
 
-Every figure below is from one run of `.ci/run` on a clean clone of commit 0e40388, which ran `signoff run` on signoff/vco.toml, signoff/vco_ring.toml and signoff/vco_v2i.toml. In the whole-circuit rows the ring and the converter are extracted (Magic through `signoff extract`, with parallel fingers joined into multi-finger devices, see the design note on the drawn ring), and the DAC, buffer and divider are schematics with junction areas and the estimated wire loads of circuit/vco.sp, so `signoff` prints these rows as met on the schematic. The block rows ring_freq and tail_bias are on `signoff`'s own finger-by-finger extraction of each drawn block, at its three corners. The limits are the specification's, apart from the own rows named so.
+Every figure below is from one run of `.ci/run` on a clean clone of commit 08ba5cc, which ran `signoff run` on signoff/vco.toml, signoff/vco_ring.toml and signoff/vco_v2i.toml. In the whole-circuit rows the ring and the converter are extracted (Magic through `signoff extract`, with parallel fingers joined into multi-finger devices, see the design note on the drawn ring), and the DAC, buffer and divider are schematics with junction areas and the estimated wire loads of circuit/vco.sp, so `signoff` prints these rows as met on the schematic. The block rows ring_freq and tail_bias are on `signoff`'s own finger-by-finger extraction of each drawn block, at its three corners. The limits are the specification's, apart from the own rows named so.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
@@ -55,7 +55,7 @@ Calibrate the whole circuit at the typical corner, which prints the band, the fr
 
     make calibrate
 
-Run the project's tests and then the whole sign-off of every configuration in signoff/ (this is what CI runs; it took 29 min 43 s of wall time on 8 cores and 156 CPU-minutes):
+Run the project's tests and then the whole sign-off of every configuration in signoff/ (this is what CI runs; it took 30 min 23 s of wall time on 8 cores and 155 CPU-minutes):
 
     make check
 
