@@ -17,9 +17,8 @@ import spice_run  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "bench" / "characterise"
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-MODELS = PDK / "libs.tech" / "ngspice" / "models"
-STDCELLS = PDK / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+MODELS = spice_run.MODELS
+STDCELLS = spice_run.STANDARD_CELLS
 
 CORNERS = {name: (setting["mos"], setting["res"], setting["cap"], setting["vdd"], setting["temp"])
            for name, setting in spice_run.CORNERS.items()}
