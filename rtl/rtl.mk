@@ -1,15 +1,15 @@
 # Calibration logic builds and tests
 
 IVERILOG ?= iverilog
-VVP ?= vvp
 NGSPICE ?= ngspice
+PYTHON ?= /usr/bin/python3
 
 VCO_CAL_RTL := rtl/vco_cal.sv
 VCO_CAL_VVP := build/vco_cal.vvp
-LOGIC_BUILD := build/logic
+MODEL_PARAMETERS ?= model/parameters.txt
 COSIM_SMOKE_DIR ?= build/cosim_smoke
 
-.PHONY: rtl-cosim logic-test cosim-smoke
+.PHONY: rtl-cosim logic-test logic-bench logic-reset cosim-smoke
 
 # Build the d_cosim image
 # ivlng.so loads ivlng.vpi by itself, so the image needs no -m option.
@@ -19,14 +19,15 @@ $(VCO_CAL_VVP): $(VCO_CAL_RTL)
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -o $@ $<
 
-# Run the self-checking testbench and the reset test
-logic-test: $(LOGIC_BUILD)/tb_vco_cal.vvp $(LOGIC_BUILD)/tb_reset.vvp
-	$(VVP) -n $(LOGIC_BUILD)/tb_vco_cal.vvp
-	$(VVP) -n $(LOGIC_BUILD)/tb_reset.vvp
+# Run the logic bench around the model and the reset test
+# --check fails make on a failed case as well, where the sign-off reads the failures figure instead.
+logic-test: logic-bench logic-reset
 
-$(LOGIC_BUILD)/%.vvp: tests/logic/%.sv $(VCO_CAL_RTL)
-	mkdir -p $(@D)
-	$(IVERILOG) -g2012 -Wall -o $@ $^
+logic-bench:
+	$(PYTHON) bench/logic.py bench --check --parameters $(MODEL_PARAMETERS)
+
+logic-reset:
+	$(PYTHON) bench/logic.py reset --check
 
 # Run the co-simulation smoke deck
 # ngspice lowers the case of sim_args, so the image path must be lower case.

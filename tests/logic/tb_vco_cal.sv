@@ -12,16 +12,33 @@ module tb_vco_cal;
 
   logic       clk_ref = 1'b0;
   logic       en;
-  logic       fout = 1'b0;
+  logic       fout;
   logic [4:0] band;
   logic       hold;
   logic       done;
 
   vco_cal dut (.clk_ref, .en, .fout, .band, .hold, .done);
 
+  // Real-number VCO model
+  // The model has its own enable, so a case can leave it dead while the logic runs.
+  real  vctrl = 0.6;
+  real  vmid = 0.6;
+  bit   use_model = 1'b0;
+  bit   model_enable = 1'b1;
+  logic model_en;
+  logic model_fout;
+  logic law_fout = 1'b0;
+
+  assign model_en = en & model_enable;
+
+  vco_model model (.vctrl, .vmid, .hold, .en(model_en), .band, .fout(model_fout));
+
+  assign fout = use_model ? model_fout : law_fout;
+
   int  seed = 7;
   int  failures = 0;
   int  cases = 0;
+  real worst_distance = 0.0;
   real worst_excess = 0.0;
 
   // Frequency model
@@ -33,10 +50,34 @@ module tb_vco_cal;
   real model_table [0:31];
   int  fout_mode;
 
-  function automatic real frequency(input logic [4:0] code);
+  function automatic real law_frequency(input logic [4:0] code);
     if ((^code) === 1'bx) return model_base;
     if (model_from_table) return model_table[code];
     return model_base * ((1.0 + code * model_ratio) ** model_alpha);
+  endfunction
+
+  // Frequency of a code during the search, where hold puts vmid on the model
+  function automatic real frequency(input logic [4:0] code);
+    if (use_model && (^code) !== 1'bx) return model.frequency(code, vmid);
+    return law_frequency(code);
+  endfunction
+
+  function automatic bit running();
+    return use_model ? model_enable : fout_mode == RUNNING;
+  endfunction
+
+  function automatic bit reachable();
+    real lowest = frequency(0);
+    real highest = lowest;
+    for (int code = 1; code < 32; code++) begin
+      if (frequency(code) < lowest) lowest = frequency(code);
+      if (frequency(code) > highest) highest = frequency(code);
+    end
+    return lowest <= TARGET_HZ && TARGET_HZ <= highest;
+  endfunction
+
+  function automatic real distance_counts(input logic [4:0] code);
+    return magnitude(frequency(code) / COUNT_HZ - 60.0);
   endfunction
 
   function automatic real magnitude(input real value);
@@ -69,11 +110,11 @@ module tb_vco_cal;
   real next_edge = 0.0;
   always begin
     if (fout_mode == RUNNING) begin
-      next_edge = next_edge + 0.5e9 / frequency(band);
+      next_edge = next_edge + 0.5e9 / law_frequency(band);
       if (next_edge > $realtime) #(next_edge - $realtime);
-      fout = ~fout;
+      law_fout = ~law_fout;
     end else begin
-      fout = (fout_mode == STUCK_HIGH);
+      law_fout = (fout_mode == STUCK_HIGH);
       #1;
       next_edge = $realtime;
     end
@@ -160,8 +201,8 @@ module tb_vco_cal;
   // Below 320 MHz the counter may still be moving when it is read, so it is not checked.
   task automatic check_count(input logic [4:0] code, input int count);
     real expected;
-    expected = fout_mode == RUNNING ? frequency(code) / 2.0 * 160.0e-9 : 0.0;
-    if (fout_mode == RUNNING && frequency(code) < 320.0e6) return;
+    expected = running() ? frequency(code) / 2.0 * 160.0e-9 : 0.0;
+    if (running() && frequency(code) < 320.0e6) return;
     if (expected >= 128.0 ? count != 127 : magnitude(count - expected) >= 1.0) begin
       $display("  error: code %0d counted %0d, expected %0.2f", code, count, expected);
       failures++;
@@ -182,16 +223,31 @@ module tb_vco_cal;
   // Check outputs after done
   task automatic check_result(input string name, input int expected);
     int   best;
+    real  distance;
     real  excess;
+    string figures;
     logic [4:0] predicted;
 
     best = nearest_code();
     predicted = reference_choice();
-    excess = (magnitude(frequency(band) - TARGET_HZ) - magnitude(frequency(best) - TARGET_HZ)) / COUNT_HZ;
-    if (fout_mode == RUNNING && excess > worst_excess) worst_excess = excess;
+    distance = distance_counts(band);
+    excess = distance - distance_counts(best);
 
-    $display("  %s: band %0d, nearest %0d, windows %0d, done %0.1f ns after enable",
-             name, band, best, windows, done_at - enabled_at);
+    // Collect the figures of a running fout
+    // Only a reachable 750 MHz gives a distance figure, since outside the bands it measures the VCO.
+    if (!running()) begin
+      figures = "no fout";
+    end else if (reachable()) begin
+      figures = $sformatf("distance %0.3f, excess %0.3f", distance, excess);
+      if (distance > worst_distance) worst_distance = distance;
+      if (excess > worst_excess) worst_excess = excess;
+    end else begin
+      figures = $sformatf("unreachable, excess %0.3f", excess);
+      if (excess > worst_excess) worst_excess = excess;
+    end
+
+    $display("  %s: band %0d, nearest %0d, %s, windows %0d, done %0.1f ns after enable",
+             name, band, best, figures, windows, done_at - enabled_at);
 
     if ((^{band, hold, done}) === 1'bx || !done || hold) begin
       $display("  error: outputs band %b hold %b done %b", band, hold, done);
@@ -206,7 +262,7 @@ module tb_vco_cal;
       failures++;
     end
     // Allow two counts, because each of the two compared counts can be one off
-    if (fout_mode == RUNNING && excess >= 2.0) begin
+    if (running() && excess >= 2.0) begin
       $display("  error: %0.1f MHz is %0.2f counts further from 750 MHz than code %0d",
                frequency(band) / 1.0e6, excess, best);
       failures++;
@@ -240,6 +296,10 @@ module tb_vco_cal;
     #200;
     if (band !== final_band || !done || hold) begin
       $display("  error: outputs moved after done");
+      failures++;
+    end
+    if (use_model && model_enable && model.control != vctrl) begin
+      $display("  error: the model runs at %0.3f V after done, not at vctrl", model.control);
       failures++;
     end
   endtask
@@ -284,6 +344,95 @@ module tb_vco_cal;
       failures++;
     end
     #(low_ns);
+  endtask
+
+  // Model corners and parameter changes
+  localparam int CORNERS = 5;
+  localparam int SCATTERED = 12;
+
+  string            corner_names [0:CORNERS-1] = '{"tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"};
+  logic [8*24-1:0]  corner_keys [0:CORNERS-1] = '{"tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"};
+  logic [8*256-1:0] parameter_path;
+  int               scatter_seed = 11;
+
+  task automatic use_corner(input int corner);
+    use_model = 1'b1;
+    model_enable = 1'b1;
+    vctrl = 0.6;
+    vmid = 0.6;
+    model.load(parameter_path, corner_keys[corner]);
+  endtask
+
+  function automatic real spread(input real fraction);
+    return 1.0 + fraction * ((int'($urandom(scatter_seed) % 20001) - 10000) / 10000.0);
+  endfunction
+
+  // Scale the frequency law, and tilt it about its middle point
+  task automatic scale_law(input real factor, input real tilt);
+    int  points = $size(model.law_frequency);
+    real middle = model.law_current[points / 2];
+    for (int k = 0; k < points; k++)
+      model.law_frequency[k] = model.law_frequency[k] * factor * ((model.law_current[k] / middle) ** tilt);
+  endtask
+
+  // Scale every fitted parameter by a few per cent
+  task automatic scatter();
+    real gain;
+    model.i_base = model.i_base * spread(0.05);
+    for (int k = 0; k < 5; k++) model.i_bit[k] = model.i_bit[k] * spread(0.05);
+    scale_law(spread(0.03), 0.03 * (spread(1.0) - 1.0));
+    gain = spread(0.05);
+    for (int row = 0; row < $size(model.converter, 1); row++)
+      for (int k = 0; k < $size(model.converter, 2); k++)
+        model.converter[row][k] = model.converter[row][k] * gain;
+  endtask
+
+  // Move the law so that code lands at frequency_hz
+  task automatic place(input logic [4:0] code, input real frequency_hz);
+    scale_law(frequency_hz / frequency(code), 0.0);
+  endtask
+
+  // Move the law so that 750 MHz lies halfway between code and code + 1
+  task automatic place_between(input logic [4:0] code);
+    scale_law(2.0 * TARGET_HZ / (frequency(code) + frequency(code + 5'd1)), 0.0);
+  endtask
+
+  // Check the count of one trial
+  task automatic check_counted(input logic [4:0] code, input int count);
+    if (counted[code] != count) begin
+      $display("  error: code %0d counted %0d, where the case needs exactly %0d", code, counted[code], count);
+      failures++;
+    end
+  endtask
+
+  // Drop en in a named phase
+  // The phase is entered after the given number of closed windows, and en falls a delay later.
+  task automatic drop_in(input string name, input string target, input int closed, input real delay_ns);
+    cases++;
+    case_started_at = $realtime;
+    en = 1'b0;
+    #20;
+    clear_reference();
+    en = 1'b1;
+    repeat (closed) @(negedge dut.window);
+    if (target == "FINISHED") @(posedge done);
+    while (dut.phase.name() != target) begin
+      @(posedge clk_ref);
+      #1;
+    end
+    #(delay_ns);
+    if (dut.phase.name() != target) begin
+      $display("  error: %s: phase %s had passed before en fell", name, target);
+      failures++;
+    end
+    $display("  %s: en dropped in %s, window %0d", name, dut.phase.name(), windows + 1);
+    en = 1'b0;
+    #0.1;
+    if (band !== 5'd16 || hold !== 1'b1 || done !== 1'b0) begin
+      $display("  error: %s: reset gave band %b hold %b done %b", name, band, hold, done);
+      failures++;
+    end
+    #(17.0 + closed * 3.0);
   endtask
 
   initial begin
@@ -356,9 +505,114 @@ module tb_vco_cal;
         calibrate($sformatf("sweep_a%0.1f_f%0.0f", model_alpha, model_base / 1.0e6), -1);
       end
 
+    // Run the model at every fitted corner
+    if (!$value$plusargs("vco_parameters=%s", parameter_path))
+      $fatal(1, "tb_vco_cal: no parameter file, give +vco_parameters=PATH");
+
+    for (int corner = 0; corner < CORNERS; corner++) begin : corners
+      string      label;
+      logic [4:0] fitted;
+      logic [4:0] other;
+      int         lowest;
+      int         highest;
+
+      label = corner_names[corner];
+      $display("model at %s", label);
+
+      // Fitted parameters, vctrl away from vmid the second time
+      use_corner(corner);
+      calibrate({label, "_fitted"}, -1);
+      fitted = band;
+      use_corner(corner);
+      vctrl = 0.2;
+      calibrate({label, "_hold_vmid"}, -1);
+
+      // Scattered parameters
+      lowest = 31;
+      highest = 0;
+      for (int sample = 0; sample < SCATTERED; sample++) begin
+        use_corner(corner);
+        scatter();
+        calibrate($sformatf("%s_scatter%0d", label, sample), -1);
+        if (band < lowest) lowest = band;
+        if (band > highest) highest = band;
+      end
+      $display("  %s: scattered parameters chose codes %0d to %0d", label, lowest, highest);
+      if (lowest == highest) begin
+        $display("  error: the scatter at %s never moved the band", label);
+        failures++;
+      end
+
+      // 750 MHz on a band and between two
+      use_corner(corner);
+      place(fitted, TARGET_HZ);
+      calibrate($sformatf("%s_on_%0d", label, fitted), fitted);
+      other = fitted == 5'd31 ? 5'd30 : fitted;
+      use_corner(corner);
+      place_between(other);
+      calibrate($sformatf("%s_between_%0d_%0d", label, other, other + 5'd1), -1);
+      if (band != other && band != other + 5'd1) begin
+        $display("  error: band %0d is neither of the two equally near", band);
+        failures++;
+      end
+
+      // Trials that count exactly 60 and exactly 61
+      // A window of 160 ns holds a whole number of fout/2 periods here, so the count
+      // does not depend on the phase of fout.
+      other = corner % 2 == 0 ? 5'd8 : 5'd24;
+      use_corner(corner);
+      place(16, 60.0 * COUNT_HZ);
+      calibrate({label, "_count60_at_16"}, 16);
+      check_counted(16, 60);
+      use_corner(corner);
+      place(16, 61.0 * COUNT_HZ);
+      calibrate({label, "_count61_at_16"}, -1);
+      check_counted(16, 61);
+      use_corner(corner);
+      place(other, 60.0 * COUNT_HZ);
+      calibrate($sformatf("%s_count60_at_%0d", label, other), other);
+      check_counted(other, 60);
+      use_corner(corner);
+      place(other, 61.0 * COUNT_HZ);
+      calibrate($sformatf("%s_count61_at_%0d", label, other), -1);
+      check_counted(other, 61);
+
+      // Every band too fast, then every band too slow
+      use_corner(corner);
+      place(0, 1.08 * TARGET_HZ);
+      calibrate({label, "_all_fast"}, 0);
+      use_corner(corner);
+      place(31, 0.92 * TARGET_HZ);
+      calibrate({label, "_all_slow"}, 31);
+
+      // Dead model
+      use_corner(corner);
+      model_enable = 1'b0;
+      calibrate({label, "_dead"}, 31);
+
+      // Drop en in every phase, then calibrate
+      use_corner(corner);
+      drop_in({label, "_drop_settle"}, "SETTLE", 0, 40.0 + corner * 20.0);
+      drop_in({label, "_drop_wait"}, "WAIT", corner, 5.0 + corner * 5.0);
+      drop_in({label, "_drop_count"}, "COUNT", (corner + 2) % 5, 10.0 + corner * 30.0);
+      drop_in({label, "_drop_read"}, "READ", (corner + 1) % 5 + 1, 2.0 + corner * 3.0);
+      drop_in({label, "_drop_resolve"}, "RESOLVE", 5, 1.0 + corner * 1.5);
+      drop_in({label, "_drop_finished"}, "FINISHED", 0, 10.0 + corner * 40.0);
+      calibrate({label, "_after_drops"}, -1);
+    end
+
+    // A too-fast model recounts code 0, so drop en in that RESOLVE and in the sixth window
+    use_corner(0);
+    place(0, 1.08 * TARGET_HZ);
+    drop_in("tt_drop_resolve_before_recount", "RESOLVE", 5, 4.0);
+    drop_in("tt_drop_sixth_count", "COUNT", 5, 60.0);
+    drop_in("tt_drop_resolve_after_recount", "RESOLVE", 6, 4.0);
+    calibrate("tt_after_recount_drops", 0);
+
     $display("cases = %0d", cases);
-    $display("worst_excess_counts = %0.3f", worst_excess);
     $display("failures = %0d", failures);
+    $display("worst_distance_counts = %0.3f", worst_distance);
+    $display("worst_excess_counts = %0.3f", worst_excess);
     if (failures != 0) $fatal(1, "tb_vco_cal failed");
     $finish;
   end
