@@ -27,7 +27,7 @@ bench/noise.py is a command bench of signoff/vco.toml, run at tt only. It prints
 
 ## Results at tt
 
-These figures are from one run of `signoff sim` at tt on a configuration that holds the cells of signoff/vco.toml and this bench alone. The ring and the converter are extracted, the DAC, buffer and divider are schematics, and the stage under `.noise` is the schematic with extracted wiring. The run took 36 s of one core: two ring transients (360 uA gave 1488.7 MHz, 363.8 uA gave 1499.9 MHz) and one `.noise` run.
+These figures are from one run of `signoff sim` at tt on a configuration that holds the cells of signoff/vco.toml and this bench alone. The ring and the converter are extracted, the DAC, buffer and divider are schematics, and the stage under `.noise` is the schematic with extracted wiring. Two runs took 36 s and 47 s of one core, each with two ring transients (360 uA gave 1488.7 MHz, 363.8 uA gave 1499.9 MHz) and one `.noise` run.
 
 | Figure | Printed as | Value |
 |---|---|---|
