@@ -11,6 +11,7 @@ all: build
 
 -include rtl/rtl.mk
 -include layout/layout.mk
+-include model/model.mk
 
 build: rtl-cosim layout extract
 

@@ -18,7 +18,7 @@ xbottom fout_bottom en_bottom vdd vddd 0 vco_fixture code={code+1} vctl=0.2
 set wr_singlescale
 set wr_vecnames
 save v(fout_top) v(fout_bottom) v(vdd) v(xtop.vctrl) v(xbottom.vctrl)
-tran 20p 34n
+tran 20p 22n
 wrdata waves.txt v(fout_top) v(fout_bottom) v(vdd) v(xtop.vctrl) v(xbottom.vctrl)
 .endc
 .end

@@ -128,6 +128,10 @@ def say(name, value):
 SETTLE = 5e-9
 ENABLE = 0.2e-9
 BAND_PERIODS = 4
+# Two periods of each adjacent-band run keep the 155 runs of bands within CI's time. Against four
+# periods on the waveforms of the CI run of 08ba5cc, each corner's worst overlap moved by 0.33
+# percentage points at most, one code's overlap by 2.35, and a duty by 0.21.
+ADJACENT_PERIODS = 2
 
 
 def level_of(waves, supply_column):
@@ -157,8 +161,8 @@ def band_ends(waves):
 
 
 def bands(waves):
-    top, duty_top = output_figures(waves, "v(fout_top)", periods=BAND_PERIODS)
-    bottom, duty_bottom = output_figures(waves, "v(fout_bottom)", periods=BAND_PERIODS)
+    top, duty_top = output_figures(waves, "v(fout_top)", periods=ADJACENT_PERIODS)
+    bottom, duty_bottom = output_figures(waves, "v(fout_bottom)", periods=ADJACENT_PERIODS)
     say("f_top_mhz", top)
     say("f_next_bottom_mhz", bottom)
     say("overlap_pct", 100 * (top / bottom - 1))

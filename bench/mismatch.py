@@ -25,7 +25,7 @@ xmid fout en vdd vddd 0 vco_fixture code=16 vctl=0.6
 set wr_singlescale
 set wr_vecnames
 save v(fout) v(vdd)
-tran 10p 25n
+tran 10p 20n
 wrdata WAVES v(fout) v(vdd)
 .endc
 .end

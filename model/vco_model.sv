@@ -13,6 +13,7 @@ module vco_model (
 
   localparam int CONTROL_POINTS = 25;
   localparam int BAND_POINTS = 5;
+  localparam int LAW_POINTS = 8;
 
   // Fitted parameters of one corner
   // The converter current G is a table over control voltage and band current, because the
@@ -22,12 +23,13 @@ module vco_model (
   real control_grid [0:CONTROL_POINTS-1];
   real band_grid [0:BAND_POINTS-1];
   real converter [0:BAND_POINTS-1][0:CONTROL_POINTS-1];
-  real law_current;
-  real law [0:2];
+  real law_current [0:LAW_POINTS-1];
+  real law_frequency [0:LAW_POINTS-1];
   bit  loaded = 1'b0;
 
   // Mirror current and frequency
-  // I = I_b + bit currents + G(control, band current), ln f = c0 + c1 u + c2 u^2 with u = ln(I / I_law)
+  // I = I_b + bit currents + G(control, band current), and ln f piecewise linear in ln I
+  // through the fitted ring points, extended beyond them along the end segments.
   function automatic real band_current(input logic [4:0] code);
     real total = i_base;
     for (int k = 0; k < 5; k++)
@@ -64,8 +66,10 @@ module vco_model (
   endfunction
 
   function automatic real frequency_of(input real current);
-    real u = $ln(current / law_current);
-    return $exp(law[0] + law[1] * u + law[2] * u * u);
+    int k = 0;
+    while (k < LAW_POINTS - 2 && current > law_current[k+1]) k++;
+    return $exp(interpolate($ln(current), $ln(law_current[k]), $ln(law_current[k+1]),
+                            $ln(law_frequency[k]), $ln(law_frequency[k+1])));
   endfunction
 
   function automatic real frequency(input logic [4:0] code, input real control);
@@ -103,10 +107,10 @@ module vco_model (
         $fatal(1, "vco_model: %s needs %0d values", name, count);
   endtask
 
-  task automatic load(input logic [8*256-1:0] path, input logic [8*24-1:0] corner);
+  task automatic load(input logic [8*1024-1:0] path, input logic [8*24-1:0] corner);
     int                file;
     logic [8*24-1:0]   word;
-    logic [8*256-1:0]  line;
+    logic [8*1024-1:0]  line;
     bit    found = 1'b0;
     int    converter_rows = 0;
     int    seen = 0;
@@ -132,10 +136,14 @@ module vco_model (
           for (int k = 0; k < 5; k++) i_bit[k] = values[k];
           seen |= 2;
         end
-        "law_current": begin read_values(file, word, 1); law_current = values[0]; seen |= 4; end
-        "law": begin
-          read_values(file, word, 3);
-          for (int k = 0; k < 3; k++) law[k] = values[k];
+        "law_current": begin
+          read_values(file, word, LAW_POINTS);
+          for (int k = 0; k < LAW_POINTS; k++) law_current[k] = values[k];
+          seen |= 4;
+        end
+        "law_frequency": begin
+          read_values(file, word, LAW_POINTS);
+          for (int k = 0; k < LAW_POINTS; k++) law_frequency[k] = values[k];
           seen |= 8;
         end
         "control_grid": begin
@@ -165,7 +173,7 @@ module vco_model (
   endtask
 
   // Load from the command line where it names a file
-  logic [8*256-1:0] parameter_path;
+  logic [8*1024-1:0] parameter_path;
   logic [8*24-1:0]  parameter_corner;
 
   initial

@@ -570,8 +570,15 @@ module tb_vco_cal;
       check_counted(16, 61);
       use_corner(corner);
       place(other, 60.0 * COUNT_HZ);
-      calibrate($sformatf("%s_count60_at_%0d", label, other), other);
+      calibrate($sformatf("%s_count60_at_%0d", label, other), -1);
       check_counted(other, 60);
+
+      // Accept the next code only where it also counted 60, because a band step under one
+      // count leaves the two codes equally near in counts.
+      if (band != other && !(band == other + 5'd1 && counted[other + 5'd1] == 60)) begin
+        $display("  error: band %0d, expected %0d", band, other);
+        failures++;
+      end
       use_corner(corner);
       place(other, 61.0 * COUNT_HZ);
       calibrate($sformatf("%s_count61_at_%0d", label, other), -1);
