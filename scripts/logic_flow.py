@@ -211,7 +211,8 @@ def main():
 
     # Time the routed block at each corner alone
     # One session with both corners gives fout/2 the slow latency up to its divider at the
-    # fast corner too, so each corner is timed in a session of its own on the final odb and SPEF.
+    # fast corner too, so each corner is timed in a session of its own on the final odb.
+    # Both read the flow's one OpenRCX extraction, since the platform has a single RC model.
     corners = {}
     for corner in CORNERS:
         progress(f"timing at the {corner} corner")

@@ -41,5 +41,6 @@ export VCO_CAL_SDC = $(FLOW_DESIGN_DIR)/constraint.sdc
 export MAKE_TRACKS = $(FLOW_DESIGN_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DESIGN_DIR)/fastroute.tcl
 
-# Fill without decaps
-export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+# Fill without decaps, ahead of detailed routing
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
+export PRE_DETAIL_ROUTE_TCL = $(FLOW_DESIGN_DIR)/fill_before_route.tcl
