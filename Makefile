@@ -5,13 +5,14 @@ SHELL := /bin/bash
 PYTHON ?= /usr/bin/python3
 SIGNOFF ?= signoff
 
-.PHONY: all build test check signoff calibrate generated clean crossings plan
+.PHONY: all build test check signoff calibrate generated clean crossings plan power-up
 
 all: build
 
 -include rtl/rtl.mk
 -include layout/layout.mk
 -include model/model.mk
+-include flow/flow.mk
 
 build: rtl-cosim layout extract
 
@@ -46,6 +47,10 @@ plan: extract
 # Run the whole-circuit benches at the crossings of the ranges and write doc/crossings.md
 crossings: build
 	$(PYTHON) scripts/crossings.py --jobs 4
+
+# Power the whole circuit up with en raised as the supplies become valid, and write doc/power_up.md
+power-up: build
+	$(PYTHON) scripts/power_up.py --jobs 3
 
 clean:
 	rm -rf build

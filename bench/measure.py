@@ -186,6 +186,23 @@ def pushing(waves):
     say("pushing_ratio", abs(100 * (high - low) / ((high + low) / 2)) / step)
 
 
+POWER_UP_WINDOWS = [0.25e-6, 0.5e-6, 0.75e-6, 1.0e-6]
+
+
+def power_up(waves):
+    """Frequency over 8 periods at each window after en, and each one's distance from the last."""
+    time = waves["time"]
+    supply = max(column(waves, "v(vdd)"))
+    enable = crossings(time, column(waves, "v(en)"), supply / 2, "rise")
+    if not enable:
+        raise MeasureError("en never rises")
+    found = [frequency(time, column(waves, "v(fout)"), supply / 2, enable[0] + delay) for delay in POWER_UP_WINDOWS]
+    for delay, value in zip(POWER_UP_WINDOWS, found):
+        tag = f"{delay * 1e6:.2f}".replace(".", "u")
+        say(f"f_{tag}_mhz", value / 1e6)
+        say(f"f_{tag}_from_last_pct", 100 * (value / found[-1] - 1))
+
+
 TARGET = 750e6
 FIRST_WINDOW = 200e-9
 AFTER_DONE = 20e-9
@@ -234,7 +251,8 @@ def calibration(waves):
     say("p_analog_mw", abs(current) * supply * 1e3)
 
 
-BENCHES = {"band_ends": band_ends, "bands": bands, "startup": startup, "pushing": pushing, "calibration": calibration}
+BENCHES = {"band_ends": band_ends, "bands": bands, "startup": startup, "pushing": pushing, "calibration": calibration,
+           "power_up": power_up}
 
 
 def main(argv):

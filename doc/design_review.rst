@@ -165,14 +165,19 @@ specification and the changed plan (N1 to N4).
    * - W4
      - One power law of f against I misses by about 2.6% at the span's ends.
      - serious
-     - The model's law is left to the model's own work; the ring tables of the frequency plan bracket the
-       span.
-     - model_agreement (pending).
+     - The model's law is a table in log-log through eight ring runs that bracket the span, interpolated
+       linearly. The runs sit on the converter and DAC blocks, because the DAC gives about 3% less current
+       while the ring runs than at its operating point, and a law taken at a forced current read 2.6% fast at
+       the top code.
+     - model_agreement at every corner.
    * - W5
      - The planned model fault stops the ring at most points, and a crash is no catch.
      - serious
-     - A fault that moves the model's figure is chosen with the model.
-     - The model fault (pending).
+     - The planted fault band_bus_order crosses the two top band bits at the DAC in the analog top, which
+       the block fits do not read. It moved model.f_error_pct from 1.9% to 40.6% at tt in a run on a patched
+       copy. The model bench reruns a point that gives too few periods for longer, so a far-off circuit still
+       gives its figure.
+     - The fault band_bus_order, aimed at model_agreement.
    * - N1
      - At ss, -20 C, code 31 and 1.0 V the converter sized at 5.6 um by 1 um sits in triode under vbp of
        0.34 V, and the top band lands between 880 and 960 MHz.

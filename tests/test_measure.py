@@ -207,3 +207,39 @@ def test_calibration_reads_the_last_periods(tmp_path, capsys):
     found = figures(capsys.readouterr().out)
     assert found["f_mhz"] == pytest.approx(750, rel=2e-3)
     assert found["f_error_pct"] < 0.2
+
+
+# Power-up windows
+
+def power_up_waves(path, early, late, switch):
+    """en rises at 100 ns; fout runs at early until switch and at late after it."""
+    step, stop = 50e-12, 1.2e-6
+    time = [k * step for k in range(int(stop / step) + 1)]
+    phase, fout, previous = 0.0, [], 0.0
+    for t in time:
+        if t >= 100e-9:
+            phase += (early if t < switch else late) * (t - previous)
+        previous = t
+        fout.append(1.2 if t >= 100e-9 and phase % 1.0 < 0.5 else 0.0)
+    enable = [1.2 if t >= 100e-9 else 0.0 for t in time]
+    return write(path, {"time": time, "v(fout)": fout, "v(vdd)": [1.2] * len(time), "v(en)": enable})
+
+
+def test_power_up_known_windows(tmp_path, capsys):
+    path = power_up_waves(tmp_path / "w.txt", 600e6, 800e6, 500e-9)
+    assert measure.main(["measure.py", "power_up", str(path)]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(figures["f_0u25_mhz"]) == pytest.approx(600, rel=5e-3)
+    assert float(figures["f_0u50_mhz"]) == pytest.approx(800, rel=5e-3)
+    assert float(figures["f_1u00_mhz"]) == pytest.approx(800, rel=5e-3)
+    assert float(figures["f_0u25_from_last_pct"]) == pytest.approx(-25, abs=0.5)
+    assert float(figures["f_0u75_from_last_pct"]) == pytest.approx(0, abs=0.5)
+
+
+def test_power_up_without_enable_fails(tmp_path, capsys):
+    path = power_up_waves(tmp_path / "w.txt", 600e6, 800e6, 500e-9)
+    waves = measure.read_waves(path)
+    waves["v(en)"] = [0.0] * len(waves["time"])
+    write(path, waves)
+    assert measure.main(["measure.py", "power_up", str(path)]) == 1
+    assert "en never rises" in capsys.readouterr().out
