@@ -13,6 +13,7 @@ all: build
 -include layout/layout.mk
 -include model/model.mk
 -include flow/flow.mk
+-include model/sweeps.mk
 
 build: rtl-cosim layout extract
 

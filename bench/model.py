@@ -125,7 +125,7 @@ def dac_deck(header, netlist, codes, waves):
 OUTPUT_PATH = """
 * output path with its loads
 xring ringp ringn vbp_ring vbn_ring vcas_ring enb_ring vdd 0 vco_ring
-xbuffer ringp ringn clk vbn_ring vdd 0 vco_buffer
+xbuffer ringp ringn clk vbn_ring enb_ring vdd 0 vco_buffer
 xdivider clk fout vdd 0 vco_divider
 cvbp vbp_ring 0 8f
 cvbn vbn_ring 0 8f

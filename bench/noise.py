@@ -269,7 +269,7 @@ RING = """* ring at {current_ua:.2f} uA
 {bias}
 * ring with its buffer and divider
 xring outp outn vbp vbn vcas enb vdd 0 vco_ring
-xbuffer outp outn clk vbn vdd 0 vco_buffer
+xbuffer outp outn clk vbn enb vdd 0 vco_buffer
 xdivider clk fout vdd 0 vco_divider
 cclk clk 0 3f
 cfout fout 0 20f

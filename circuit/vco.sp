@@ -13,7 +13,7 @@ xdac b0 b1 b2 b3 b4 iref vbp vcasd vdd vss vco_dac
 
 * oscillator and output path
 xring ringp ringn vbp vbn vcas enb vdd vss vco_ring
-xbuffer ringp ringn clk vbn vdd vss vco_buffer
+xbuffer ringp ringn clk vbn enb vdd vss vco_buffer
 xdivider clk fout vdd vss vco_divider
 
 * wire estimates between blocks

@@ -202,8 +202,9 @@ specification and the changed plan (N1 to N4).
      - With en low both ring outputs sit at vdd, so the buffer's output node has no defined level and the
        restoring inverters can draw crowbar current.
      - minor
-     - Not fixed yet.
-     - Listed in the pending list as standby_output_level.
+     - A 1 um NMOS on enb pulls the buffer's output node to vss while en is low (design note on the buffer
+       output in standby).
+     - The own row standby_level at every corner.
 
 Not taken: counting over 32 reference periods to halve the count error, because the specification fixes 16
 periods and a target count of 60.

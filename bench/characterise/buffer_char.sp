@@ -23,7 +23,7 @@ Rsrcp srcp inp 2k
 Rsrcn srcn inn 2k
 
 * buffer into divider and its bench load
-Xdut inp inn clk vbn vdd 0 vco_buffer
+Xdut inp inn clk vbn 0 vdd 0 vco_buffer
 Xdivider clk divout vdiv 0 vco_divider
 Cload divout 0 20f
 Xload next divout vload 0 sg13g2_inv_1
@@ -31,7 +31,7 @@ Xload next divout vload 0 sg13g2_inv_1
 * copy at the balanced point for input capacitance
 Vacp acp 0 DC {common} AC 1
 Vacn acn 0 DC {common}
-Xac acp acn acout vbn vac 0 vco_buffer
+Xac acp acn acout vbn 0 vac 0 vco_buffer
 Cac acout 0 8f
 
 .option method=gear reltol=1e-4
