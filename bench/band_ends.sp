@@ -11,8 +11,9 @@ vsupply vdd 0 {vdd}
 vlogic vddd 0 {vddd}
 
 * lowest band at 0.2 V and highest band at 1.0 V
-xlow fout_low en_low vdd vddd 0 vco_fixture code=0 vctl=0.2
-xhigh fout_high en_high vdd vddd 0 vco_fixture code=31 vctl=1.0
+xlow fout_low en_low vdd vddd 0 vco_fixture code=0 vctl=0.2 running=1
+xhigh fout_high en_high vdd vddd 0 vco_fixture code=31 vctl=1.0 running=1
+.ic v(xlow.xvco.ringp)=0.3 v(xhigh.xvco.ringp)=0.3
 
 .control
 set wr_singlescale

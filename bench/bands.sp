@@ -11,8 +11,9 @@ vsupply vdd 0 {vdd}
 vlogic vddd 0 {vddd}
 
 * top of band code and bottom of band code+1
-xtop fout_top en_top vdd vddd 0 vco_fixture code={code} vctl=1.0
-xbottom fout_bottom en_bottom vdd vddd 0 vco_fixture code={code+1} vctl=0.2
+xtop fout_top en_top vdd vddd 0 vco_fixture code={code} vctl=1.0 running=1
+xbottom fout_bottom en_bottom vdd vddd 0 vco_fixture code={code+1} vctl=0.2 running=1
+.ic v(xtop.xvco.ringp)=0.3 v(xbottom.xvco.ringp)=0.3
 
 .control
 set wr_singlescale

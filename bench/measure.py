@@ -203,6 +203,25 @@ def power_up(waves):
         say(f"f_{tag}_from_last_pct", 100 * (value / found[-1] - 1))
 
 
+ENABLE_WINDOWS = [5e-9, 20e-9, 40e-9, 80e-9, 160e-9, 280e-9]
+
+
+def enable_settling(waves):
+    """Frequency over 4 periods at each window after en, each one's distance from the last, and vcasd's dip."""
+    time = waves["time"]
+    supply = max(column(waves, "v(vdd)"))
+    enable = crossings(time, column(waves, "v(en)"), supply / 2, "rise")
+    if not enable:
+        raise MeasureError("en never rises")
+    found = [frequency(time, column(waves, "v(fout)"), supply / 2, enable[0] + delay, 4) for delay in ENABLE_WINDOWS]
+    for delay, value in zip(ENABLE_WINDOWS, found):
+        tag = f"{delay * 1e9:.0f}ns"
+        say(f"f_{tag}_mhz", value / 1e6)
+        say(f"f_{tag}_from_last_pct", 100 * (value / found[-1] - 1))
+    bias = column(waves, "v(xs.xvco.vcasd)")
+    say("vcasd_dip_pct", 100 * (1 - min(v for t, v in zip(time, bias) if t >= enable[0]) / bias[0]))
+
+
 TARGET = 750e6
 FIRST_WINDOW = 200e-9
 AFTER_DONE = 20e-9
@@ -252,7 +271,7 @@ def calibration(waves):
 
 
 BENCHES = {"band_ends": band_ends, "bands": bands, "startup": startup, "pushing": pushing, "calibration": calibration,
-           "power_up": power_up}
+           "power_up": power_up, "enable_settling": enable_settling}
 
 
 def main(argv):

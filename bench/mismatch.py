@@ -19,7 +19,8 @@ vsupply vdd 0 {vdd}
 vlogic vddd 0 {vddd}
 
 * mid-scale code at 0.6 V
-xmid fout en vdd vddd 0 vco_fixture code=16 vctl=0.6
+xmid fout en vdd vddd 0 vco_fixture code=16 vctl=0.6 running=1
+.ic v(xmid.xvco.ringp)=0.3
 
 .control
 set wr_singlescale

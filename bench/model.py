@@ -25,7 +25,7 @@ COMPARED_CODES = [0, 8, 16, 24, 31]
 COMPARED_CONTROLS = [0.2, 0.6, 1.0]
 
 # Transient timing
-# A ring at a low current is still settling three periods after enable, so each run waits
+# A ring at a low current is still settling three periods after its start, so each run waits
 # three expected periods, and at least the 5 ns of the band benches, before it measures.
 ENABLE = 0.2e-9
 SETTLE = 5e-9
@@ -139,8 +139,8 @@ def law_deck(header, netlist, code, control, stop, waves):
     """The output path on the converter and DAC blocks at one code and control voltage."""
     lines = [prologue(f"ring at code {code} and {control} V", header, netlist), "vsupply vdd 0 {vdd}",
              "vlogic vddd 0 {vddd}", "vhigh high 0 {vddd}",
-             f"ven en_in 0 pwl(0 0 {ENABLE} 0 {ENABLE + 50e-12} {{vddd}})",
-             "xbufen en en_in vddd 0 sg13g2_buf_2", "cen en 0 6f", f"vcontrol control 0 {control}"]
+             "ven en_in 0 {vddd}", "xbufen en en_in vddd 0 sg13g2_buf_2", "cen en 0 6f",
+             f"vcontrol control 0 {control}", ".ic v(ringp)=0.3"]
     lines += bias_block("ring", None, "vbp_ring", bits=code_bits(code), control="control", enable="en")
     lines.append(OUTPUT_PATH)
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "save v(fout) v(vdd)",
@@ -153,7 +153,8 @@ def point_deck(header, netlist, code, control, stop, waves):
     parts = [prologue(f"code {code} at {control} V", header, netlist), own_text(ROOT / "circuit/vco.sp"),
              own_text(ROOT / "bench/vco_fixture.sp"),
              "vsupply vdd 0 {vdd}", "vlogic vddd 0 {vddd}",
-             f"xpoint fout en vdd vddd 0 vco_fixture code={code} vctl={control}",
+             f"xpoint fout en vdd vddd 0 vco_fixture code={code} vctl={control} running=1",
+             ".ic v(xpoint.xvco.ringp)=0.3",
              ".control", "set wr_singlescale", "set wr_vecnames", "save v(fout) v(vdd)", f"tran {STEP} {stop:.4g}",
              f"wrdata {waves} v(fout) v(vdd)", ".endc", ".end"]
     return "\n".join(parts) + "\n"
@@ -378,9 +379,8 @@ def main():
             current = band_current(code, base, bits)
             return current + converter_current(control, current, band_grid, table)
 
-        # The law maps the model's current, fitted on operating points, to the frequency of the running ring.
-        # The DAC gives about 3% less current while the ring runs than at its operating point, so a law
-        # taken at a forced current read 2.6% fast at the top code.
+        # Take the law on the converter and DAC blocks themselves, so that it maps the model's current,
+        # fitted on operating points, to the frequency of the ring that those blocks bias.
         settings = law_settings(mirror)
         lowest = mirror(*settings[0])
 

@@ -267,8 +267,9 @@ RING = """* ring at {current_ua:.2f} uA
 {header}
 .include "{netlist}"
 {bias}
-* ring with its buffer and divider
+* ring with its buffer and divider, started by an initial condition with its bias already running
 xring outp outn vbp vbn vcas enb vdd 0 vco_ring
+.ic v(outp)=0.3
 xbuffer outp outn clk vbn enb vdd 0 vco_buffer
 xdivider clk fout vdd 0 vco_divider
 cclk clk 0 3f
@@ -358,7 +359,7 @@ def check_resistor(folder, header, temperature):
 def run_ring(folder, header, netlist, current, index):
     waves = f"ring_{index}.txt"
     text = RING.format(current_ua=current * 1e6, header=header, netlist=netlist, waves=waves, step=STEP, stop=STOP,
-                       bias=BIAS.format(current=current, enable=f"ven en 0 pwl(0 0 {ENABLE} 0 {ENABLE + 50e-12} {{vdd}})"))
+                       bias=BIAS.format(current=current, enable="ven en 0 {vdd}"))
     simulate(folder, f"ring_{index}", text)
     table = measure.read_waves(folder / waves)
     time = table["time"]

@@ -13,8 +13,9 @@ vsupply_high vdd_high 0 {1.05*vdd}
 vlogic_high vddd_high 0 {1.05*vddd}
 
 * mid-scale code at 0.6 V on both
-xlow fout_low en_low vdd_low vddd_low 0 vco_fixture code=16 vctl=0.6
-xhigh fout_high en_high vdd_high vddd_high 0 vco_fixture code=16 vctl=0.6
+xlow fout_low en_low vdd_low vddd_low 0 vco_fixture code=16 vctl=0.6 running=1
+xhigh fout_high en_high vdd_high vddd_high 0 vco_fixture code=16 vctl=0.6 running=1
+.ic v(xlow.xvco.ringp)=0.3 v(xhigh.xvco.ringp)=0.3
 
 .control
 set wr_singlescale

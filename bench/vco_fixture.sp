@@ -4,7 +4,11 @@
 * One VCO with the chip around it: reference current, mid-control source, control
 * through 1 kohm, kit buffers from vddd on every digital input and the next stage on fout.
 * en rises at ten through a 50 ps edge; code and vctl are held.
-.subckt vco_fixture fout en vdd vddd vss code=16 vctl=0.6 ten=0.2n
+* With running=1, en is high from the start, and the deck starts the ring with an initial
+* condition on ringp. Frequency benches use this, because at enable the cascode line takes its
+* charge from the 1 pF on vcasd, which droops 8% and recovers over about 80 ns, so a ring
+* enabled 5 ns before its window read 2.8% slow at code 16 and 0.6 V at tt.
+.subckt vco_fixture fout en vdd vddd vss code=16 vctl=0.6 ten=0.2n running=0
 
 * split the band code into bits
 .param bit0={floor(code/1)-2*floor(code/2)}
@@ -28,7 +32,7 @@ vb1 b1_in vss {bit1*vddd}
 vb2 b2_in vss {bit2*vddd}
 vb3 b3_in vss {bit3*vddd}
 vb4 b4_in vss {bit4*vddd}
-ven en_in vss pwl(0 0 {ten} 0 {ten+50p} {vddd})
+ven en_in vss pwl(0 {running*vddd} {ten} {running*vddd} {ten+50p} {vddd})
 vhold hold_in vss 0
 xbuf0 b0 b0_in vddd vss sg13g2_buf_1
 xbuf1 b1 b1_in vddd vss sg13g2_buf_1

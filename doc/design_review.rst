@@ -166,9 +166,8 @@ specification and the changed plan (N1 to N4).
      - One power law of f against I misses by about 2.6% at the span's ends.
      - serious
      - The model's law is a table in log-log through eight ring runs that bracket the span, interpolated
-       linearly. The runs sit on the converter and DAC blocks, because the DAC gives about 3% less current
-       while the ring runs than at its operating point, and a law taken at a forced current read 2.6% fast at
-       the top code.
+       linearly. The runs sit on the converter and DAC blocks, so that the law maps the model's current,
+       fitted on operating points, to the frequency of the ring that those blocks bias.
      - model_agreement at every corner.
    * - W5
      - The planned model fault stops the ring at most points, and a crash is no catch.

@@ -243,3 +243,29 @@ def test_power_up_without_enable_fails(tmp_path, capsys):
     write(path, waves)
     assert measure.main(["measure.py", "power_up", str(path)]) == 1
     assert "en never rises" in capsys.readouterr().out
+
+
+def enable_waves(path, early, late, switch, dip):
+    """en rises at 0.2 ns; fout runs at early until switch, then late; vcasd dips by dip at en."""
+    step, stop = 20e-12, 300e-9
+    time = [k * step for k in range(int(stop / step) + 1)]
+    phase, fout, previous = 0.0, [], 0.0
+    for t in time:
+        phase += (early if t < switch else late) * (t - previous)
+        previous = t
+        fout.append(1.2 if phase % 1.0 < 0.5 else 0.0)
+    enable = [1.2 if t >= 0.2e-9 else 0.0 for t in time]
+    bias = [0.9 * (1 - dip) if 0.2e-9 <= t < 10e-9 else 0.9 for t in time]
+    return write(path, {"time": time, "v(fout)": fout, "v(vdd)": [1.2] * len(time), "v(en)": enable,
+                        "v(xs.xvco.vcasd)": bias})
+
+
+def test_enable_settling_known_windows(tmp_path, capsys):
+    path = enable_waves(tmp_path / "w.txt", 800e6, 860e6, 60e-9, 0.08)
+    assert measure.main(["measure.py", "enable_settling", str(path)]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(figures["f_5ns_mhz"]) == pytest.approx(800, rel=5e-3)
+    assert float(figures["f_280ns_mhz"]) == pytest.approx(860, rel=5e-3)
+    assert float(figures["f_20ns_from_last_pct"]) == pytest.approx(100 * (800 / 860 - 1), abs=0.5)
+    assert float(figures["f_80ns_from_last_pct"]) == pytest.approx(0, abs=0.5)
+    assert float(figures["vcasd_dip_pct"]) == pytest.approx(8, abs=0.01)

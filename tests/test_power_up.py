@@ -44,3 +44,17 @@ def test_read_figures_missing_error_or_garbled_fails(tmp_path, text):
 def test_read_figures_of_no_log_fails(tmp_path):
     with pytest.raises(SystemExit):
         power_up.read_figures(tmp_path / "none.log")
+
+
+def test_window_names():
+    assert power_up.window_name("0u25") == "0.25 us"
+    assert power_up.window_name("40ns") == "40 ns"
+
+
+def test_settled_window_of_enable_windows():
+    found = {f"f_{w}_from_last_pct": offset
+             for w, offset in zip(power_up.ENABLE_WINDOWS, (-2.8, -1.5, -0.5, -0.05, 0.02, 0.0))}
+    assert power_up.settled_window(found, power_up.ENABLE_WINDOWS) == "80 ns"
+    found["f_40ns_from_last_pct"] = 0.05
+    found["f_20ns_from_last_pct"] = 0.08
+    assert power_up.settled_window(found, power_up.ENABLE_WINDOWS) == "20 ns"
