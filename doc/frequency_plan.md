@@ -66,7 +66,9 @@ The DAC is written by `scripts/gen_dac.py` (I_b 66.7 uA, I_lsb 13.3 uA, every un
 
 The W1 inequality of the plan, G(1.0 V, slow) - G(0.6 V, ff_hot) against I(1.05 GHz, slow) - I(750 MHz, ff_hot) - 29 I_lsb, holds with 88 uA against 13 uA at ss_hot (G(1.0 V) at the band top from the operating points, 236 uA) and 178 uA against 34 uA at ss_cold.
 
-Two margins are thin. The band step at ff_hot is 3.40% against the plan's 3.3%, so the calibration bound there is half a step plus one count, 3.37%, still under the specification's 4%. Code 31 at 0.6 V at ff_hot runs at the logic's 1.33 GHz clock limit; the search only reaches code 31 at a slow corner, and the calibration runs at ff_hot end on band 3.
+Two margins are thin. The band step at ff_hot is 3.40% against the plan's 3.3%, so the calibration bound there is half a step plus one count, 3.37%, still under the specification's 4%. Code 31 at 0.6 V at ff_hot runs at 1350.6 MHz in the model bench, above the 1.33 GHz that the plan set as the logic's clock limit. The routed logic meets timing with fout at 1.5 GHz (logic_flow), so that is the limit that holds, and the search only reaches code 31 at a slow corner.
+
+Note that the ring tables on this page were measured with en raised 0.2 ns into each run. At enable the cascode line takes its charge from the 1 pF on vcasd, and the frequency settles over about 80 ns (design note on the frequency after enable), so these tables read up to about 3% below the running ring. The whole-circuit benches and the model bench start with the bias already running, and their figures supersede these for absolute frequency.
 
 ## Extracted against schematic
 
