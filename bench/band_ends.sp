@@ -10,10 +10,12 @@ VCO band ends
 vsupply vdd 0 {vdd}
 vlogic vddd 0 {vddd}
 
-* lowest band at 0.2 V and highest band at 1.0 V
-xlow fout_low en_low vdd vddd 0 vco_fixture code=0 vctl=0.2 running=1
-xhigh fout_high en_high vdd vddd 0 vco_fixture code=31 vctl=1.0 running=1
-.ic v(xlow.xvco.ringp)=0.3 v(xhigh.xvco.ringp)=0.3
+* lowest band at 0.2 V and highest band at 1.0 V, each enabled from standby
+* These two keep the enable start, because an operating point with en high did not converge for a ring
+* wired wrong, and the band ends must give their figures for any ring. They read up to 3.5% below the
+* running ring, on the safe side for the band top.
+xlow fout_low en_low vdd vddd 0 vco_fixture code=0 vctl=0.2
+xhigh fout_high en_high vdd vddd 0 vco_fixture code=31 vctl=1.0
 
 .control
 set wr_singlescale

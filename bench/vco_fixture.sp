@@ -5,9 +5,9 @@
 * through 1 kohm, kit buffers from vddd on every digital input and the next stage on fout.
 * en rises at ten through a 50 ps edge; code and vctl are held.
 * With running=1, en is high from the start, and the deck starts the ring with an initial
-* condition on ringp. Frequency benches use this, because at enable the cascode line takes its
-* charge from the 1 pF on vcasd, which droops 8% and recovers over about 80 ns, so a ring
-* enabled 5 ns before its window read 2.8% slow at code 16 and 0.6 V at tt.
+* condition on ringp. Most frequency benches use this, because at enable the cascode line takes
+* its charge from the 1 pF on vcasd, which dips 8.5% and recovers over about 80 ns, so a ring
+* enabled 5 ns before its window read 3.5% slow at code 16 and 0.6 V at tt.
 .subckt vco_fixture fout en vdd vddd vss code=16 vctl=0.6 ten=0.2n running=0
 
 * split the band code into bits

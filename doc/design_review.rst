@@ -195,8 +195,10 @@ specification and the changed plan (N1 to N4).
      - With en already high while the supply and reference come up, the DAC unit gates (about 9 pF) charge
        from 10 uA for 0.25 to 0.4 us before the ring can start.
      - moderate
-     - The datasheet asks for en to rise at least 1 us after the supply and the reference are valid.
-     - Not run; listed in the pending list as power_up_enable.
+     - None needed. With the supplies and the reference ramped over 100 ns and en raised as they reach
+       their level, fout is within 0.17% of its final value 0.25 us after en at tt, ss_cold and ff_hot. The
+       logic's reset is en, so the datasheet asks for en low while the supplies come up.
+     - make power-up (doc/power_up.md), outside CI.
    * - N4
      - With en low both ring outputs sit at vdd, so the buffer's output node has no defined level and the
        restoring inverters can draw crowbar current.
