@@ -52,7 +52,8 @@ specification and the changed plan (N1 to N4).
      - A clock gate on fout fails its minimum pulse width at 1.33 GHz in the slow Liberty.
      - serious
      - No gate on fout. The divide-by-two flop is held in reset while idle, and gating acts on fout/2.
-     - logic_setup and logic_hold with the flow's pulse-width checks (pending).
+     - logic_setup and logic_hold after routing at 1.5 GHz fout (0.115 and 0.124 ns), and logic_route, whose
+       violations count the flow's pulse-width checks (0.066 ns of slack on the divider flop's clock pin).
    * - R6
      - Pulling vbn to vss while disabled made enable wait for I_b to recharge 1.6 pF, and short tails give
        1.2 %/% of pushing.
@@ -83,12 +84,12 @@ specification and the changed plan (N1 to N4).
      - The uncrossed-skew fault can still oscillate in a slower mode and start within a few ns.
      - moderate
      - The fault is aimed at band_high.
-     - The planted fault (pending).
+     - The fault skew_uncrossed, caught with band_high at 216.4 MHz at ss_hot in the CI run of a67b5a4.
    * - R11
      - The fold order 0, 4, 1, 3, 2 does not give equal output wire lengths.
      - moderate
      - Claim dropped; wire loads are estimated node by node and extracted output capacitances compared.
-     - Extracted vco_ring (pending).
+     - Extracted vco_ring; the extracted output capacitances are compared in the frequency plan.
    * - R12
      - A bands run that settles a loop capacitor takes 1.7 CPU-minutes, so CI needs 54 minutes on 8 cores.
      - moderate

@@ -10,6 +10,19 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
 CONFIGURATIONS = ("vco", "vco_ring", "vco_v2i")
+SOURCES = {
+    "model": "model against the whole circuit",
+    "logic_bench": "RTL with the model",
+    "logic_reset": "RTL",
+    "logic_flow": "routed logic",
+    "noise": "estimate from one stage's .noise",
+    "rules": "drawn layout",
+}
+CIRCUITS = {
+    "vco": "ring and converter extracted, other blocks schematic",
+    "vco_ring": "ring extracted finger by finger",
+    "vco_v2i": "converter extracted finger by finger",
+}
 
 
 def rows_of(configuration):
@@ -64,7 +77,7 @@ def limit(row):
 
 
 def table(run):
-    lines = ["| Row | Limit | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
+    lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Bench | Netlist |", "|---|---|" + "---|" * (len(CORNERS) + 2)]
     for name in CONFIGURATIONS:
         values = read_values(run / name / "spec" / "values.csv")
         for row_name, row in rows_of(ROOT / "signoff" / f"{name}.toml").items():
@@ -73,7 +86,10 @@ def table(run):
                 cells = ["not measured"] + [""] * (len(CORNERS) - 1)
             else:
                 cells = [cell(row, values[row_name].get(corner, [])) for corner in CORNERS]
-            lines.append(f"| {row.get('about', row_name)} ({row_name}) | {limit(row)} | " + " | ".join(cells) + " |")
+            bench = row["figure"].split(".")[0]
+            source = SOURCES.get(bench, CIRCUITS[name])
+            lines.append(f"| {row.get('about', row_name)} ({row_name}) | {limit(row)} | " + " | ".join(cells)
+                         + f" | {bench} | {source} |")
     return "\n".join(lines)
 
 

@@ -16,36 +16,45 @@ nappe-skew is a self-calibrating ring VCO for the synthesizer of a receiver on I
                                                    ▲ clk_ref 100 MHz, en
 ```
 
-The circuits are hand-written SPICE on the kit's sg13_lv devices and rppd, one block a file in circuit/. The ring and the converter are drawn by KLayout Python scripts in layout/ from the kit's PCells and signed off extracted. The logic is rtl/vco_cal.sv, co-simulated in ngspice through d_cosim and Icarus. The benches in bench/ are plain ngspice decks with the chip around the VCO: kit buffers from vddd on every digital input, 20 fF and one sg13g2_inv_1 on fout, a 10 uA reference with 1 Mohm and 1 pF beside it, and vmid through 500 ohm.
+The circuits are hand-written SPICE on the kit's sg13_lv devices and rppd, one block a file in circuit/. The ring and the converter are drawn by KLayout Python scripts in layout/ from the kit's PCells and signed off extracted. The logic is rtl/vco_cal.sv, co-simulated in ngspice through d_cosim and Icarus, and routed through the kit's stock OpenROAD flow by scripts/logic_flow.py. The benches in bench/ are plain ngspice decks with the chip around the VCO: kit buffers from vddd on every digital input, 20 fF and one sg13g2_inv_1 on fout, a 10 uA reference with 1 Mohm and 1 pF beside it, and vmid through 500 ohm. The real-number model model/vco_model.sv is fitted at each corner by the model bench and runs the logic bench and the long sweeps.
 
 ## Results
 
-Every figure below is from one run of `.ci/run` on a clean clone of commit 08ba5cc, which ran `signoff run` on signoff/vco.toml, signoff/vco_ring.toml and signoff/vco_v2i.toml. In the whole-circuit rows the ring and the converter are extracted (Magic through `signoff extract`, with parallel fingers joined into multi-finger devices, see the design note on the drawn ring), and the DAC, buffer and divider are schematics with junction areas and the estimated wire loads of circuit/vco.sp, so `signoff` prints these rows as met on the schematic. The block rows ring_freq and tail_bias are on `signoff`'s own finger-by-finger extraction of each drawn block, at its three corners. The limits are the specification's, apart from the own rows named so.
+Every figure below is from one run of `.ci/run` on a clean clone of commit a67b5a4, which ran `signoff run` on signoff/vco.toml, signoff/vco_ring.toml and signoff/vco_v2i.toml and ended with SIGNOFF PASS on each. In the whole-circuit rows the ring and the converter are extracted (Magic through `signoff extract`, with parallel fingers joined into multi-finger devices, see the design note on the drawn ring), and the DAC, buffer and divider are schematics with junction areas and the estimated wire loads of circuit/vco.sp. The block rows ring_freq and tail_bias are on `signoff`'s own finger-by-finger extraction of each drawn block. The model row compares the real-number model with the whole circuit, the logic rows run the RTL, and the phase noise is an estimate. The limits are the specification's, apart from the own rows trial_settling, latchup_ties, wide_metal_space, standby_level and cal_loop_filter. `python3 scripts/results_table.py build/signoff` writes this table from a run.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Bench |
-|---|---|---|---|---|---|---|---|
-| Lowest band at 0.2 V (band_low) | at most 500 MHz | 237.0 | 212.3 | 175.9 | 265.8 | 350.6 | band_ends |
-| Highest band at 1.0 V (band_high) | at least 1000 MHz | 1396.3 | 1084.1 | 1141.8 | 1707.5 | 1584.3 | band_ends |
-| Band overlap, worst of codes 0 to 30 (band_overlap) | at least 0% | 47.4 | 27.9 | 42.3 | 66.1 | 39.5 | bands |
-| Duty at both band ends, codes 0 to 30 (duty) | 45 to 55% | 49.84 to 50.92 | 49.84 to 51.17 | 49.76 to 51.02 | 50.06 to 50.98 | 50.05 to 51.13 | bands |
-| Calibration error at 0.6 V (cal_tt, cal_accuracy) | at most 4% | 1.60 | 1.53 | 0.56 | 1.04 | 1.06 | calibration |
-| Calibration error, 1 nF loop filter (own row cal_loop_filter) | at most 4% | 1.26 |  |  |  |  | calibration |
-| Analog power at 750 MHz (power) | at most 3 mW | 2.65 |  |  |  |  | calibration |
-| Start-up to full swing (startup) | at most 20 ns | 2.26 | 3.29 | 3.48 | 2.60 | 1.82 | startup |
-| Supply pushing (pushing) | at most 0.6 %/% | 0.207 |  |  |  |  | pushing |
-| Ring starts, 40 mismatch samples (mismatch_start) | every sample |  | 40 of 40 |  |  |  | mismatch |
-| Frequency deviation, 40 mismatch samples (mismatch_freq) | at most 6% |  | 1.74 |  |  |  | mismatch |
-| Trial settled when its window opens (own row trial_settling) | at most 0.5% | 0.33 |  | 0.29 |  |  | dac_step |
-| LU.b violations, drawn blocks (own row latchup_ties) | 0 | 0 |  |  |  |  | rules |
-| Wide-metal spacing violations, drawn blocks (own row wide_metal_space) | 0 | 0 |  |  |  |  | rules |
-| Ring at 560 uA, block sign-off (ring_freq, vco_ring) | 500 to 1330 MHz | 905.0 |  | 795.9 |  | 1040.1 | ring_block |
-| Tail bias at code 16, block sign-off (tail_bias, vco_v2i) | 90 to 160 uA | 140.2 |  | 120.8 |  | 157.8 | v2i_block |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Bench | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| Lowest band at 0.2 V control reaches down to (band_low) | at most 500 MHz | 237 | 212.3 | 175.9 | 265.7 | 350.5 | band_ends | ring and converter extracted, other blocks schematic |
+| Highest band at 1.0 V control reaches up to (band_high) | at least 1000 MHz | 1395 | 1083 | 1142 | 1708 | 1585 | band_ends | ring and converter extracted, other blocks schematic |
+| Band k at 1.0 V lies above band k+1 at 0.2 V, every adjacent pair (band_overlap) | at least 0 % | 46.18 | 26.42 | 40.56 | 67.15 | 41.21 | bands | ring and converter extracted, other blocks schematic |
+| Divided output duty cycle at both ends of every band (duty) | 45 to 55 % | 49.96 to 51.01 | 49.86 to 51.27 | 49.69 to 51.22 | 50.03 to 51.2 | 50.22 to 51.25 | bands | ring and converter extracted, other blocks schematic |
+| Whole circuit with calibration logic, error from 750 MHz at 0.6 V control (cal_tt) | at most 4 % | 1.29 |  |  |  |  | calibration | ring and converter extracted, other blocks schematic |
+| After calibration, error from 750 MHz at 0.6 V control (cal_accuracy) | at most 4 % | 1.29 | 1.529 | 0.5602 | 1.034 | 1.065 | calibration | ring and converter extracted, other blocks schematic |
+| Ring starts, mid-scale code, 0.6 V control, 40 mismatch samples (mismatch_start) | at least 1 |  | 40 of 40 |  |  |  | mismatch | ring and converter extracted, other blocks schematic |
+| Frequency deviation from the run without mismatch, 40 samples (mismatch_freq) | at most 6 % |  | 1.73 |  |  |  | mismatch | ring and converter extracted, other blocks schematic |
+| Divided output at full swing after enable (startup) | at most 20 ns | 2.29 | 3.324 | 3.542 | 2.64 | 1.842 | startup | ring and converter extracted, other blocks schematic |
+| Supply pushing, code and control held (pushing) | at most 0.6 %/% | 0.2545 |  |  |  |  | pushing | ring and converter extracted, other blocks schematic |
+| Analog power at 750 MHz (power) | at most 3 mW | 2.75 |  |  |  |  | calibration | ring and converter extracted, other blocks schematic |
+| Model frequency against transistors, five codes by three control voltages (model) (model_agreement) | at most 3 % | 0.3914 | 0.2591 | 0.2812 | 0.4701 | 0.3355 | model | model against the whole circuit |
+| Phase noise at 1 MHz offset, 750 MHz, estimate from the stage's .noise (phase_noise) | at most -85 dBc/Hz | -95.55 |  |  |  |  | noise | estimate from one stage's .noise |
+| Self-checking logic bench around the model, failed cases (logic_bench) | at most 0 | 0 |  |  |  |  | logic_bench | RTL with the model |
+| Reset test in Icarus, outputs unknown after reset (logic_reset) | at most 0 | 0 |  |  |  |  | logic_reset | RTL |
+| Routed logic, worst setup slack at the slow and fast corners, 5% derate (logic_setup) | at least 0 ns | 0.1146 |  |  |  |  | logic_flow | routed logic |
+| Routed logic, worst hold slack at the slow and fast corners, 5% derate (logic_hold) | at least 0 ns | 0.1241 |  |  |  |  | logic_flow | routed logic |
+| Routed logic, violations after detailed routing (logic_route) | at most 0 | 0 |  |  |  |  | logic_flow | routed logic |
+| Frequency when a count window opens, 40 ns after the largest band step (15 to 16), from its settled value (trial_settling) | at most 0.5 % | 0.3292 |  | 0.2867 |  |  | dac_step | ring and converter extracted, other blocks schematic |
+| N+ areas outside a well farther than 20 um from a substrate tie (LU.b), drawn ring and converter (latchup_ties) | at most 0 | 0 |  |  |  |  | rules | drawn layout |
+| Wide-metal spacing violations (M1.e, Mx.e, Mx.f, TM2.bR), drawn ring and converter (wide_metal_space) | at most 0 | 0 |  |  |  |  | rules | drawn layout |
+| Buffer output node with en low, share of the supply from vss (standby_level) | at most 10 % | 4.107 | 4.944 | 4.228 | 3.895 | 4.478 | standby | ring and converter extracted, other blocks schematic |
+| Calibration with a 1 nF loop filter, discharged at start, error from 750 MHz at 0.6 V control (cal_loop_filter) | at most 4 % | 1.264 |  |  |  |  | calibration | ring and converter extracted, other blocks schematic |
+| Ring output frequency at a forced mirror current of 560 uA, extracted (ring_freq) | 500 to 1330 MHz | 905 |  | 795.9 |  | 1040 | ring_block | ring extracted finger by finger |
+| Tail bias current through a copy of the vbn diode at 0.6 V control with the band current of code 16 (280 uA), extracted (tail_bias) | 90 to 160 uA | 140.2 |  | 120.8 |  | 157.8 | v2i_block | converter extracted finger by finger |
 
-Every row of the specification that has a bench is met at every corner. The faults skew_uncrossed (the skew pair of every stage wired uncrossed, aimed at band_high) and guard_ring_ties (the ring's substrate mesh drawn without ties, aimed at latchup_ties) are both caught. signoff/pending lists what is still open: the real-number model and its agreement row, the five logic rows, the phase-noise estimate (a stretch row), the two planted faults that go with the model and the logic, and the items found in this work, each with its reason.
+The four planted faults were caught in the same run: skew_uncrossed (every skew pair wired uncrossed) by band_high at 216.4 MHz at ss_hot, band_bus_order (the two top band bits crossed at the DAC in the analog top) by model_agreement at 34.2% to 44.6%, guard_ring_ties (the ring's substrate mesh drawn without ties) by latchup_ties with 89 violations, and keep_above_60 (a trial bit kept at a count of 61) by logic_bench with 402 failed checks. signoff/pending lists what is still open, each with its reason.
 
 ## Use
 
-You need ngspice 45, Icarus Verilog, KLayout with the kit's PCells, Magic and Netgen, Python 3 with pytest, and `signoff`, the project's sign-off command, which holds every figure to the specification. Its last line is its verdict, and only SIGNOFF PASS is signed off.
+You need ngspice 45, Icarus Verilog, KLayout with the kit's PCells, Magic and Netgen, OpenROAD-flow-scripts with FLOW_HOME pointing at its flow folder, Python 3 with pytest and matplotlib, and `signoff`, the project's sign-off command, which holds every figure to the specification. Its last line is its verdict, and only SIGNOFF PASS is signed off.
 
 Draw the ring and the converter, extract them and merge their fingers (a few seconds):
 
@@ -55,7 +64,12 @@ Calibrate the whole circuit at the typical corner, which prints the band, the fr
 
     make calibrate
 
-Run the project's tests and then the whole sign-off of every configuration in signoff/ (this is what CI runs; it took 30 min 23 s of wall time on 8 cores and 155 CPU-minutes):
+Run the logic bench around the model and the reset test, or route the logic through the stock OpenROAD flow and print its slack (about 2 CPU-minutes):
+
+    make logic-test
+    make logic-flow
+
+Run the project's tests and then the whole sign-off of every configuration in signoff/ (this is what CI runs; it took 33 min 10 s of wall time on 8 cores and 161 CPU-minutes):
 
     make check
 
@@ -65,15 +79,21 @@ Longer runs that CI leaves out write their results to doc/ or build/:
 |---|---|
 | `make plan` | The frequency plan's tables: ring frequency against mirror current on the extracted ring, converter current at three band currents, and 40 mismatch samples of one tail current |
 | `make crossings` | band_ends and startup at the crossings of the specified ranges, written to doc/crossings.md |
+| `make model-parameters` | The model bench at every corner, gathered into model/parameters.txt for the logic bench and the sweeps |
+| `make model-curves` | Every band's frequency against control at every corner from the model, written to doc/model_curves.md and doc/model_curves.png |
+| `make calibration-record` | The logic on the model at every corner, iref 9 to 11 uA and clk_ref 99 to 101 MHz, written to doc/calibration_record.md |
+| `make power-up` | The frequency after enable from standby, and with en raised as the supplies come up, written to doc/power_up.md |
 
 ## Documents
 
 | Document | Contents |
 |---|---|
-| doc/datasheet.md | Ports, operation and figures |
+| doc/datasheet.md | Ports, operation, the model, the logic and figures |
 | doc/frequency_plan.md | Ring frequency against current, band sizing, extracted against schematic |
 | doc/design_review.rst | Reviews of the plan and of the rework, and the tests that cover each finding |
 | doc/crossings.md | Whole-circuit benches at the crossings of the ranges (generated) |
-| doc/band_top.md, doc/pushing.md, doc/dac_settling.md, doc/cascode_bias.md, doc/extraction.md, doc/ring_low_current.md | Design notes: each failure with its cause and fix |
-| doc/ring_frequency.png, doc/calibration_tt.png | Ring frequency against current, and a calibration run at tt |
+| doc/model_curves.md, doc/calibration_record.md, doc/power_up.md | Model curves, calibration record and power-up runs (generated) |
+| doc/phase_noise.md | The phase-noise estimate and what it leaves out |
+| doc/band_top.md, doc/pushing.md, doc/dac_settling.md, doc/cascode_bias.md, doc/extraction.md, doc/ring_low_current.md, doc/buffer_mismatch.md, doc/standby_level.md, doc/enable_settling.md | Design notes: each failure with its cause and fix |
+| doc/ring_frequency.png, doc/calibration_tt.png, doc/model_curves.png, doc/vco_ring_layout.png, doc/vco_v2i_layout.png | Ring frequency against current, a calibration run at tt, the model's curves, and the drawn ring and converter |
 | signoff/pending | Every figure not met and every part not built yet |

@@ -13,3 +13,7 @@ The gate node of the DAC units (iref) has a high impedance and a large capacitan
 The shared DAC cascode of the design note on supply pushing holds the switched side of every unit at the common node, about 0.3 to 0.38 V, instead of at vbp (0.5 to 0.9 V). A unit's drain now moves by less than half as much when it is switched, and the kicks of the units that turn off and on in one step cancel more closely. A copied-up reference that tripled the transconductance on the unit gates was tried first and dropped, because its PMOS mirror doubled the supply pushing of the band current.
 
 The own row trial_settling holds it: the bench bench/dac_step.sp steps the code from 15 to 16 (every bit changes) and compares the frequency over 8 periods from 40 ns after the step, when a count window opens, with the frequency 320 ns after it. On the schematic (`signoff sim signoff/vco.toml dac_step --corner tt,ss_cold`), the error is 0.39% at tt and 0.34% at ss_cold, against 0.5%.
+
+## Remaining
+
+The step from 15 to 16 switches every unit, and the kicks of the 15 units that turn off and the 16 that turn on cancel, so the row does not see the largest net kick. The search's second trial steps from 16 to 8 or 24, which turns 8 units' worth off or on at once. In the calibration run at tt of the CI run of a67b5a4, the output after the step from 16 to 8 read 674.1 MHz over the first 4 periods of trial 8's count window and 692.0 MHz over the 8 periods before the next step, and the frequency averaged over the window was 686.6 MHz, 0.79% below. The later steps read +0.35% (to 12), -0.19% (to 10) and +0.10% (to 11). A count is 1.67% of 750 MHz, so such a bias only moves a decision when a trial lies within 0.8% of the 60-count boundary, and it adds at most that much to the half step and one count that bound the calibration error. The run's own result (band 11, 1.29% from 750 MHz) was not affected. This is listed in the pending list as trial_settling_net_step.

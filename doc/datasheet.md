@@ -8,7 +8,7 @@ nappe-skew is a self-calibrating ring VCO for a receiver's frequency synthesizer
 |---|---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V | Analog blocks |
 | vddd | supply | equal to vdd | Calibration logic and the cells that drive en and the band code |
-| en | in | digital, vddd | Enable; its rising edge starts calibration |
+| en | in | digital, vddd | Enable and the logic's reset; its rising edge starts calibration |
 | clk_ref | in | 100 MHz, vddd | Calibration reference |
 | vctrl | in | 0.2 to 1.0 V | Control from the loop filter |
 | vmid | in | 0.6 V | Mid-control reference, used while hold is high |
@@ -20,51 +20,117 @@ The analog top is the subcircuit `vco` in circuit/vco.sp (ports vctrl vmid iref 
 
 ## Operation
 
-The mirror current at the vbp diode is the sum of the band DAC (66.7 uA of base and 31 steps of 13.3 uA) and the converter's current, which grows nearly with the square of vctrl above its threshold. The vbp diode biases the ring's loads, and a third of its current, copied into the vbn diode, sets the tails, so the ring's current follows the band code and vctrl together. Above each tail sits a cascode whose gate vcas follows vcasd, about 0.86 V at tt, so the tail current does not follow the supply. The DAC draws its current through one shared cascode with the same gate.
+The mirror current at the vbp diode is the sum of the band DAC (a base of 66.7 uA and 31 steps of 13.3 uA, copies of iref) and the converter's current, which grows with vctrl above its threshold. The vbp diode biases the ring's loads, and a third of its current, copied into the vbn diode, sets the tails, so the ring's current follows the band code and vctrl together. Above each tail sits a cascode whose gate vcas follows vcasd, about 0.9 V at tt, so the tail current does not follow the supply. The DAC draws its current through one shared cascode with the same gate.
 
-While en is low, vcas is pulled to vss and the ring stops, while vbp, vbn and vcasd stay biased, and a weak device holds one ring node low so that the ring always starts from the same state. At enable, the vcas line takes its charge from the 1 pF on vcasd, and the output reaches full swing within 5 ns at every corner. The logic is held in reset (band 16, hold high, done low).
+### Calibration
 
-After en rises, the logic waits 150 ns and then runs five successive-approximation trials from the top bit down. Each trial sets the code, waits 40 ns and counts rising edges of fout/2 over 16 reference periods, and a bit is kept when the count is at most 60. A sixth window counts whichever of the final code k and k+1 has no count yet, and the code whose count is nearer 60 wins. hold then falls and done rises, 1.27 us after en, or 1.50 us when the sixth window runs. The frequency of a trial is within 0.5% of its settled value when its count window opens (own row trial_settling).
+After en rises, the logic runs the steps below and then hands vctrl back to your loop.
 
-While hold is high, the converter's gate is switched to vmid and away from vctrl, so the search does not depend on the state of your loop filter. vctrl is precharged towards vmid through a transmission gate and 20 kohm, so a discharged filter of any size pulls vmid down by 15 mV at most. Note that a large filter is therefore not at 0.6 V when done rises: a discharged 1 nF filter reaches only about 6% of vmid by then, so the loop starts near the bottom of the chosen band and must settle vctrl from there.
+| Step | Length | What happens |
+|---|---|---|
+| Settle | 150 ns | hold is high, the converter's gate sits on vmid, band is 16 |
+| Trial, five times | 40 ns wait, 160 ns count, 20 ns read | The trial code is applied, fout/2 is counted over 16 reference periods, and the bit is kept when the count is at most 60 |
+| Sixth window | 220 ns, only when needed | Whichever of the final code k and k+1 has no count yet is counted |
+| Done | | The code whose count is nearer 60 is kept, hold falls and done rises |
 
-You must raise en at least 1 us after vdd and iref are valid, because the DAC's unit gates (about 9 pF) charge from the 10 uA reference. Start-up with en already high during power-up has not been simulated.
+done rises 1.27 us after en, or 1.50 us when the sixth window runs. The first count window opens 190 ns after en, and the frequency of a trial is within 0.5% of its settled value when its window opens (own row trial_settling).
 
-## Figures
+While hold is high, the converter's gate is switched to vmid and away from vctrl, so the search does not depend on the state of your loop filter. vctrl is precharged towards vmid through a transmission gate and 20 kohm, so a discharged filter of any size pulls vmid down by 15 mV at most. Note that a large filter is therefore not at 0.6 V when done rises. A discharged 1 nF filter reaches only about 6% of vmid by then, so your loop starts near the bottom of the chosen band and must settle vctrl from there (own row cal_loop_filter).
 
-Every figure below is from one run of `.ci/run` on a clean clone of commit 08ba5cc, which ran `signoff run` on signoff/vco.toml, signoff/vco_ring.toml and signoff/vco_v2i.toml. In the whole-circuit rows the ring and the converter are extracted (Magic through `signoff extract`, with parallel fingers joined into multi-finger devices, see the design note on the drawn ring), and the DAC, buffer and divider are schematics with junction areas and the estimated wire loads of circuit/vco.sp, so `signoff` prints these rows as met on the schematic. The block rows ring_freq and tail_bias are on `signoff`'s own finger-by-finger extraction of each drawn block, at its three corners. The limits are the specification's, apart from the own rows named so.
+### Enable, standby and power-up
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Bench |
-|---|---|---|---|---|---|---|---|
-| Lowest band at 0.2 V (band_low) | at most 500 MHz | 237.0 | 212.3 | 175.9 | 265.8 | 350.6 | band_ends |
-| Highest band at 1.0 V (band_high) | at least 1000 MHz | 1396.3 | 1084.1 | 1141.8 | 1707.5 | 1584.3 | band_ends |
-| Band overlap, worst of codes 0 to 30 (band_overlap) | at least 0% | 47.4 | 27.9 | 42.3 | 66.1 | 39.5 | bands |
-| Duty at both band ends, codes 0 to 30 (duty) | 45 to 55% | 49.84 to 50.92 | 49.84 to 51.17 | 49.76 to 51.02 | 50.06 to 50.98 | 50.05 to 51.13 | bands |
-| Calibration error at 0.6 V (cal_tt, cal_accuracy) | at most 4% | 1.60 | 1.53 | 0.56 | 1.04 | 1.06 | calibration |
-| Calibration error, 1 nF loop filter (own row cal_loop_filter) | at most 4% | 1.26 |  |  |  |  | calibration |
-| Analog power at 750 MHz (power) | at most 3 mW | 2.65 |  |  |  |  | calibration |
-| Start-up to full swing (startup) | at most 20 ns | 2.26 | 3.29 | 3.48 | 2.60 | 1.82 | startup |
-| Supply pushing (pushing) | at most 0.6 %/% | 0.207 |  |  |  |  | pushing |
-| Ring starts, 40 mismatch samples (mismatch_start) | every sample |  | 40 of 40 |  |  |  | mismatch |
-| Frequency deviation, 40 mismatch samples (mismatch_freq) | at most 6% |  | 1.74 |  |  |  | mismatch |
-| Trial settled when its window opens (own row trial_settling) | at most 0.5% | 0.33 |  | 0.29 |  |  | dac_step |
-| LU.b violations, drawn blocks (own row latchup_ties) | 0 | 0 |  |  |  |  | rules |
-| Wide-metal spacing violations, drawn blocks (own row wide_metal_space) | 0 | 0 |  |  |  |  | rules |
-| Ring at 560 uA, block sign-off (ring_freq, vco_ring) | 500 to 1330 MHz | 905.0 |  | 795.9 |  | 1040.1 | ring_block |
-| Tail bias at code 16, block sign-off (tail_bias, vco_v2i) | 90 to 160 uA | 140.2 |  | 120.8 |  | 157.8 | v2i_block |
+While en is low, vcas is pulled to vss and the ring stops, while vbp, vbn and vcasd stay biased, so the analog supply draws 1.13 mA in standby at tt (0.90 to 1.44 mA over the corners). A weak device holds one ring node low so that the ring always starts from the same state, and the buffer's output node is pulled to vss (own row standby_level). The logic is held in reset (band 16, hold high, done low).
 
-Every row of the specification that has a bench is met at every corner. The faults skew_uncrossed (the skew pair of every stage wired uncrossed, aimed at band_high) and guard_ring_ties (the ring's substrate mesh drawn without ties, aimed at latchup_ties) are both caught. signoff/pending lists what is still open: the real-number model and its agreement row, the five logic rows, the phase-noise estimate (a stretch row), the two planted faults that go with the model and the logic, and the items found in this work, each with its reason.
+At enable, the vcas line takes its charge from the 1 pF on vcasd, which dips by about 8.5%. The output reaches full swing within 4 ns at every corner, and the frequency starts about 3% low and settles within 0.1% in 80 ns, before the first count window opens (design note on the frequency after enable).
+
+en is the logic's reset, so you must hold en low while vdd, vddd and iref come up. You may raise it as soon as they are valid. With the supplies and the reference ramped over 100 ns and en raised as they reach their level, fout was within 0.17% of its final value 0.25 us after en at tt, ss_cold and ff_hot (doc/power_up.md).
+
+## Real-number model
+
+model/vco_model.sv is a real-number SystemVerilog model of the analog top with the ports vctrl and vmid (real), hold, en, band[4:0] and fout. It computes the mirror current and the frequency as
+
+    I = I_b + (bit currents of the set bits) + G(control, I_b + bit currents)
+    ln f = piecewise linear in ln I through eight fitted points
+
+where the control is vmid while hold is high and vctrl otherwise, and G is a table over control voltage (0 to 1.2 V in 0.05 V steps) and band current (five rows). fout toggles at f while en is high, and each half period takes the inputs at its start. fout is low while en is low and unknown while a band bit is unknown.
+
+The parameters of each corner come from the model bench (bench/model.py), which fits them on the transistors at that corner. It fits I_b and the bit currents by least squares to the DAC's current at twelve codes, G from sweeps of the converter beside the DAC through the vbp diode's law, and the law from eight ring runs on the converter and DAC blocks at settings that bracket the span and are not among the compared points. It then compares the model in Icarus with the whole VCO at codes 0, 8, 16, 24 and 31 by 0.2, 0.6 and 1.0 V. `make model-parameters` gathers the five corners into model/parameters.txt, the table that the logic bench and the sweeps read.
+
+To use the model, load a corner with the plusargs `+vco_parameters=model/parameters.txt +vco_corner=tt`, or call `load(path, corner)` from your testbench. The model has no supply, temperature or iref input, because each corner fixes them. To model iref, scale i_base and i_bit by iref / 10 uA from your testbench, as `make calibration-record` does. The model does not show the DAC's settling after a band step or the frequency's settling after enable.
+
+## Calibration logic
+
+rtl/vco_cal.sv is synthesisable SystemVerilog with 51 flip-flops. The logic bench (tests/logic/tb_vco_cal.sv) runs it with the model over 280 cases, among them the fitted parameters of every corner, parameters scattered around them, 750 MHz exactly on a band and between two, trials that count exactly 60 and 61, unreachable frequencies, a dead or stuck fout and en dropped in every phase. The reset test (tests/logic/tb_reset.sv) fails on any unknown output after reset.
+
+scripts/logic_flow.py runs the kit's stock OpenROAD flow on vco_cal with flow/vco_cal/config.mk and constraint.sdc. clk_ref is constrained at 100 MHz and fout at 1.5 GHz, above the highest output at code 31 and 0.6 V of the five corners (1350.6 MHz at ff_hot in the model bench), with fout/2 derived on a buffer after the divider flop, the reference and VCO domains asynchronous, and a 5% derate. It is timed after detailed routing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, each in its own session. The routed block holds 299 cells besides fill, in a core of 100.3 um by 102.1 um at 49% utilisation.
+
+## Results
+
+Every figure below is from one run of `.ci/run` on a clean clone of commit a67b5a4, which ran `signoff run` on signoff/vco.toml, signoff/vco_ring.toml and signoff/vco_v2i.toml. The Netlist column says what each figure was measured on. In the whole-circuit rows the ring and the converter are extracted (Magic through `signoff extract`, with parallel fingers joined into multi-finger devices, see the design note on the drawn ring), and the DAC, buffer and divider are schematics with junction areas and the estimated wire loads of circuit/vco.sp. The block rows ring_freq and tail_bias are on `signoff`'s own finger-by-finger extraction of each drawn block. The limits are the specification's, apart from the own rows trial_settling, latchup_ties, wide_metal_space, standby_level and cal_loop_filter. The table is written by `scripts/results_table.py` from the run's build/signoff folder.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Bench | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| Lowest band at 0.2 V control reaches down to (band_low) | at most 500 MHz | 237 | 212.3 | 175.9 | 265.7 | 350.5 | band_ends | ring and converter extracted, other blocks schematic |
+| Highest band at 1.0 V control reaches up to (band_high) | at least 1000 MHz | 1395 | 1083 | 1142 | 1708 | 1585 | band_ends | ring and converter extracted, other blocks schematic |
+| Band k at 1.0 V lies above band k+1 at 0.2 V, every adjacent pair (band_overlap) | at least 0 % | 46.18 | 26.42 | 40.56 | 67.15 | 41.21 | bands | ring and converter extracted, other blocks schematic |
+| Divided output duty cycle at both ends of every band (duty) | 45 to 55 % | 49.96 to 51.01 | 49.86 to 51.27 | 49.69 to 51.22 | 50.03 to 51.2 | 50.22 to 51.25 | bands | ring and converter extracted, other blocks schematic |
+| Whole circuit with calibration logic, error from 750 MHz at 0.6 V control (cal_tt) | at most 4 % | 1.29 |  |  |  |  | calibration | ring and converter extracted, other blocks schematic |
+| After calibration, error from 750 MHz at 0.6 V control (cal_accuracy) | at most 4 % | 1.29 | 1.529 | 0.5602 | 1.034 | 1.065 | calibration | ring and converter extracted, other blocks schematic |
+| Ring starts, mid-scale code, 0.6 V control, 40 mismatch samples (mismatch_start) | at least 1 |  | 40 of 40 |  |  |  | mismatch | ring and converter extracted, other blocks schematic |
+| Frequency deviation from the run without mismatch, 40 samples (mismatch_freq) | at most 6 % |  | 1.73 |  |  |  | mismatch | ring and converter extracted, other blocks schematic |
+| Divided output at full swing after enable (startup) | at most 20 ns | 2.29 | 3.324 | 3.542 | 2.64 | 1.842 | startup | ring and converter extracted, other blocks schematic |
+| Supply pushing, code and control held (pushing) | at most 0.6 %/% | 0.2545 |  |  |  |  | pushing | ring and converter extracted, other blocks schematic |
+| Analog power at 750 MHz (power) | at most 3 mW | 2.75 |  |  |  |  | calibration | ring and converter extracted, other blocks schematic |
+| Model frequency against transistors, five codes by three control voltages (model) (model_agreement) | at most 3 % | 0.3914 | 0.2591 | 0.2812 | 0.4701 | 0.3355 | model | model against the whole circuit |
+| Phase noise at 1 MHz offset, 750 MHz, estimate from the stage's .noise (phase_noise) | at most -85 dBc/Hz | -95.55 |  |  |  |  | noise | estimate from one stage's .noise |
+| Self-checking logic bench around the model, failed cases (logic_bench) | at most 0 | 0 |  |  |  |  | logic_bench | RTL with the model |
+| Reset test in Icarus, outputs unknown after reset (logic_reset) | at most 0 | 0 |  |  |  |  | logic_reset | RTL |
+| Routed logic, worst setup slack at the slow and fast corners, 5% derate (logic_setup) | at least 0 ns | 0.1146 |  |  |  |  | logic_flow | routed logic |
+| Routed logic, worst hold slack at the slow and fast corners, 5% derate (logic_hold) | at least 0 ns | 0.1241 |  |  |  |  | logic_flow | routed logic |
+| Routed logic, violations after detailed routing (logic_route) | at most 0 | 0 |  |  |  |  | logic_flow | routed logic |
+| Frequency when a count window opens, 40 ns after the largest band step (15 to 16), from its settled value (trial_settling) | at most 0.5 % | 0.3292 |  | 0.2867 |  |  | dac_step | ring and converter extracted, other blocks schematic |
+| N+ areas outside a well farther than 20 um from a substrate tie (LU.b), drawn ring and converter (latchup_ties) | at most 0 | 0 |  |  |  |  | rules | drawn layout |
+| Wide-metal spacing violations (M1.e, Mx.e, Mx.f, TM2.bR), drawn ring and converter (wide_metal_space) | at most 0 | 0 |  |  |  |  | rules | drawn layout |
+| Buffer output node with en low, share of the supply from vss (standby_level) | at most 10 % | 4.107 | 4.944 | 4.228 | 3.895 | 4.478 | standby | ring and converter extracted, other blocks schematic |
+| Calibration with a 1 nF loop filter, discharged at start, error from 750 MHz at 0.6 V control (cal_loop_filter) | at most 4 % | 1.264 |  |  |  |  | calibration | ring and converter extracted, other blocks schematic |
+| Ring output frequency at a forced mirror current of 560 uA, extracted (ring_freq) | 500 to 1330 MHz | 905 |  | 795.9 |  | 1040 | ring_block | ring extracted finger by finger |
+| Tail bias current through a copy of the vbn diode at 0.6 V control with the band current of code 16 (280 uA), extracted (tail_bias) | 90 to 160 uA | 140.2 |  | 120.8 |  | 157.8 | v2i_block | converter extracted finger by finger |
+
+Every row is met at every corner where it is judged, and `signoff` ended with SIGNOFF PASS on each configuration. The four planted faults were caught in the same run:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| skew_uncrossed | Every stage's skew pair wired uncrossed | band_high, 216.4 MHz at ss_hot (433.3 MHz at most over the corners) |
+| band_bus_order | The two top band bits crossed at the DAC in the analog top | model_agreement, 34.2% to 44.6% over the corners |
+| guard_ring_ties | The ring's substrate mesh drawn without ties | latchup_ties, 89 violations |
+| keep_above_60 | A trial bit kept at a count of 61 | logic_bench, 402 failed checks |
 
 | Further figure | Value | Run |
 |---|---|---|
+| Calibrated bands at tt, ss_hot, ss_cold, ff_cold and ff_hot | 11, 18, 20, 4, 3 | calibration |
 | Calibration time, en to done | 1.27 us, or 1.50 us with the sixth window | calibration |
+| Analog supply current with en low | 1.13 mA at tt, 0.90 to 1.44 mA over the corners | standby |
+| Highest output at code 31 and 0.6 V | 1350.6 MHz at ff_hot | model |
 | Area of the drawn ring (vco_ring) | 2721 um2 | vco_ring sign-off |
 | Area of the drawn converter (vco_v2i) | 1022 um2 | vco_v2i sign-off |
+| Routed logic | 299 cells besides fill, core 100.3 um by 102.1 um | logic_flow |
+
+## Longer records
+
+These are make targets outside CI. Their pages say which run made each figure.
+
+| Target | Page | Contents |
+|---|---|---|
+| `make model-curves` | doc/model_curves.md, doc/model_curves.png | Every band's frequency against control at every corner, from the model |
+| `make calibration-record` | doc/calibration_record.md | The logic on the model at every corner, iref 9 to 11 uA and clk_ref 99 to 101 MHz |
+| `make power-up` | doc/power_up.md | Frequency after enable from standby, and with en raised as the supplies come up |
+| `make crossings` | doc/crossings.md | band_ends and startup at the crossings of the specified ranges |
+| `make plan` | build/plan | The frequency plan's tables |
 
 ## Known limits of this version
 
-- The band step at 0.6 V near 750 MHz is 3.40% at ff_hot, over the 3.3% that the frequency plan budgets; the calibration error there stays within half a step plus one count, 3.37%.
-- Band 31 at 0.6 V runs at about 1.33 GHz at ff_hot, the clock limit of the logic's divide-by-two flop. The search reaches the top bands only at the slow corners.
-- While en is low, both ring outputs sit at vdd and the buffer's output node has no defined level, so its inverters can draw crossover current in standby.
-- Start-up with en already high while vdd and iref come up has not been simulated.
-- The real-number model, the phase-noise estimate and the logic's OpenROAD flow are not built yet. signoff/pending lists every open item.
+- The band step at 0.6 V near 750 MHz is 3.40% at ff_hot, over the 3.3% that the frequency plan budgets. The calibration error there stays within half a step plus one count, 3.37%.
+- band_ends measures each end with en raised from standby, during the bias recovery after enable, so band_low and band_high read up to 3.5% below the running ring.
+- After the search's step from code 16 to 8, the output is 2.6% low over the first periods of the next count window and 0.79% low averaged over it at tt, because the kicks of the switched DAC units on their shared gate line do not cancel. This can move a decision only for a trial within 0.8% of the 60-count boundary (design note on slow settling after a band change).
+- Phase noise is an estimate from one stage's `.noise`, without flicker upconversion or the noise of the bias lines (design note on the phase-noise estimate).
+- signoff/pending lists every open item with its reason.
