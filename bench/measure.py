@@ -187,39 +187,33 @@ def pushing(waves):
 
 
 POWER_UP_WINDOWS = [0.25e-6, 0.5e-6, 0.75e-6, 1.0e-6]
-
-
-def power_up(waves):
-    """Frequency over 8 periods at each window after en, and each one's distance from the last."""
-    time = waves["time"]
-    supply = max(column(waves, "v(vdd)"))
-    enable = crossings(time, column(waves, "v(en)"), supply / 2, "rise")
-    if not enable:
-        raise MeasureError("en never rises")
-    found = [frequency(time, column(waves, "v(fout)"), supply / 2, enable[0] + delay) for delay in POWER_UP_WINDOWS]
-    for delay, value in zip(POWER_UP_WINDOWS, found):
-        tag = f"{delay * 1e6:.2f}".replace(".", "u")
-        say(f"f_{tag}_mhz", value / 1e6)
-        say(f"f_{tag}_from_last_pct", 100 * (value / found[-1] - 1))
-
-
 ENABLE_WINDOWS = [5e-9, 20e-9, 40e-9, 80e-9, 160e-9, 280e-9]
 
 
-def enable_settling(waves):
-    """Frequency over 4 periods at each window after en, each one's distance from the last, and vcasd's dip."""
+def windows_after_enable(waves, delays, periods, tag):
+    """Frequency over periods at each delay after en, and each one's distance from the last."""
     time = waves["time"]
     supply = max(column(waves, "v(vdd)"))
     enable = crossings(time, column(waves, "v(en)"), supply / 2, "rise")
     if not enable:
         raise MeasureError("en never rises")
-    found = [frequency(time, column(waves, "v(fout)"), supply / 2, enable[0] + delay, 4) for delay in ENABLE_WINDOWS]
-    for delay, value in zip(ENABLE_WINDOWS, found):
-        tag = f"{delay * 1e9:.0f}ns"
-        say(f"f_{tag}_mhz", value / 1e6)
-        say(f"f_{tag}_from_last_pct", 100 * (value / found[-1] - 1))
+    found = [frequency(time, column(waves, "v(fout)"), supply / 2, enable[0] + delay, periods) for delay in delays]
+    for delay, value in zip(delays, found):
+        say(f"f_{tag(delay)}_mhz", value / 1e6)
+        say(f"f_{tag(delay)}_from_last_pct", 100 * (value / found[-1] - 1))
+    return enable[0]
+
+
+def power_up(waves):
+    windows_after_enable(waves, POWER_UP_WINDOWS, 8, lambda delay: f"{delay * 1e6:.2f}".replace(".", "u"))
+
+
+def enable_settling(waves):
+    """The windows after en, and the dip of vcasd below its standby level."""
+    enable = windows_after_enable(waves, ENABLE_WINDOWS, 4, lambda delay: f"{delay * 1e9:.0f}ns")
+    time = waves["time"]
     bias = column(waves, "v(xs.xvco.vcasd)")
-    say("vcasd_dip_pct", 100 * (1 - min(v for t, v in zip(time, bias) if t >= enable[0]) / bias[0]))
+    say("vcasd_dip_pct", 100 * (1 - min(v for t, v in zip(time, bias) if t >= enable) / bias[0]))
 
 
 TARGET = 750e6
