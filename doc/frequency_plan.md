@@ -88,6 +88,8 @@ The ring and the converter are signed off extracted. The estimated wire loads of
 | | ss_cold | 120.8 | 120.8 |
 | | ff_hot | 157.8 | 157.8 |
 
+An early run of `make crossings` on the schematic ring without wire loads read 858.9 MHz at the band top at sf, 1.08 V and -20 C, and its cause was not found then. On the circuit of f7d9b4d the same crossing on every schematic (`signoff sim` of band_ends and startup with `--schematic`, on the crossing's corner alone) reads 1598.3 MHz at the band top and 267.9 MHz at the bottom, and the output reaches full swing 2.0 to 2.4 ns after enable, so the slow mode did not recur. That early circuit is not kept, so the cause is still not known.
+
 The ring figures are from `signoff run signoff/vco_ring.toml` (extracted, finger by finger) and `signoff sim signoff/vco_ring.toml ring_block --schematic`; the converter's from `signoff run signoff/vco_v2i.toml`, whose operating point does not see wiring. The ring loses 26% to the layout: the output nets carry 14 to 19 fF of wiring, and the finger-by-finger simulation adds about a third to the gate capacitance of each device (design note on the drawn ring). The whole-circuit rows of the README are on the extracted blocks with fingers joined.
 
 ## Mismatch of the tail current
@@ -96,4 +98,4 @@ The ring figures are from `signoff run signoff/vco_ring.toml` (extracted, finger
 
 ## Time steps
 
-The bands bench measures 4 periods in 34 ns at a 20 ps step. At ss_cold, codes 0, 15 and 30, on the schematic before the layout, a 20 ps step read within 0.55% of a 10 ps step in the same window (top of band 30: 1075.9 against 1081.8 MHz), against a smallest overlap margin of 46%. Every other bench keeps 10 ps.
+The bands bench measures 2 periods in 22 ns at a 20 ps step, with the bias already running (design note on the frequency after enable). Against 4 periods on the waveforms of the CI run of 08ba5cc, each corner's worst overlap moved by 0.33 percentage points at most. At ss_cold, codes 0, 15 and 30, on the schematic before the layout, a 20 ps step read within 0.55% of a 10 ps step in the same window (top of band 30: 1075.9 against 1081.8 MHz), against a smallest overlap margin of 46%. Every other bench keeps 10 ps.
