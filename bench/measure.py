@@ -13,32 +13,40 @@ class NoOscillation(MeasureError):
     pass
 
 
-def read_waves(path):
-    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_columns(path, error=MeasureError):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by name."""
     path = Path(path)
     if not path.is_file():
-        raise MeasureError(f"no waveform file {path}")
+        raise error(f"no result file {path}")
     lines = path.read_text().split("\n")
     names = lines[0].split()
-    if not names or names[0] != "time":
-        raise MeasureError(f"{path}: the first line names no columns (wr_vecnames unset?)")
+    if not names:
+        raise error(f"{path}: the first line names no columns (wr_vecnames unset?)")
     columns = {name: [] for name in names}
     for number, line in enumerate(lines[1:], start=2):
         words = line.split()
         if not words:
             continue
         if len(words) != len(names):
-            raise MeasureError(f"{path}:{number}: {len(words)} values for {len(names)} columns")
+            raise error(f"{path}:{number}: {len(words)} values for {len(names)} columns")
         try:
             values = [float(word) for word in words]
         except ValueError:
-            raise MeasureError(f"{path}:{number}: not a number in '{line.strip()[:60]}'") from None
+            raise error(f"{path}:{number}: not a number in '{line.strip()[:60]}'") from None
         if not all(map(math.isfinite, values)):
-            raise MeasureError(f"{path}:{number}: a value is not finite")
+            raise error(f"{path}:{number}: a value is not finite")
         for name, value in zip(names, values):
             columns[name].append(value)
-    if len(columns["time"]) < 2:
-        raise MeasureError(f"{path}: fewer than two time points")
+    if len(columns[names[0]]) < 2:
+        raise error(f"{path}: fewer than two rows")
+    return columns
+
+
+def read_waves(path):
+    """Columns of a transient's wrdata file, time first."""
+    columns = read_columns(path)
+    if next(iter(columns)) != "time":
+        raise MeasureError(f"{path}: the first column is not time")
     return columns
 
 

@@ -91,24 +91,9 @@ def bias_deck(header, netlist, waves):
 
 def read_table(path):
     """Columns of a wrdata file of a DC sweep, the sweep first under the name 'sweep'."""
-    path = Path(path)
-    if not path.is_file():
-        raise FitError(f"no sweep file {path}")
-    lines = [line.split() for line in path.read_text().split("\n") if line.strip()]
-    if len(lines) < 3:
-        raise FitError(f"{path}: fewer than two sweep points")
-    names = ["sweep"] + lines[0][1:]
-    columns = {name: [] for name in names}
-    for number, words in enumerate(lines[1:], start=2):
-        if len(words) != len(names):
-            raise FitError(f"{path}:{number}: {len(words)} values for {len(names)} columns")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise FitError(f"{path}:{number}: not a number") from None
-        for name, value in zip(names, values):
-            columns[name].append(value)
-    return columns
+    columns = measure.read_columns(path, FitError)
+    first = next(iter(columns))
+    return {"sweep" if name == first else name: values for name, values in columns.items()}
 
 
 def dac_deck(header, netlist, codes, waves):

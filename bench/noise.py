@@ -96,31 +96,13 @@ def wire_capacitance(netlist, pairs=RING_PAIRS):
 
 
 def read_table(path, names):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise NoiseError(f"no result file {path}")
-    lines = [line.split() for line in path.read_text().split("\n") if line.strip()]
-    if not lines:
-        raise NoiseError(f"{path} is empty")
-    header = [word.lower() for word in lines[0]]
-    missing = [name for name in names if name.lower() not in header]
+    """The sweep and the named columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    columns = {name.lower(): values for name, values in measure.read_columns(path, NoiseError).items()}
+    missing = [name for name in names if name.lower() not in columns]
     if missing:
         raise NoiseError(f"{path} has no column {', '.join(missing)}")
-    rows = []
-    for number, words in enumerate(lines[1:], start=2):
-        if len(words) != len(header):
-            raise NoiseError(f"{path}:{number}: {len(words)} values for {len(header)} columns")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise NoiseError(f"{path}:{number}: not a number in '{' '.join(words)[:60]}'") from None
-        if not all(map(math.isfinite, values)):
-            raise NoiseError(f"{path}:{number}: a value is not finite")
-        rows.append(values)
-    if len(rows) < 2:
-        raise NoiseError(f"{path}: fewer than two rows")
-    return {name: [row[header.index(name.lower())] for row in rows] for name in [header[0], *names]}
+    first = next(iter(columns))
+    return {name: columns[name.lower()] for name in [first, *names]}
 
 
 def at_frequency(frequencies, values, frequency):
