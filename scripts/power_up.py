@@ -69,6 +69,19 @@ def settled_window(figures, windows=WINDOWS):
     return window_name(windows[-1])
 
 
+def window_table(results, windows, extra=None):
+    """One row a corner: each window's frequency and its distance from the last, then where it settled."""
+    extra_head = f" {extra[0]} |" if extra else ""
+    lines = ["| Corner | " + " | ".join(f"f at {window_name(w)} (MHz)" for w in windows) + f" |{extra_head} "
+             f"Within {SETTLED_PCT}% of the last from |",
+             "|---|" + "---|" * (len(windows) + (2 if extra else 1))]
+    for corner, figures in results.items():
+        cells = [f"{figures[f'f_{w}_mhz']:.1f} ({figures[f'f_{w}_from_last_pct']:+.2f}%)" for w in windows]
+        extra_cell = f" {extra[1](figures)} |" if extra else ""
+        lines.append(f"| {corner} | " + " | ".join(cells) + f" |{extra_cell} {settled_window(figures, windows)} |")
+    return lines
+
+
 def report(results, enables):
     lines = [
         "# Power-up and enable",
@@ -83,14 +96,8 @@ def report(results, enables):
         "time after en, and each window is compared with the last. The dip is the lowest vcasd after enable, "
         "against its standby level.",
         "",
-        "| Corner | " + " | ".join(f"f at {window_name(w)} (MHz)" for w in ENABLE_WINDOWS) + " | vcasd dip | "
-        f"Within {SETTLED_PCT}% of the last from |",
-        "|---|" + "---|" * (len(ENABLE_WINDOWS) + 2),
     ]
-    for corner, figures in enables.items():
-        cells = [f"{figures[f'f_{w}_mhz']:.1f} ({figures[f'f_{w}_from_last_pct']:+.2f}%)" for w in ENABLE_WINDOWS]
-        lines.append(f"| {corner} | " + " | ".join(cells) + f" | {figures['vcasd_dip_pct']:.1f}% | "
-                     f"{settled_window(figures, ENABLE_WINDOWS)} |")
+    lines += window_table(enables, ENABLE_WINDOWS, ("vcasd dip", lambda figures: f"{figures['vcasd_dip_pct']:.1f}%"))
     lines += [
         "",
         "## Power-up with en raised early",
@@ -99,13 +106,8 @@ def report(results, enables):
         "is measured over 8 periods starting 0.25, 0.5, 0.75 and 1.0 us after en, and each window is compared with "
         "the last.",
         "",
-        "| Corner | " + " | ".join(f"f at {w.replace('u', '.')} us (MHz)" for w in WINDOWS) + " | Within "
-        f"{SETTLED_PCT}% of the last from |",
-        "|---|" + "---|" * (len(WINDOWS) + 1),
     ]
-    for corner, figures in results.items():
-        cells = [f"{figures[f'f_{w}_mhz']:.1f} ({figures[f'f_{w}_from_last_pct']:+.2f}%)" for w in WINDOWS]
-        lines.append(f"| {corner} | " + " | ".join(cells) + f" | {settled_window(figures)} |")
+    lines += window_table(results, WINDOWS)
     lines.append("")
     return "\n".join(lines)
 
