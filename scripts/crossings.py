@@ -51,6 +51,16 @@ def scratch_configuration(project):
     return "\n".join(text)
 
 
+def run_scratch(configuration, benches, jobs, out):
+    """Run benches of a scratch configuration through signoff sim; a miss is the report's, a crash is not."""
+    command = ["signoff", "sim", str(configuration.relative_to(ROOT)), *benches, "-j", str(jobs),
+               "--out", str(out.relative_to(ROOT))]
+    print("running " + " ".join(command), flush=True)
+    done = subprocess.run(command, cwd=ROOT)
+    if done.returncode not in (0, 1):
+        sys.exit(f"error: signoff sim exited with {done.returncode}")
+
+
 def limits_by_figure():
     rows = {}
     for row in tomllib.loads(LIMITS.read_text())["spec"]:
@@ -135,12 +145,7 @@ def main():
     print(f"wrote {configuration.relative_to(ROOT)} with {len(CROSSINGS)} crossings", flush=True)
 
     # run the benches
-    command = ["signoff", "sim", str(configuration.relative_to(ROOT)), *BENCHES, "-j", str(arguments.jobs),
-               "--out", str((folder / "out").relative_to(ROOT))]
-    print("running " + " ".join(command), flush=True)
-    done = subprocess.run(command, cwd=ROOT)
-    if done.returncode not in (0, 1):
-        sys.exit(f"error: signoff sim exited with {done.returncode}")
+    run_scratch(configuration, BENCHES, arguments.jobs, folder / "out")
 
     # tabulate against the rows
     text, misses = report(read_values(folder / "out" / "spec"), limits_by_figure())

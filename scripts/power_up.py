@@ -2,12 +2,10 @@
 """Power-up and enable runs of the whole circuit"""
 
 import argparse
-import subprocess
-import sys
 import tomllib
 from pathlib import Path
 
-from crossings import table
+from crossings import run_scratch, table
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "vco.limits.toml"
@@ -126,12 +124,7 @@ def main():
     print(f"wrote {configuration.relative_to(ROOT)}", flush=True)
 
     # run the bench at each corner
-    command = ["signoff", "sim", str(configuration.relative_to(ROOT)), "power_up", "enable_settling", "-j", str(arguments.jobs),
-               "--out", str((folder / "out").relative_to(ROOT))]
-    print("running " + " ".join(command), flush=True)
-    done = subprocess.run(command, cwd=ROOT)
-    if done.returncode not in (0, 1):
-        sys.exit(f"error: signoff sim exited with {done.returncode}")
+    run_scratch(configuration, ["power_up", "enable_settling"], arguments.jobs, folder / "out")
 
     # tabulate
     results = {corner: read_figures(folder / "out" / "spec" / "power_up" / corner / "post.log") for corner in CORNERS}
