@@ -324,18 +324,18 @@ module tb_vco_cal;
   localparam int FROM_OPEN = 1;
   localparam int FROM_CLOSE = 2;
 
-  task automatic interrupt(input string name, input int closed, input int origin,
-                           input real delay_ns, input real low_ns);
+  // Start a case that drops en
+  task automatic start_drop_case();
     cases++;
     case_started_at = $realtime;
     en = 1'b0;
     #20;
     clear_reference();
     en = 1'b1;
-    repeat (closed) @(negedge dut.window);
-    if (origin == FROM_OPEN) @(posedge dut.window);
-    if (origin == FROM_CLOSE) @(negedge dut.window);
-    #(delay_ns);
+  endtask
+
+  // Drop en and check the reset values
+  task automatic drop_en(input string name);
     $display("  %s: en dropped in %s, window %0d", name, dut.phase.name(), windows + 1);
     en = 1'b0;
     #0.1;
@@ -343,6 +343,16 @@ module tb_vco_cal;
       $display("  error: %s: reset gave band %b hold %b done %b", name, band, hold, done);
       failures++;
     end
+  endtask
+
+  task automatic interrupt(input string name, input int closed, input int origin,
+                           input real delay_ns, input real low_ns);
+    start_drop_case();
+    repeat (closed) @(negedge dut.window);
+    if (origin == FROM_OPEN) @(posedge dut.window);
+    if (origin == FROM_CLOSE) @(negedge dut.window);
+    #(delay_ns);
+    drop_en(name);
     #(low_ns);
   endtask
 
@@ -408,12 +418,7 @@ module tb_vco_cal;
   // Drop en in a named phase
   // The phase is entered after the given number of closed windows, and en falls a delay later.
   task automatic drop_in(input string name, input string target, input int closed, input real delay_ns);
-    cases++;
-    case_started_at = $realtime;
-    en = 1'b0;
-    #20;
-    clear_reference();
-    en = 1'b1;
+    start_drop_case();
     repeat (closed) @(negedge dut.window);
     if (target == "FINISHED") @(posedge done);
     while (dut.phase.name() != target) begin
@@ -425,13 +430,7 @@ module tb_vco_cal;
       $display("  error: %s: phase %s had passed before en fell", name, target);
       failures++;
     end
-    $display("  %s: en dropped in %s, window %0d", name, dut.phase.name(), windows + 1);
-    en = 1'b0;
-    #0.1;
-    if (band !== 5'd16 || hold !== 1'b1 || done !== 1'b0) begin
-      $display("  error: %s: reset gave band %b hold %b done %b", name, band, hold, done);
-      failures++;
-    end
+    drop_en(name);
     #(17.0 + closed * 3.0);
   endtask
 
