@@ -1,5 +1,5 @@
 # Layout picture
-# Run as: klayout -zz -r layout/picture.py -rd gds=build/gds/vco_ring.gds -rd png=doc/vco_ring_layout.png
+# Run through make pictures, which gives KLayout a temporary folder of its own
 
 import os
 
