@@ -39,6 +39,30 @@ RESISTOR_TOLERANCE = 0.03
 RESISTOR_FREQUENCY = 1e6
 RESISTOR_CURRENT = 1e-6
 
+# ring sensitivity to the bias lines
+# Each run moves one line from the final search point: the mirror current, a current added to the vbn
+# diode and a current added to the vcasd stack. A search point within the current window serves as the
+# mirror run.
+MIRROR_STEP = 0.03
+MIRROR_WINDOW = (0.005, 0.06)
+VBN_SHARE = 0.01
+VCASD_CURRENT = 1e-6
+SHIFT_RESOLUTION = 0.001
+
+# bias noise
+# The frequency output is scaled to GHz, because in Hz its operating point would be near 1e10 V.
+SCALE = 1e9
+BAND_CODES = 32
+CONTROL_RANGE = (0.2, 1.0)
+CONTROL_STEP = 5e-3
+VBP_TOLERANCE = 0.2e-3
+NOISE_START = 100
+NOISE_STOP = 100e6
+SLOPE_TOLERANCE = 0.05
+PARSE_TOLERANCE = 0.01
+FLICKER_NAMES = ("flicker", "1overf", "1/f")
+MOS_FLICKER = re.compile(r"[np]mos_flicker$", re.IGNORECASE)
+
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.IGNORECASE)
 
@@ -117,6 +141,133 @@ def at_frequency(frequencies, values, frequency):
     raise NoiseError(f"{frequency:.4g} Hz is outside the sweep ({frequencies[0]:.4g} to {frequencies[-1]:.4g} Hz)")
 
 
+def read_raw(path):
+    """Vectors of an ngspice ASCII raw file of one real plot, as (name, values) pairs in file order.
+
+    Names may repeat (the kit's MOS has two sources named flicker) and may hold spaces."""
+    path = Path(path)
+    if not path.is_file():
+        raise NoiseError(f"no result file {path}")
+    lines = path.read_text().split("\n")
+
+    def field(name):
+        found = [line.split(":", 1)[1].strip() for line in lines if line.startswith(name + ":")]
+        if len(found) != 1:
+            raise NoiseError(f"{path}: {len(found)} '{name}' lines")
+        return found[0]
+
+    # read the header
+    if field("Flags") != "real":
+        raise NoiseError(f"{path}: the plot is not real")
+    try:
+        count, points = int(field("No. Variables")), int(field("No. Points"))
+    except ValueError:
+        raise NoiseError(f"{path}: the variable or point count is not a number") from None
+    if points < 2 or "Variables:" not in lines or "Values:" not in lines:
+        raise NoiseError(f"{path}: fewer than two points, or no variable or value section")
+    start, end = lines.index("Variables:") + 1, lines.index("Values:")
+    if end - start != count:
+        raise NoiseError(f"{path}: {end - start} variables listed for {count}")
+
+    # read the names
+    names = []
+    for index, line in enumerate(lines[start:end]):
+        words = line.strip("\t ").split("\t")
+        if len(words) < 3 or words[0] != str(index):
+            raise NoiseError(f"{path}: variable line '{line.strip()[:60]}' is garbled")
+        names.append(words[1])
+
+    # read the values, each point led by its index
+    tokens = " ".join(lines[end + 1:]).split()
+    if len(tokens) != points * (count + 1):
+        raise NoiseError(f"{path}: {len(tokens)} numbers for {points} points of {count} variables")
+    columns = [[] for _ in names]
+    for point in range(points):
+        row = tokens[point * (count + 1):(point + 1) * (count + 1)]
+        if row[0] != str(point):
+            raise NoiseError(f"{path}: point {point} is out of place")
+        try:
+            values = [float(word) for word in row[1:]]
+        except ValueError:
+            raise NoiseError(f"{path}: not a number in point {point}") from None
+        if not all(map(math.isfinite, values)):
+            raise NoiseError(f"{path}: a value of point {point} is not finite")
+        for column, value in zip(columns, values):
+            column.append(value)
+    return list(zip(names, columns))
+
+
+def split_sources(vectors):
+    """Device totals and device sources among the output-noise vectors, each as (name, values) pairs.
+
+    ngspice lists each device's total and then its sources, whose names extend the total's by '_' and the
+    source's name."""
+    sources = [(name, values) for name, values in vectors
+               if name.lower().startswith("onoise_") and name.lower() != "onoise_spectrum"]
+    known = {name for name, _ in sources}
+    prefix = len("onoise_")
+    is_part = [any(character == "_" and name[:k] in known for k, character in enumerate(name) if k > prefix)
+               for name, _ in sources]
+    devices = [source for source, part in zip(sources, is_part) if not part]
+    parts = [source for source, part in zip(sources, is_part) if part]
+    if not devices:
+        raise NoiseError("the noise plot has no device contributions")
+    return devices, parts
+
+
+def largest_devices(vectors, frequency, count=4):
+    """The devices with the largest shares of the output noise at a swept frequency, as (name, share)."""
+    named = {name.lower(): values for name, values in vectors}
+    index = min(range(len(named["frequency"])), key=lambda k: abs(math.log(named["frequency"][k] / frequency)))
+    total = named["onoise_spectrum"][index] ** 2
+    devices, _ = split_sources(vectors)
+    shares = sorted(((values[index] ** 2 / total, name[len("onoise_"):]) for name, values in devices), reverse=True)
+    return [(name, share) for share, name in shares[:count]]
+
+
+def noise_parts(vectors):
+    """Sweep, output noise, its flicker part (both squared, per Hz) and the squared input-referred noise.
+
+    The device totals must add up to the output noise, the kit's MOS flicker sources must read above zero,
+    and the flicker part must fall by 0.5 to 1.5 decades a decade at the bottom of the sweep."""
+    named = {}
+    for name, values in vectors:
+        named.setdefault(name.lower(), []).append(values)
+    for needed in ("frequency", "onoise_spectrum", "inoise_spectrum"):
+        if len(named.get(needed, [])) != 1:
+            raise NoiseError(f"the noise plot has {len(named.get(needed, []))} {needed} vectors")
+    frequencies = named["frequency"][0]
+    total = [value ** 2 for value in named["onoise_spectrum"][0]]
+    referred = [value ** 2 for value in named["inoise_spectrum"][0]]
+    if min(total) <= 0 or min(referred) <= 0:
+        raise NoiseError("the bias noise is zero in part of the sweep")
+
+    devices, parts = split_sources(vectors)
+
+    def summed(columns):
+        return [sum(column[k] ** 2 for column in columns) for k in range(len(frequencies))]
+
+    # check the device totals against the output noise
+    for at, found, expected in zip(frequencies, summed([values for _, values in devices]), total):
+        if abs(found / expected - 1) > PARSE_TOLERANCE:
+            raise NoiseError(f"the device contributions add to {found / expected:.4g} of the output noise at {at:.4g} Hz")
+
+    # find the flicker part and check its slope
+    mos = summed([values for name, values in parts if MOS_FLICKER.search(name)])
+    if min(mos) <= 0:
+        raise NoiseError("the kit's MOS flicker noise reads zero in .noise")
+    flicker = summed([values for name, values in parts if any(word in name.lower() for word in FLICKER_NAMES)])
+    if any(part >= whole for part, whole in zip(flicker, total)):
+        raise NoiseError("the flicker part is not below the output noise")
+    upper = next((k for k, at in enumerate(frequencies) if at >= 10 * frequencies[0]), None)
+    if upper is None:
+        raise NoiseError("the sweep is shorter than a decade")
+    falls = math.log10(flicker[0] / flicker[upper]) / math.log10(frequencies[upper] / frequencies[0])
+    if not 0.5 <= falls <= 1.5:
+        raise NoiseError(f"the flicker part falls {falls:.3g} decades a decade, not as 1/f")
+    return frequencies, total, flicker, referred
+
+
 def edge_slopes(time, values, start, stop, period):
     """Mean steepest slope of the rising and of the falling edges through zero in a window, in V/s.
 
@@ -172,6 +323,81 @@ def ring_phase_noise(current_density, charge, isf, offset, stages=STAGES):
 def divided(phase_noise, ratio=DIVIDER):
     """Phase noise after an ideal frequency divider."""
     return phase_noise - 20 * math.log10(ratio)
+
+
+# Bias-noise expression
+# A noise current S_i (A^2/Hz, one-sided) at the mirror moves the ring by K = df/dI, so its one-sided
+# frequency noise is S_f = K^2 S_i (Hz^2/Hz). For narrow-band FM the phase noise is S_phi = S_f / fm^2,
+# and L(fm) = S_phi / 2, as defined in IEEE Std 1139, "Definitions of Physical Quantities for Fundamental
+# Frequency and Time Metrology - Random Instabilities".
+
+def bias_phase_noise(current_density, slope, offset):
+    """Single-sideband phase noise in dBc/Hz of a ring whose frequency follows a noise current."""
+    terms = (current_density, slope, offset)
+    if not all(math.isfinite(term) and term > 0 for term in terms):
+        raise NoiseError("a term of the bias phase-noise expression is not a positive number")
+    return 10 * math.log10(slope ** 2 * current_density / (2 * offset ** 2))
+
+
+def power_sum(*levels):
+    """Sum of uncorrelated noise levels in dB."""
+    if not levels or not all(math.isfinite(level) for level in levels):
+        raise NoiseError("a noise level to add is not a number")
+    return 10 * math.log10(sum(10 ** (level / 10) for level in levels))
+
+
+def mirror_slope(first, second):
+    """df/dI of the ring between two (current, frequency) runs, in Hz/A."""
+    (first_current, first_frequency), (second_current, second_frequency) = first, second
+    if not first_current > 0 or not second_current > 0 or first_current == second_current:
+        raise NoiseError(f"mirror runs at {first_current * 1e6:.4g} and {second_current * 1e6:.4g} uA give no slope")
+    slope = (second_frequency - first_frequency) / (second_current - first_current)
+    if not slope > 0:
+        raise NoiseError(f"the ring slows as its mirror current rises ({slope * 1e-12:.4g} MHz/uA)")
+    return slope
+
+
+def solve_lines(changes, shifts):
+    """Sensitivities to each bias line from runs that each moved the lines by changes[k] and the ring by shifts[k].
+
+    Gaussian elimination with partial pivoting. A pivot below a thousandth of its column's largest change means
+    two runs moved the lines the same way, and fails."""
+    size = len(shifts)
+    if len(changes) != size or any(len(row) != size for row in changes):
+        raise NoiseError(f"{len(changes)} runs of line changes for {size} frequency shifts")
+    rows = [list(row) + [shift] for row, shift in zip(changes, shifts)]
+    if not all(math.isfinite(value) for row in rows for value in row):
+        raise NoiseError("a line change or frequency shift is not a number")
+    scales = [max(abs(row[column]) for row in rows) for column in range(size)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda k: abs(rows[k][column]))
+        if not scales[column] > 0 or abs(rows[pivot][column]) < 1e-3 * scales[column]:
+            raise NoiseError(f"the runs do not move bias line {column} on its own")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for k in range(column + 1, size):
+            share = rows[k][column] / rows[column][column]
+            rows[k] = [a - share * b for a, b in zip(rows[k], rows[column])]
+    found = [0.0] * size
+    for column in reversed(range(size)):
+        rest = sum(rows[column][k] * found[k] for k in range(column + 1, size))
+        found[column] = (rows[column][size] - rest) / rows[column][column]
+    return found
+
+
+def flicker_corner(frequencies, flicker, white):
+    """Lowest offset at which the flicker part falls to the white part, log-interpolated, in Hz."""
+    if not len(frequencies) == len(flicker) == len(white) or len(frequencies) < 2:
+        raise NoiseError("the flicker and white parts do not match the sweep")
+    if min(flicker) <= 0 or min(white) <= 0:
+        raise NoiseError("a flicker or white part is not positive")
+    ratios = [math.log(f / w) for f, w in zip(flicker, white)]
+    if ratios[0] <= 0:
+        raise NoiseError(f"the white part is above the flicker part at {frequencies[0]:.4g} Hz, the bottom of the sweep")
+    for k in range(1, len(ratios)):
+        if ratios[k] <= 0:
+            share = ratios[k - 1] / (ratios[k - 1] - ratios[k])
+            return math.exp(math.log(frequencies[k - 1]) + share * math.log(frequencies[k] / frequencies[k - 1]))
+    raise NoiseError(f"the flicker part stays above the white part up to {frequencies[-1]:.4g} Hz")
 
 
 def resistor_error(noise_density, resistance, temperature):
@@ -249,6 +475,7 @@ RING = """* ring at {current_ua:.2f} uA
 {header}
 .include "{netlist}"
 {bias}
+{bump}
 * ring with its buffer and divider, started by an initial condition with its bias already running
 xring outp outn vbp vbn vcas enb vdd 0 vco_ring
 .ic v(outp)=0.3
@@ -262,9 +489,9 @@ cfout fout 0 20f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xring.n1p) v(xring.n1n)
+save v(xring.n1p) v(xring.n1n) v(vbp) v(vbn) v(vcas)
 tran {step} {stop} 0 {step}
-wrdata {waves} v(xring.n1p) v(xring.n1n)
+wrdata {waves} v(xring.n1p) v(xring.n1n) v(vbp) v(vbn) v(vcas)
 .endc
 .end
 """
@@ -320,6 +547,88 @@ wrdata stage_impedance.txt zreal zimag
 """
 
 
+BIAS_NOISE = """* bias-line noise at the 750 MHz mirror current
+{header}
+.include "{netlist}"
+{stage}
+
+* supply and controls
+vsupply vdd 0 {{vdd}}
+ven en 0 {{vddd}}
+vhold hold 0 0
+
+* reference, mid-rail and control as in the whole-circuit benches
+iref vdd iref 10u
+rref vdd iref 1meg
+cref vdd iref 1p
+vmidsource midsource 0 0.6
+rmid midsource vmid 500
+vctrlsource ctrlsource 0 0.6
+rctrl ctrlsource vctrl 1k
+
+* band code from one source, split into bits
+vband band 0 0
+{bits}
+
+* converter and band DAC into the vbp diode
+xv2i vctrl vmid hold en vbp vbn vcas vcasd enb vdd 0 vco_v2i
+xdac b0 b1 b2 b3 b4 iref vbp vcasd vdd 0 vco_dac
+cvbp vbp 0 8f
+cvbn vbn 0 8f
+
+* ring load on the bias lines, five stages at their balanced level
+{loads}
+
+* test current at the mirror, for the input-referred noise
+iinject vbp 0 dc 0 ac 1
+
+* ring frequency in GHz from the three bias lines
+bfrequency frequency 0 v = {vbp_slope:.8g} * v(vbp) + {vbn_slope:.8g} * v(vbn) + {vcas_slope:.8g} * v(vcas)
+
+.control
+set num_threads=1
+set filetype=ascii
+dc vband 0 {top_code} 1
+meas dc crossing when v(vbp)={target:.10g}
+let nearest = floor(crossing + 0.5)
+print nearest
+alter vband dc = nearest
+dc vctrlsource {control_low} {control_high} {control_step}
+meas dc setting when v(vbp)={target:.10g}
+alter vctrlsource dc = setting
+op
+print v(vbp) v(vctrl)
+noise v(frequency) iinject dec 10 {start} {stop} 1
+setplot previous
+write bias_noise.raw
+.endc
+.end
+"""
+
+
+def band_bits(count=BAND_CODES):
+    """Behavioural sources that turn the voltage on node band into the DAC's code bits."""
+    lines = []
+    for bit in range(int(math.log2(count))):
+        lines.append(f"bbit{bit} b{bit} 0 v = {{vddd}} * (floor((v(band) + 0.5) / {2 ** bit}) "
+                     f"- 2 * floor((v(band) + 0.5) / {2 ** (bit + 1)}))")
+    return "\n".join(lines)
+
+
+def printed(log, name):
+    """The one value that an ngspice print gave for name."""
+    found = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", log)
+    if len(found) != 1:
+        raise NoiseError(f"the log printed {name} {len(found)} times")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise NoiseError(f"the log printed '{found[0]}' for {name}") from None
+    if not math.isfinite(value):
+        raise NoiseError(f"the log printed {name} = {value}")
+    return value
+
+
 def check_resistor(folder, header, temperature):
     """Resistance and noise error in percent from 4kTR of the kit's rppd, failing beyond the tolerance."""
     log = simulate(folder, "resistor", RESISTOR.format(header=header, current=RESISTOR_CURRENT))
@@ -338,10 +647,11 @@ def check_resistor(folder, header, temperature):
     return resistance, error
 
 
-def run_ring(folder, header, netlist, current, index):
+def run_ring(folder, header, netlist, current, index, bump=""):
+    """Frequency, differential swing, edge slopes and mean levels of vbp, vbn and vcas of stage 1's window."""
     waves = f"ring_{index}.txt"
     text = RING.format(current_ua=current * 1e6, header=header, netlist=netlist, waves=waves, step=STEP, stop=STOP,
-                       bias=BIAS.format(current=current, enable="ven en 0 {vdd}"))
+                       bias=BIAS.format(current=current, enable="ven en 0 {vdd}"), bump=bump)
     simulate(folder, f"ring_{index}", text)
     table = measure.read_waves(folder / waves)
     time = table["time"]
@@ -351,23 +661,25 @@ def run_ring(folder, header, netlist, current, index):
     window = [v for t, v in zip(time, differential) if edges[0] <= t <= edges[-1]]
     swing = max(window) - min(window)
     slopes = edge_slopes(time, differential, edges[0], edges[-1], 1 / frequency)
-    return frequency, swing, slopes
+    levels = tuple(measure.average(time, measure.column(table, line), edges[0], edges[-1])
+                   for line in ("v(vbp)", "v(vbn)", "v(vcas)"))
+    return frequency, swing, slopes, levels
 
 
 def find_bias(folder, header, netlist):
-    """Mirror current, ring frequency, differential swing and edge slopes at a 1.5 GHz ring."""
-    points = []
+    """Mirror current, ring frequency, swing and edge slopes at a 1.5 GHz ring, and each run's current, frequency and levels."""
+    runs = []
     current = FIRST_CURRENT
     for index in range(RING_RUNS):
-        frequency, swing, slopes = run_ring(folder, header, netlist, current, index)
+        frequency, swing, slopes, levels = run_ring(folder, header, netlist, current, index)
         print(f"ring at {current * 1e6:.1f} uA: {frequency / 1e6:.1f} MHz", file=sys.stderr, flush=True)
+        runs.append((current, frequency, levels))
         if abs(frequency / TARGET_RING - 1) <= FREQUENCY_TOLERANCE:
-            return current, frequency, swing, slopes
-        points.append((current, frequency))
-        if len(points) == 1:
+            return current, frequency, swing, slopes, runs
+        if len(runs) == 1:
             alpha = ALPHA
         else:
-            (first_current, first), (second_current, second) = points[-2:]
+            (first_current, first, _), (second_current, second, _) = runs[-2:]
             alpha = math.log(second / first) / math.log(second_current / first_current)
         if not 0.1 < alpha < 2:
             raise NoiseError(f"the ring frequency follows the mirror current with an exponent of {alpha:.3g}")
@@ -376,11 +688,44 @@ def find_bias(folder, header, netlist):
                      f"in {RING_RUNS} runs")
 
 
+def ring_sensitivities(folder, header, netlist, runs):
+    """df/dI of the mirror current (Hz/A) and df/dV of vbp, vbn and vcas (Hz/V) about the last search run."""
+    current, frequency, levels = runs[-1]
+
+    # take the mirror run from the search if one lies near
+    near = [run for run in runs[:-1] if MIRROR_WINDOW[0] <= abs(run[0] / current - 1) <= MIRROR_WINDOW[1]]
+    if near:
+        mirror = min(near, key=lambda run: abs(run[0] / current - 1))
+    else:
+        other = current * (1 - MIRROR_STEP)
+        found, _, _, moved = run_ring(folder, header, netlist, other, "mirror")
+        print(f"ring at {other * 1e6:.1f} uA: {found / 1e6:.1f} MHz", file=sys.stderr, flush=True)
+        mirror = (other, found, moved)
+
+    # move each of the other two lines
+    bumps = (("vbn", "* extra current into the vbn diode\n"
+                     f"ibump vdd vbn {VBN_SHARE * current:.6g} $ 1% of the mirror current"),
+             ("vcasd", "* extra current into the vcasd stack\n"
+                       f"ibump vdd vcasd {VCASD_CURRENT:.6g} $ a tenth of the stack's 10 uA"))
+    runs_moved = [mirror]
+    for name, bump in bumps:
+        found, _, _, moved = run_ring(folder, header, netlist, current, name, bump)
+        print(f"ring with a current into {name}: {found / 1e6:.1f} MHz", file=sys.stderr, flush=True)
+        runs_moved.append((current, found, moved))
+
+    # solve for the line sensitivities
+    shifts = [found - frequency for _, found, _ in runs_moved]
+    if min(abs(shift) for shift in shifts) < SHIFT_RESOLUTION * frequency:
+        raise NoiseError(f"a sensitivity run moved the ring by less than {100 * SHIFT_RESOLUTION:g}%")
+    changes = [[after - before for after, before in zip(moved, levels)] for _, _, moved in runs_moved]
+    return mirror_slope((current, frequency), mirror[:2]), solve_lines(changes, shifts)
+
+
 def run_stage(folder, header, netlist, current, wire, pair, frequency):
-    """Differential output noise (V^2/Hz), noise current (A^2/Hz) and capacitance (F) of one stage."""
+    """Differential output noise (V^2/Hz), noise current (A^2/Hz), capacitance (F) of one stage, and vbp (V)."""
     text = STAGE.format(current_ua=current * 1e6, header=header, netlist=netlist, stage=own_text(ROOT / "circuit/vco_stage.sp"),
                         bias=BIAS.format(current=current, enable="ven en 0 {vdd}"), wire=wire, pair=pair)
-    simulate(folder, "stage", text)
+    log = simulate(folder, "stage", text)
     noise = read_table(folder / "stage_noise.txt", ["onoise_spectrum", "inoise_spectrum"])
     if min(noise["onoise_spectrum"]) <= 0:
         raise NoiseError("the stage's MOS noise is zero in part of the sweep")
@@ -389,7 +734,25 @@ def run_stage(folder, header, netlist, current, wire, pair, frequency):
     impedance = read_table(folder / "stage_impedance.txt", ["zreal", "zimag"])
     capacitances = [(1 / complex(real, imaginary)).imag / (2 * math.pi * at)
                     for at, real, imaginary in zip(impedance["frequency"], impedance["zreal"], impedance["zimag"])]
-    return output, current_density, at_frequency(impedance["frequency"], capacitances, frequency)
+    return output, current_density, at_frequency(impedance["frequency"], capacitances, frequency), printed(log, "v(vbp)")
+
+
+def run_bias(folder, header, netlist, target, line_slopes):
+    """Band code, control voltage and noise vectors of the real bias with vbp at the target level."""
+    loads = "\n".join(f"xload{k} p{k} n{k} p{k} n{k} p{k} n{k} vbp vbn vcas vdd 0 vco_stage" for k in range(STAGES))
+    vbp_slope, vbn_slope, vcas_slope = (slope / SCALE for slope in line_slopes)
+    text = BIAS_NOISE.format(header=header, netlist=netlist, stage=own_text(ROOT / "circuit/vco_stage.sp"),
+                             bits=band_bits(), loads=loads, vbp_slope=vbp_slope, vbn_slope=vbn_slope,
+                             vcas_slope=vcas_slope, top_code=BAND_CODES - 1, target=target,
+                             control_low=CONTROL_RANGE[0], control_high=CONTROL_RANGE[1], control_step=CONTROL_STEP,
+                             start=NOISE_START, stop=NOISE_STOP)
+    log = simulate(folder, "bias", text)
+    code, found, control = printed(log, "nearest"), printed(log, "v(vbp)"), printed(log, "v(vctrl)")
+    if not 0 <= code < BAND_CODES:
+        raise NoiseError(f"band code {code:g} is outside the DAC")
+    if abs(found - target) > VBP_TOLERANCE:
+        raise NoiseError(f"vbp settled at {found * 1e3:.2f} mV, not at the {target * 1e3:.2f} mV of the 750 MHz current")
+    return int(code), control, read_raw(folder / "bias_noise.raw")
 
 
 def main():
@@ -410,14 +773,36 @@ def main():
 
         # bias the ring for 750 MHz out
         wire, pair = wire_capacitance(cells)
-        current, frequency, swing, slopes = find_bias(folder, header, netlist)
+        current, frequency, swing, slopes, runs = find_bias(folder, header, netlist)
 
         # noise of one stage at the balanced point
-        output, current_density, capacitance = run_stage(folder, header, netlist, current, wire, pair, frequency)
+        output, current_density, capacitance, vbp = run_stage(folder, header, netlist, current, wire, pair, frequency)
 
         # put it through the expression
         isf = isf_rms(*slopes, swing, frequency)
-        ring = ring_phase_noise(current_density, capacitance * swing, isf, OFFSET)
+        stage_ring = ring_phase_noise(current_density, capacitance * swing, isf, OFFSET)
+
+        # ring sensitivity to the bias lines
+        mirror, line_slopes = ring_sensitivities(folder, header, netlist, runs)
+        print("ring sensitivity: " + ", ".join(f"{line} {slope * 1e-9:+.4g} MHz/mV"
+                                               for line, slope in zip(("vbp", "vbn", "vcas"), line_slopes)),
+              file=sys.stderr, flush=True)
+
+        # noise of the real bias lines as frequency noise
+        code, control, vectors = run_bias(folder, header, netlist, vbp, line_slopes)
+        frequencies, total, flicker, referred = noise_parts(vectors)
+        print("largest bias noise at 1 MHz: " + ", ".join(f"{name} {100 * share:.1f}%"
+                                                         for name, share in largest_devices(vectors, OFFSET)),
+              file=sys.stderr, flush=True)
+        frequency_noise = at_frequency(frequencies, total, OFFSET) * SCALE ** 2
+        bias_density = at_frequency(frequencies, referred, OFFSET)
+        small_signal = math.sqrt(frequency_noise / bias_density)
+        if abs(small_signal / mirror - 1) > SLOPE_TOLERANCE:
+            raise NoiseError(f"the bias run's df/dI is {small_signal * 1e-12:.4g} MHz/uA, the ring's {mirror * 1e-12:.4g}")
+        flicker_share = at_frequency(frequencies, flicker, OFFSET) * SCALE ** 2 / frequency_noise
+        corner = flicker_corner(frequencies, flicker, [whole - part for whole, part in zip(total, flicker)])
+        bias_ring = bias_phase_noise(bias_density, mirror, OFFSET)
+        combined = power_sum(divided(stage_ring), divided(bias_ring))
     except measure.MeasureError as error:
         print(f"Error: {error}", flush=True)
         return 1
@@ -436,8 +821,19 @@ def main():
     measure.say("stage_noise_nv_rthz", math.sqrt(output) * 1e9)
     measure.say("stage_noise_current_pa_rthz", math.sqrt(current_density) * 1e12)
     measure.say("stage_cap_diff_ff", capacitance * 1e15)
-    measure.say("pn_ring_1mhz_dbc", ring)
-    measure.say("pn_1mhz_dbc", divided(ring))
+    measure.say("pn_ring_1mhz_dbc", stage_ring)
+    measure.say("df_di_mhz_per_ua", mirror * 1e-12)
+    measure.say("df_dvbp_mhz_per_mv", line_slopes[0] * 1e-9)
+    measure.say("df_dvbn_mhz_per_mv", line_slopes[1] * 1e-9)
+    measure.say("df_dvcas_mhz_per_mv", line_slopes[2] * 1e-9)
+    measure.say("bias_code", code)
+    measure.say("bias_vctrl_v", control)
+    measure.say("bias_noise_current_pa_rthz", math.sqrt(bias_density) * 1e12)
+    measure.say("bias_flicker_share_pct", 100 * flicker_share)
+    measure.say("flicker_corner_hz", corner)
+    measure.say("pn_stage_1mhz_dbc", divided(stage_ring))
+    measure.say("pn_bias_1mhz_dbc", divided(bias_ring))
+    measure.say("pn_1mhz_dbc", combined)
     return 0
 
 

@@ -56,6 +56,151 @@ def test_divider_lowers_phase_noise_by_six_db():
     assert noise.divided(-89.29, ratio=4) == pytest.approx(-101.33, abs=0.01)
 
 
+# Bias-noise expression
+
+def test_bias_expression_on_hand_numbers():
+    # 10 pA/rtHz (1e-22 A^2/Hz) through 2.6 MHz/uA (2.6e12 Hz/A) at 1 MHz:
+    #   S_f = 6.76e24 * 1e-22 = 676 Hz^2/Hz, L = 676 / (2 * 1e12) = 3.38e-10, -94.71 dBc/Hz at the ring
+    # and -100.73 dBc/Hz after the divider. Leaving out the 2 of the single sideband would read -91.70.
+    found = noise.bias_phase_noise(1e-22, 2.6e12, 1e6)
+    assert found == pytest.approx(-94.71, abs=0.01)
+    assert noise.divided(found) == pytest.approx(-100.73, abs=0.01)
+    print(f"hand numbers give {found:.2f} dBc/Hz at the ring")
+
+
+def test_bias_expression_scales_with_each_term():
+    base = noise.bias_phase_noise(1e-22, 2.6e12, 1e6)
+    assert noise.bias_phase_noise(2e-22, 2.6e12, 1e6) - base == pytest.approx(3.0103, abs=1e-3)
+    assert noise.bias_phase_noise(1e-22, 5.2e12, 1e6) - base == pytest.approx(6.0206, abs=1e-3)
+    assert noise.bias_phase_noise(1e-22, 2.6e12, 1e7) - base == pytest.approx(-20.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("terms", [(0, 2.6e12, 1e6), (float("nan"), 2.6e12, 1e6), (1e-22, 0, 1e6),
+                                   (1e-22, float("inf"), 1e6), (1e-22, 2.6e12, 0), (-1e-22, 2.6e12, 1e6)])
+def test_bias_expression_refuses_a_missing_term(terms):
+    with pytest.raises(noise.NoiseError):
+        noise.bias_phase_noise(*terms)
+
+
+def test_power_sum_of_unequal_terms_both_orders():
+    # 10^-9.555 + 10^-8.471 = 2.7861e-10 + 3.3806e-9 = 3.6592e-9, -84.367 dB
+    assert noise.power_sum(-95.55, -84.71) == pytest.approx(-84.367, abs=1e-3)
+    assert noise.power_sum(-84.71, -95.55) == pytest.approx(-84.367, abs=1e-3)
+    assert noise.power_sum(-90.0, -90.0) == pytest.approx(-86.990, abs=1e-3)
+
+
+@pytest.mark.parametrize("levels", [(), (-90.0, float("nan")), (float("-inf"), -90.0)])
+def test_power_sum_refuses_a_missing_level(levels):
+    with pytest.raises(noise.NoiseError):
+        noise.power_sum(*levels)
+
+
+def test_mirror_slope_both_orders():
+    assert noise.mirror_slope((350e-6, 1500e6), (360e-6, 1530e6)) == pytest.approx(3e12, rel=1e-9)
+    assert noise.mirror_slope((360e-6, 1530e6), (350e-6, 1500e6)) == pytest.approx(3e12, rel=1e-9)
+
+
+@pytest.mark.parametrize("second", [(350e-6, 1510e6), (360e-6, 1490e6), (0.0, 0.0)])
+def test_mirror_slope_without_a_rising_slope_fails(second):
+    with pytest.raises(noise.NoiseError):
+        noise.mirror_slope((350e-6, 1500e6), second)
+
+
+LINE_SLOPES = (-2.5e9, 11.4e9, 0.63e9)
+LINE_CHANGES = ([-3.8e-3, 1.84e-3, 7e-6], [-1e-6, 1.84e-3, 2e-4], [1e-7, 1e-6, 1.59e-2])
+
+
+def shifts_of(changes, slopes=LINE_SLOPES):
+    return [sum(change * slope for change, slope in zip(row, slopes)) for row in changes]
+
+
+def test_line_slopes_from_three_runs_in_any_order():
+    for changes in (LINE_CHANGES, LINE_CHANGES[::-1], (LINE_CHANGES[1], LINE_CHANGES[2], LINE_CHANGES[0])):
+        found = noise.solve_lines(changes, shifts_of(changes))
+        assert found == pytest.approx(LINE_SLOPES, rel=1e-9)
+
+
+@pytest.mark.parametrize("changes", [(LINE_CHANGES[0], LINE_CHANGES[0], LINE_CHANGES[2]),
+                                     (LINE_CHANGES[0], LINE_CHANGES[1], [0.0, 0.0, 0.0]),
+                                     (LINE_CHANGES[0], LINE_CHANGES[1], [1e-7, float("nan"), 1.59e-2]),
+                                     (LINE_CHANGES[0], LINE_CHANGES[1])])
+def test_line_slopes_from_runs_that_do_not_separate_the_lines_fail(changes):
+    with pytest.raises(noise.NoiseError):
+        noise.solve_lines(changes, [1e6, 2e6, 3e6])
+
+
+def fake_lines(monkeypatch, made):
+    """A ring whose frequency is linear in its three bias lines, with the test's line slopes."""
+    def run(folder, header, netlist, current, index, bump=""):
+        made.append(index)
+        vbp = 0.57 - 380 * (current - 350e-6)
+        vbn = 0.366 + 186 * (current - 350e-6) + (1.84e-3 if "vbn" in bump else 0.0)
+        vcas = 0.91 + (15.9e-3 if "vcasd" in bump else 0.0)
+        frequency = 1.5e9 + sum(slope * change for slope, change in zip(LINE_SLOPES, (vbp - 0.57, vbn - 0.366, vcas - 0.91)))
+        return frequency, 1.1, (6.8e9, 6.8e9), (vbp, vbn, vcas)
+    monkeypatch.setattr(noise, "run_ring", run)
+
+
+def search_run(folder, current, index):
+    frequency, _, _, levels = noise.run_ring(folder, "", "", current, index)
+    return current, frequency, levels
+
+
+def test_ring_sensitivities_reuse_a_near_search_run(tmp_path, monkeypatch):
+    made = []
+    fake_lines(monkeypatch, made)
+    runs = [search_run(tmp_path, 360e-6, 0), search_run(tmp_path, 350e-6, 1)]
+    mirror, slopes = noise.ring_sensitivities(tmp_path, "", "", runs)
+    # df/dI = -2.5e9 * -380 + 11.4e9 * 186 = 0.95e12 + 2.1204e12 = 3.0704e12 Hz/A
+    assert mirror == pytest.approx(3.0704e12, rel=1e-6)
+    assert slopes == pytest.approx(LINE_SLOPES, rel=1e-6)
+    assert made == [0, 1, "vbn", "vcasd"]
+
+
+def test_ring_sensitivities_run_a_mirror_step_when_the_search_hit_at_once(tmp_path, monkeypatch):
+    made = []
+    fake_lines(monkeypatch, made)
+    runs = [search_run(tmp_path, 350e-6, 0)]
+    mirror, slopes = noise.ring_sensitivities(tmp_path, "", "", runs)
+    assert mirror == pytest.approx(3.0704e12, rel=1e-6)
+    assert made == [0, "mirror", "vbn", "vcasd"]
+
+
+def test_ring_sensitivities_fail_when_a_run_does_not_move_the_ring(tmp_path, monkeypatch):
+    def run(folder, header, netlist, current, index, bump=""):
+        return 1.5e9 + (0.0 if bump else 3e12 * (current - 350e-6)), 1.1, (6.8e9, 6.8e9), (0.57, 0.366, 0.91)
+    monkeypatch.setattr(noise, "run_ring", run)
+    with pytest.raises(noise.NoiseError):
+        noise.ring_sensitivities(tmp_path, "", "", [(360e-6, 1.53e9, (0.566, 0.368, 0.91)),
+                                                    (350e-6, 1.5e9, (0.57, 0.366, 0.91))])
+
+
+def test_band_bits_split_each_code():
+    sources = noise.band_bits().split("\n")
+    assert len(sources) == 5
+    for code in (0, 1, 13, 22, 31):
+        bits = []
+        for source in sources:
+            expression = source.split("=", 1)[1].replace("{vddd}", "1.2").replace("v(band)", str(float(code)))
+            bits.append(round(eval(expression, {"floor": math.floor}) / 1.2))
+        assert bits == [(code >> bit) & 1 for bit in range(5)], code
+
+
+def test_flicker_corner_of_a_known_spectrum():
+    # flicker 1.155e-16 / f against a white 1e-22 meets at 1.155 MHz, between grid points
+    frequencies = [100 * 10 ** (k / 10) for k in range(61)]
+    flicker = [1.155e-16 / f for f in frequencies]
+    white = [1e-22] * len(frequencies)
+    assert noise.flicker_corner(frequencies, flicker, white) == pytest.approx(1.155e6, rel=1e-9)
+
+
+@pytest.mark.parametrize("flicker, white", [([1e-20, 1e-21, 1e-22], [1e-19] * 3), ([1e-18, 1e-19, 1e-20], [1e-21] * 3),
+                                            ([1e-18, 0.0, 1e-20], [1e-19] * 3), ([1e-18, 1e-19], [1e-19] * 3)])
+def test_flicker_corner_outside_the_sweep_fails(flicker, white):
+    with pytest.raises(noise.NoiseError):
+        noise.flicker_corner([1e3, 1e4, 1e5], flicker, white)
+
+
 # Impulse sensitivity
 
 def test_isf_matches_ring_paper_at_eta_three_quarters():
@@ -148,6 +293,148 @@ def test_spectrum_interpolates_on_log_scales():
         noise.at_frequency([1e9, 2e9], [1e-8, 0.0], 1.5e9)
 
 
+def test_raw_noise_plot_reads():
+    vectors = noise.read_raw(CASES / "bias_noise.raw")
+    names = [name for name, _ in vectors]
+    assert names.count("onoise_n.xm1.nsg13_lv_nmos_flicker") == 2
+    assert "onoise_n.x5.nr1_body 1/f noise" in names
+    assert dict(vectors)["frequency"] == [1e2, 1e3, 1e4, 1e5, 1e6, 1e7]
+
+
+def test_noise_parts_of_case():
+    # flicker 1e-10 / f, white 1e-15 + 0.5e-15 + 0.5e-15 = 2e-15, so they meet at 50 kHz; the input is
+    # referred through 3e3 GHz/A.
+    frequencies, total, flicker, referred = noise.noise_parts(noise.read_raw(CASES / "bias_noise.raw"))
+    assert total[4] == pytest.approx(2.1e-15, rel=1e-9)
+    assert flicker[4] == pytest.approx(1e-16, rel=1e-9)
+    assert referred[4] == pytest.approx(2.1e-15 / 9e6, rel=1e-9)
+    white = [whole - part for whole, part in zip(total, flicker)]
+    assert noise.flicker_corner(frequencies, flicker, white) == pytest.approx(5e4, rel=1e-6)
+
+
+def test_largest_devices_of_case():
+    # at 1 MHz: the MOS 1.1e-15, rref and nr1 0.5e-15 each, of 2.1e-15
+    found = noise.largest_devices(noise.read_raw(CASES / "bias_noise.raw"), 1e6, count=2)
+    assert found[0][0] == "n.xm1.nsg13_lv_nmos"
+    assert found[0][1] == pytest.approx(1.1 / 2.1, rel=1e-9)
+    assert found[1][1] == pytest.approx(0.5 / 2.1, rel=1e-9)
+
+
+def test_noise_parts_without_mos_flicker_fail():
+    with pytest.raises(noise.NoiseError, match="flicker"):
+        noise.noise_parts(noise.read_raw(CASES / "no_flicker.raw"))
+
+
+def test_noise_parts_with_flat_flicker_fail():
+    # a flicker source as flat as the white ones, with the device and output totals kept consistent
+    vectors = noise.read_raw(CASES / "bias_noise.raw")
+    named = dict(vectors)
+    flat = [1e-8] * len(named["frequency"])
+    device = [math.sqrt(1e-16 + 1e-15)] * len(flat)
+    output = [math.sqrt(1e-16 + 2e-15)] * len(flat)
+    changed = []
+    for name, values in vectors:
+        if name == "onoise_n.xm1.nsg13_lv_nmos_flicker" and max(values) > 0:
+            values = flat
+        elif name == "onoise_n.xm1.nsg13_lv_nmos":
+            values = device
+        elif name == "onoise_spectrum":
+            values = output
+        changed.append((name, values))
+    with pytest.raises(noise.NoiseError, match="1/f"):
+        noise.noise_parts(changed)
+
+
+def drop_vector(vectors, name):
+    return [(found, values) for found, values in vectors if found != name and not found.startswith(name + "_")]
+
+
+@pytest.mark.parametrize("change", ["no_device", "no_inoise", "no_flicker_source", "zero_noise"])
+def test_noise_parts_of_an_incomplete_plot_fail(change):
+    vectors = noise.read_raw(CASES / "bias_noise.raw")
+    if change == "no_device":
+        vectors = drop_vector(vectors, "onoise_rref")
+    elif change == "no_inoise":
+        vectors = drop_vector(vectors, "inoise_spectrum")
+    elif change == "no_flicker_source":
+        vectors = [(name, values) for name, values in vectors if not name.endswith("nmos_flicker")]
+    else:
+        vectors = [(name, [0.0] * len(values)) if name in ("onoise_spectrum", "inoise_spectrum") else (name, values)
+                   for name, values in vectors]
+    print(f"noise plot with {change}")
+    with pytest.raises(noise.NoiseError):
+        noise.noise_parts(vectors)
+
+
+def garble(text, change):
+    lines = text.split("\n")
+    values = lines.index("Values:")
+    if change == "word":
+        lines[values + 3] = "\tabc"
+    elif change == "nan":
+        lines[values + 3] = "\tnan"
+    elif change == "short":
+        lines = lines[:-3]
+    elif change == "count":
+        lines = [line.replace("No. Variables: 13", "No. Variables: 12") for line in lines]
+    elif change == "complex":
+        lines = [line.replace("Flags: real", "Flags: complex") for line in lines]
+    elif change == "no_values":
+        lines = lines[:values]
+    return "\n".join(lines)
+
+
+@pytest.mark.parametrize("change", ["word", "nan", "short", "count", "complex", "no_values"])
+def test_garbled_raw_fails(tmp_path, change):
+    (tmp_path / "bias_noise.raw").write_text(garble((CASES / "bias_noise.raw").read_text(), change))
+    print(f"raw file with a {change} fault")
+    with pytest.raises(noise.NoiseError):
+        noise.read_raw(tmp_path / "bias_noise.raw")
+
+
+def test_missing_raw_fails(tmp_path):
+    with pytest.raises(noise.NoiseError):
+        noise.read_raw(tmp_path / "bias_noise.raw")
+
+
+def test_printed_value():
+    log = "nearest = 1.1000000000e+01\nv(vbp) = 5.70e-01\nv(vbn) = 3.66e-01\n"
+    assert noise.printed(log, "nearest") == pytest.approx(11)
+    assert noise.printed(log, "v(vbp)") == pytest.approx(0.57)
+
+
+@pytest.mark.parametrize("log", ["", "v(vbp) = 5.7e-01\nv(vbp) = 5.7e-01\n", "v(vbp) = nan\n", "v(vbp) = abc\n"])
+def test_printed_value_missing_or_doubled_fails(log):
+    with pytest.raises(noise.NoiseError):
+        noise.printed(log, "v(vbp)")
+
+
+def fake_bias(monkeypatch, log, raw=True):
+    def run(folder, name, text):
+        assert "bfrequency frequency 0 v = -2.5 * v(vbp) + 11.4 * v(vbn) + 0.63 * v(vcas)" in text
+        if raw:
+            (folder / "bias_noise.raw").write_text((CASES / "bias_noise.raw").read_text())
+        return log
+    monkeypatch.setattr(noise, "simulate", run)
+
+
+def test_bias_run_at_the_target_level(tmp_path, monkeypatch):
+    fake_bias(monkeypatch, "nearest = 1.1e+01\nv(vbp) = 5.7011e-01\nv(vctrl) = 5.93e-01\n")
+    code, control, vectors = noise.run_bias(tmp_path, "", "cells.spice", 0.5701, LINE_SLOPES)
+    assert (code, control) == (11, pytest.approx(0.593))
+    assert len(vectors) == 13
+
+
+@pytest.mark.parametrize("log, raw", [("nearest = 1.1e+01\nv(vbp) = 5.75e-01\nv(vctrl) = 5.93e-01\n", True),
+                                      ("nearest = 3.2e+01\nv(vbp) = 5.701e-01\nv(vctrl) = 5.93e-01\n", True),
+                                      ("nearest = 1.1e+01\nv(vctrl) = 5.93e-01\n", True),
+                                      ("nearest = 1.1e+01\nv(vbp) = 5.701e-01\nv(vctrl) = 5.93e-01\n", False)])
+def test_bias_run_off_target_or_without_results_fails(tmp_path, monkeypatch, log, raw):
+    fake_bias(monkeypatch, log, raw)
+    with pytest.raises(noise.NoiseError):
+        noise.run_bias(tmp_path, "", "cells.spice", 0.5701, LINE_SLOPES)
+
+
 def fake_ngspice(monkeypatch, code, log):
     def run(command, **options):
         return subprocess.CompletedProcess(command, code, log, "")
@@ -214,6 +501,20 @@ def test_kit_rppd_makes_noise(tmp_path, monkeypatch):
     print(f"rppd {resistance:.1f} ohm, {error:+.3f}% from 4kTR")
     assert 15e3 < resistance < 25e3
     assert abs(error) < 3
+
+
+def test_kit_mos_flicker_shows_in_noise(tmp_path, monkeypatch):
+    # A short live run of the kit's MOS, since a model without flicker noise would read as a quiet bias.
+    osdi = PDK / "libs.tech" / "ngspice" / "osdi" / "psp103.osdi"
+    (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {osdi}\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    header = f".lib {PDK}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt\n.temp 27\n"
+    noise.simulate(tmp_path, "mos", (CASES / "mos_flicker.sp").read_text().replace("{header}", header))
+    frequencies, total, flicker, _ = noise.noise_parts(noise.read_raw(tmp_path / "mos_noise.raw"))
+    corner = noise.flicker_corner(frequencies, flicker, [whole - part for whole, part in zip(total, flicker)])
+    print(f"kit MOS flicker corner at {corner:.4g} Hz")
+    assert flicker[0] > 0.9 * total[0]
+    assert 10 < corner < 10e6
 
 
 # Extracted wiring

@@ -1,8 +1,10 @@
 # Phase-noise estimate
 
-The phase noise of the VCO is estimated from the white noise of one ring stage at its balanced point, put through the impulse sensitivity function (ISF) expression for oscillator phase noise. ngspice has no periodic noise analysis and its devices are silent in transient, so every figure on this page is an estimate from `.noise`, and the specification's phase-noise row (a stretch row, at most -85 dBc/Hz at 1 MHz offset from 750 MHz, tt only) is judged on it.
+The phase noise of the VCO is estimated as the power sum of two terms. The stage term is the white noise of one ring stage at its balanced point, put through the impulse sensitivity function (ISF) expression for oscillator phase noise. The bias term is the noise of the shared bias lines (vbp, vbn and vcas), which moves every stage's delay together and so modulates the ring's frequency. ngspice has no periodic noise analysis and its devices are silent in transient, so every figure on this page is an estimate from `.noise`, and the specification's phase-noise row (a stretch row, at most -85 dBc/Hz at 1 MHz offset from 750 MHz, tt only) is judged on the sum.
 
 ## Expression
+
+### Stage term
 
 The single-sideband phase noise of a ring of N stages, each with a white noise current of density i_n^2/Hz across its output, at an offset df from the carrier is
 
@@ -16,6 +18,22 @@ With equal edges this is the paper's 2 pi^2 / (3 eta^3 N^3) with eta = pi f' / N
 
 Everything is differential. The noise current is the stage's differential output noise divided by its differential output impedance, and q_max is the differential output capacitance times the peak-to-peak differential swing. The ring runs at twice the output frequency, so the figure at the divided output is the ring's minus 20 log 2 (6.02 dB), for a noiseless divider.
 
+### Bias term
+
+A noise current of one-sided density S_i(fm) at the mirror, with the ring's frequency following the mirror current as K = df/dI, gives the one-sided frequency noise S_f(fm) = K^2 S_i(fm) in Hz^2/Hz. For narrow-band frequency modulation the one-sided phase noise is S_f / fm^2, and the single-sideband phase noise is half of it:
+
+    L(fm) = K^2 * S_i(fm) / (2 fm^2)
+
+These are the definitions of S_phi(f) and L(f) in IEEE Std 1139-2008, "IEEE Standard Definitions of Physical Quantities for Fundamental Frequency and Time Metrology, Random Instabilities". ngspice's `.noise` densities are one-sided, so no other factor of 2 enters. The divided output runs at half the ring's frequency and sees half its frequency deviation, so its frequency noise is a quarter of the ring's, and the bias term also loses 6.02 dB at the divider.
+
+The noise is referred to the mirror current (isum, the current into the vbp diode), which sets every tail through the vbn copy and the vbn diode. The noise of the vbn branch moves the tails but not the loads, so it does not move the ring as an isum change of the same tail current would. In the run below, an isum step moved the ring 69% through vbn and 31% through vbp, so a single df/dI would read the vbn branch's noise 3.3 dB high. The bench therefore takes the ring's frequency as a linear function of the three bias lines,
+
+    f = f0 + K_vbp dvbp + K_vbn dvbn + K_vcas dvcas
+
+and puts that sum, as a noiseless behavioural source, under `.noise` of the real bias. Every source thus enters with its own weight on each line, including the sources that move more than one line. S_i is then the output referred to a test current at the vbp diode, that is the isum noise that would move the ring as much as all the bias noise together, and K is df/dI of the mirror current from the ring transients.
+
+The flicker corner is the offset at which the flicker part of the bias term (the flicker sources of the kit's MOS and the 1/f sources of its rppd) equals the rest. It is also where the bias term's 1/f^3 slope meets its 1/f^2 slope.
+
 ## How the bench works
 
 bench/noise.py is a command bench of signoff/vco.toml, run at tt only. It prints every figure below as a "name = number" line.
@@ -23,11 +41,13 @@ bench/noise.py is a command bench of signoff/vco.toml, run at tt only. It prints
 1. A `.noise` run of the kit's rppd resistor (0.5 um by 38 um, as in the converter) at 1 uA is compared with 4kTR at the corner's temperature. The bench stops if the two differ by more than 3%, because a resistor model that is silent in `.noise` would make the circuit read quieter than it is.
 2. The mirror current at the vbp diode is forced by an ideal sink, with vctrl at 0 V, as in the frequency plan. A transient of the extracted ring, with its buffer and divider, is run from 360 uA with en high from the start and the ring started by an initial condition, so that the bias is already running (design note on the frequency after enable), and the current is corrected until the ring runs within 0.5% of 1.5 GHz. A band code at 0.6 V would land up to half a band step from 750 MHz, so it is not used here. The frequency, the differential swing and the edge slopes of stage 1 come from 6 periods after 5 ns.
 3. One schematic stage (circuit/vco_stage.sp) is biased at the same current through the extracted converter and the DAC. Its four inputs are held at the balanced level, which a replica stage with its inputs on its own outputs sets. The next stage's main inputs and the skew inputs of the stage after it, crossed, load its outputs, with the mean extracted wiring of a ring output. The wiring is read from the extracted ring: the capacitance between the two nets of a pair stays between them, and the rest of each net is lumped to ground. A differential test current source gives the output noise, the noise current and the output impedance from 10 MHz to 10 GHz. The noise is taken at the ring frequency, where it is white.
-4. The bench fails if the stage's noise is zero or not a number anywhere in the sweep, if any ngspice run reports an error or runs on KLU (which gives wrong `.noise` results), or if a result file is missing or garbled.
+4. Two more transients of the ring at the final current, one with 1% of the mirror current added into the vbn diode and one with 1 uA added into the vcasd stack, and a search run at a current within 6% of the final one (or one more run 3% below it), give the ring's frequency and the mean of each bias line over the window. The three sensitivities K_vbp, K_vbn and K_vcas are solved from the three changes, and K from the two currents.
+5. The real bias is then built as in the whole-circuit benches: the extracted converter and the DAC schematic, a 10 uA reference with 1 Mohm and 1 pF beside it, vmid through 500 ohm, and vctrl from a source through 1 kohm, with hold low and en high. The code bits come from ideal sources, not from kit buffers. Five stages at their balanced level load the bias lines, with the 8 fF wire estimates of the analog top on vbp and vbn. A dc sweep of the code at 0.6 V picks the band whose vbp is nearest the stage run's vbp, as the calibration picks the band nearest 750 MHz, and a sweep of vctrl from 0.2 to 1.0 V then sets vbp to within 0.2 mV of it. The `.noise` run of the frequency sum goes from 100 Hz to 100 MHz, with every device's sources written out.
+6. The bench fails if the stage's noise or the bias noise is zero or not a number anywhere in the sweep, if any ngspice run reports an error or runs on KLU (which gives wrong `.noise` results), or if a result file is missing or garbled. The bias run also fails if its device contributions do not add up to its output noise within 1%, if the kit's MOS flicker sources read zero, if the flicker part does not fall by 0.5 to 1.5 decades a decade at the bottom of the sweep, if a sensitivity run moved the ring by less than 0.1%, if the runs do not separate the three lines, or if the bias run's small-signal df/dI differs from K by more than 5%.
 
 ## Results at tt
 
-These figures are from the bench noise in the CI run of a67b5a4 (`signoff run signoff/vco.toml`). The ring and the converter are extracted, the DAC, buffer and divider are schematics, and the stage under `.noise` is the schematic with extracted wiring. The run took 42 s, with two ring transients (360 uA gave 1530.8 MHz, 350.1 uA gave 1500.2 MHz) and one `.noise` run.
+These figures are from `signoff sim` of noise at tt on commit f37f176 plus the changes that added the bias term, run on an export of that commit with those changes on top. The ring and the converter are extracted, the DAC, buffer and divider are schematics, and the stage under `.noise` is the schematic with extracted wiring. The run took 58 s of CPU (31 s before the bias term), with four ring transients (360 uA gave 1530.8 MHz, 350.1 uA gave 1500.2 MHz, a current into vbn 1522.6 MHz and a current into vcasd 1510.2 MHz), the stage's `.noise` run and the bias run.
 
 | Figure | Printed as | Value |
 |---|---|---|
@@ -42,16 +62,36 @@ These figures are from the bench noise in the CI run of a67b5a4 (`signoff run si
 | Differential output noise at 1.5 GHz | stage_noise_nv_rthz | 16.4 nV/rtHz |
 | Differential noise current | stage_noise_current_pa_rthz | 4.91 pA/rtHz |
 | Differential output capacitance at 1.5 GHz | stage_cap_diff_ff | 29.1 fF |
-| Ring phase noise at 1 MHz from 1.5 GHz | pn_ring_1mhz_dbc | -89.5 dBc/Hz |
-| Phase noise at 1 MHz from 750 MHz | pn_1mhz_dbc | -95.6 dBc/Hz |
+| Stage term at 1 MHz from 1.5 GHz | pn_ring_1mhz_dbc | -89.5 dBc/Hz |
+| Ring frequency against mirror current (K) | df_di_mhz_per_ua | 3.095 MHz/uA |
+| Ring frequency against vbp, vbn and vcas | df_dvbp_mhz_per_mv, df_dvbn_mhz_per_mv, df_dvcas_mhz_per_mv | -2.542, 11.43 and 0.627 MHz/mV |
+| Band code and control voltage at the 750 MHz current | bias_code, bias_vctrl_v | 11 and 0.593 V |
+| Bias noise referred to the mirror at 1 MHz | bias_noise_current_pa_rthz | 53.1 pA/rtHz |
+| Flicker share of the bias term at 1 MHz | bias_flicker_share_pct | 53.2% |
+| Flicker corner of the bias term | flicker_corner_hz | 1.16 MHz |
+| Stage term at 1 MHz from 750 MHz | pn_stage_1mhz_dbc | -95.6 dBc/Hz |
+| Bias term at 1 MHz from 750 MHz | pn_bias_1mhz_dbc | -84.7 dBc/Hz |
+| Phase noise at 1 MHz from 750 MHz, sum of both terms | pn_1mhz_dbc | -84.4 dBc/Hz |
 
-The rms ISF is 0.881 (eta 0.41), and q_max is 32.7 fC. The estimate meets the stretch row with 10.6 dB to spare. Note that what it leaves out, listed below, may take part of that margin.
+The rms ISF is 0.881 (eta 0.41), and q_max is 32.7 fC. The bias term is 10.8 dB above the stage term, so the sum misses the stretch row by 0.6 dB. The estimate is now set by the bias, and with its flicker corner at 1.16 MHz the bias term rises toward 30 dB a decade below 1 MHz.
+
+The bench's log names the largest sources of the bias term at 1 MHz, and the run's noise file splits each into its sources.
+
+| Device | Share at 1 MHz | Mostly |
+|---|---|---|
+| DAC reference diode (XMR) | 36.1% | channel white noise |
+| vbn copy in the converter (XM13) | 25.7% | flicker |
+| vbp diode (XM12) | 17.1% | flicker |
+| vbn diode (XM14) | 9.2% | flicker |
+| vcasd stack and its feed (XMF, XMPA, XMPB, XMK1, XMK2) | 7.5% | |
+
+The reference diode carries 10 uA, and at code 11 the DAC copies it about 21 times into the mirror (16 units of a nominal 13.3 uA), so its noise reaches the mirror about 27 dB up in power. The converter device, the DAC's units, the 1 kohm on vctrl and the 1 Mohm beside the reference each give under 1.5%.
 
 ## What the estimate leaves out
 
-- Flicker noise. Only the white noise at the ring frequency enters the expression, so there is no 1/f^3 region. The differential stage's ISF has little dc part, but the tails' flicker noise moves the stage delay, and that frequency modulation is not seen by a `.noise` run at the balanced point. Whether the 1/f^3 corner lies above 1 MHz was not simulated.
-- Bias noise. vbp, vbn and vcas are shared by all five stages, so the noise of the converter, the DAC, the reference and the control line moves every stage's delay together. At the balanced point it is common mode and cancels in the differential noise, and the forced mirror current of the bench is noiseless. The control line's noise depends on the loop around the VCO and is not part of this block.
+- Flicker noise of each stage's own devices. A tail's own noise moves its own stage alone, independently of the other four, and the pair's and loads' flicker enter only through the ISF's dc part, which a differential stage keeps small. Neither was simulated.
+- The noise of the reference itself and of the control loop. The 10 uA reference is an ideal source beside 1 Mohm, and vctrl is held through 1 kohm, so only those resistors and the DAC's reference diode make noise at the two inputs. The loop filter's and the charge pump's noise depend on the loop around the VCO and are not part of this block. The code bits come from ideal sources.
 - Tail noise near twice the ring frequency. It is common mode at the balanced point, so it enters only through the switching of the pairs, which a small-signal run does not model.
-- Cyclostationary noise. The noise is taken at the balanced point, which is where a node's ISF peaks, and held for the whole period.
+- Cyclostationary noise. The stage's noise is taken at the balanced point, which is where a node's ISF peaks, and held for the whole period. The bias term takes the ring's sensitivities from the mean of each line over a period.
 - The buffer and the divider. The 6 dB of the divider assumes a noiseless divider, and neither block's own jitter is added.
 - The other corners. The row is at tt only, and the bench was run only there.
