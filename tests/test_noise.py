@@ -294,7 +294,7 @@ def test_spectrum_interpolates_on_log_scales():
 
 
 def test_raw_noise_plot_reads():
-    vectors = noise.read_raw(CASES / "bias_noise.raw")
+    vectors = noise.read_raw(CASES / "bias_noise_raw.txt")
     names = [name for name, _ in vectors]
     assert names.count("onoise_n.xm1.nsg13_lv_nmos_flicker") == 2
     assert "onoise_n.x5.nr1_body 1/f noise" in names
@@ -304,7 +304,7 @@ def test_raw_noise_plot_reads():
 def test_noise_parts_of_case():
     # flicker 1e-10 / f, white 1e-15 + 0.5e-15 + 0.5e-15 = 2e-15, so they meet at 50 kHz; the input is
     # referred through 3e3 GHz/A.
-    frequencies, total, flicker, referred = noise.noise_parts(noise.read_raw(CASES / "bias_noise.raw"))
+    frequencies, total, flicker, referred = noise.noise_parts(noise.read_raw(CASES / "bias_noise_raw.txt"))
     assert total[4] == pytest.approx(2.1e-15, rel=1e-9)
     assert flicker[4] == pytest.approx(1e-16, rel=1e-9)
     assert referred[4] == pytest.approx(2.1e-15 / 9e6, rel=1e-9)
@@ -314,7 +314,7 @@ def test_noise_parts_of_case():
 
 def test_largest_devices_of_case():
     # at 1 MHz: the MOS 1.1e-15, rref and nr1 0.5e-15 each, of 2.1e-15
-    found = noise.largest_devices(noise.read_raw(CASES / "bias_noise.raw"), 1e6, count=2)
+    found = noise.largest_devices(noise.read_raw(CASES / "bias_noise_raw.txt"), 1e6, count=2)
     assert found[0][0] == "n.xm1.nsg13_lv_nmos"
     assert found[0][1] == pytest.approx(1.1 / 2.1, rel=1e-9)
     assert found[1][1] == pytest.approx(0.5 / 2.1, rel=1e-9)
@@ -322,12 +322,12 @@ def test_largest_devices_of_case():
 
 def test_noise_parts_without_mos_flicker_fail():
     with pytest.raises(noise.NoiseError, match="flicker"):
-        noise.noise_parts(noise.read_raw(CASES / "no_flicker.raw"))
+        noise.noise_parts(noise.read_raw(CASES / "no_flicker_raw.txt"))
 
 
 def test_noise_parts_with_flat_flicker_fail():
     # a flicker source as flat as the white ones, with the device and output totals kept consistent
-    vectors = noise.read_raw(CASES / "bias_noise.raw")
+    vectors = noise.read_raw(CASES / "bias_noise_raw.txt")
     named = dict(vectors)
     flat = [1e-8] * len(named["frequency"])
     device = [math.sqrt(1e-16 + 1e-15)] * len(flat)
@@ -351,7 +351,7 @@ def drop_vector(vectors, name):
 
 @pytest.mark.parametrize("change", ["no_device", "no_inoise", "no_flicker_source", "zero_noise"])
 def test_noise_parts_of_an_incomplete_plot_fail(change):
-    vectors = noise.read_raw(CASES / "bias_noise.raw")
+    vectors = noise.read_raw(CASES / "bias_noise_raw.txt")
     if change == "no_device":
         vectors = drop_vector(vectors, "onoise_rref")
     elif change == "no_inoise":
@@ -386,7 +386,7 @@ def garble(text, change):
 
 @pytest.mark.parametrize("change", ["word", "nan", "short", "count", "complex", "no_values"])
 def test_garbled_raw_fails(tmp_path, change):
-    (tmp_path / "bias_noise.raw").write_text(garble((CASES / "bias_noise.raw").read_text(), change))
+    (tmp_path / "bias_noise.raw").write_text(garble((CASES / "bias_noise_raw.txt").read_text(), change))
     print(f"raw file with a {change} fault")
     with pytest.raises(noise.NoiseError):
         noise.read_raw(tmp_path / "bias_noise.raw")
@@ -413,7 +413,7 @@ def fake_bias(monkeypatch, log, raw=True):
     def run(folder, name, text):
         assert "bfrequency frequency 0 v = -2.5 * v(vbp) + 11.4 * v(vbn) + 0.63 * v(vcas)" in text
         if raw:
-            (folder / "bias_noise.raw").write_text((CASES / "bias_noise.raw").read_text())
+            (folder / "bias_noise.raw").write_text((CASES / "bias_noise_raw.txt").read_text())
         return log
     monkeypatch.setattr(noise, "simulate", run)
 
