@@ -4,24 +4,24 @@ VCO band ends
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.param vdd=1.2 vddd=1.2
+.param vdd=1.2 vddd=1.2 iref=10u
 
 * supplies
 vsupply vdd 0 {vdd}
 vlogic vddd 0 {vddd}
 
 * lowest band at 0.2 V and highest band at 1.0 V, each enabled from standby
-* These two keep the enable start, because an operating point with en high did not converge for a ring
-* wired wrong, and the band ends must give their figures for any ring. They read up to 3.5% below the
-* running ring, on the safe side for the band top.
-xlow fout_low en_low vdd vddd 0 vco_fixture code=0 vctl=0.2
-xhigh fout_high en_high vdd vddd 0 vco_fixture code=31 vctl=1.0
+* Both keep the enable start, because a ring with its skew pairs wired uncrossed latched when started with
+* en high, and the band ends must give their figures for any ring. Each end is read 80 ns after enable,
+* once the bias has recovered, and 95 ns leaves room for one period of the lowest band at ss_cold.
+xlow fout_low en_low vdd vddd 0 vco_fixture code=0 vctl=0.2 iref={iref}
+xhigh fout_high en_high vdd vddd 0 vco_fixture code=31 vctl=1.0 iref={iref}
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(fout_low) v(fout_high) v(vdd) v(xlow.vctrl) v(xhigh.vctrl)
-tran 10p 40n
+tran 10p 95n
 wrdata waves.txt v(fout_low) v(fout_high) v(vdd) v(xlow.vctrl) v(xhigh.vctrl)
 .endc
 .end

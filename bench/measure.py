@@ -135,7 +135,11 @@ def say(name, value):
 
 SETTLE = 5e-9
 ENABLE = 0.2e-9
-BAND_PERIODS = 4
+# The band ends are read 80 ns after enable, when the bias has recovered. One period keeps the run short
+# enough for the lowest band at ss_cold (5.6 ns a period) and for the slow mode of a wrongly wired ring,
+# and once settled it reads within 0.02% of four.
+BAND_WINDOW = 80e-9
+BAND_PERIODS = 1
 # Two periods of each adjacent-band run keep the 155 runs of bands within CI's time. Against four
 # periods on the waveforms of the CI run of 08ba5cc, each corner's worst overlap moved by 0.33
 # percentage points at most, one code's overlap by 2.35, and a duty by 0.21.
@@ -157,7 +161,7 @@ def band_ends(waves):
     measured = []
     for name, node in (("f_low_mhz", "v(fout_low)"), ("f_high_mhz", "v(fout_high)")):
         try:
-            found, duty_found = output_figures(waves, node, periods=BAND_PERIODS)
+            found, duty_found = output_figures(waves, node, start=ENABLE + BAND_WINDOW, periods=BAND_PERIODS)
         except NoOscillation as error:
             print(f"{name} not measured: {error}", flush=True)
             continue

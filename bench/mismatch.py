@@ -10,17 +10,20 @@ import measure
 
 ROOT = Path(__file__).resolve().parents[1]
 STANDARD_CELLS = "/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-SETTLE = 5e-9
 ENABLE = 0.2e-9
+# Both runs are read over the same periods from the same time after en, because the frequency still
+# climbs with the bias recovery there, by about 0.1% a ns. The window opens at four times the nominal
+# start (2.1 ns at ss_hot) and fits in the 20 ns run down to 590 MHz, 17% below the nominal run.
+WINDOW = 8e-9
+PERIODS = 6
 
 STIMULUS = """
 * supplies
 vsupply vdd 0 {vdd}
 vlogic vddd 0 {vddd}
 
-* mid-scale code at 0.6 V
-xmid fout en vdd vddd 0 vco_fixture code=16 vctl=0.6 running=1
-.ic v(xmid.xvco.ringp)=0.3
+* mid-scale code at 0.6 V, enabled from standby at 0.2 ns
+xmid fout en vdd vddd 0 vco_fixture code=16 vctl=0.6
 
 .control
 set wr_singlescale
@@ -64,15 +67,22 @@ def simulate(folder, name, header, netlist):
     return measure.read_waves(waves)
 
 
-def figures(waves):
-    """(started, frequency in Hz or None) of one run."""
+def start(waves):
+    """Time from en to full swing in s, or None where the ring does not start."""
     time, values = waves["time"], measure.column(waves, "v(fout)")
     supply = 2 * measure.level_of(waves, "v(vdd)")
     try:
-        measure.start_time(time, values, supply, ENABLE)
+        return measure.start_time(time, values, supply, ENABLE)
     except measure.MeasureError:
-        return 0, None
-    return 1, measure.frequency(time, values, supply / 2, ENABLE + SETTLE)
+        return None
+
+
+def window_frequency(waves, started_after):
+    """Frequency in Hz over the window after en, which must open on a ring at full swing."""
+    if started_after > WINDOW:
+        raise measure.MeasureError(f"full swing {started_after * 1e9:.3g} ns after en, after the window opens at {WINDOW * 1e9:.3g} ns")
+    time, values = waves["time"], measure.column(waves, "v(fout)")
+    return measure.frequency(time, values, measure.level_of(waves, "v(vdd)"), ENABLE + WINDOW, PERIODS)
 
 
 def deviation(sample, reference):
@@ -83,19 +93,34 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = os.environ["SIGNOFF_NETLIST"]
+
+    # run the nominal first, since the sample is judged against it
     try:
-        started, frequency = figures(simulate(folder, "sample", header, netlist))
-        reference_started, reference = figures(simulate(folder, "nominal", nominal(header), netlist))
-        if not reference_started:
+        reference_waves = simulate(folder, "nominal", nominal(header), netlist)
+        reference_start = start(reference_waves)
+        if reference_start is None:
             raise measure.MeasureError("the run without mismatch does not start")
+        reference = window_frequency(reference_waves, reference_start)
+        sample_waves = simulate(folder, "sample", header, netlist)
+        sample_start = start(sample_waves)
     except measure.MeasureError as error:
         print(f"Error: {error}", flush=True)
         return 1
-    measure.say("started", started)
+
+    measure.say("started", int(sample_start is not None))
     measure.say("f_nominal_mhz", reference / 1e6)
-    if started:
-        measure.say("f_mhz", frequency / 1e6)
-        measure.say("f_dev_pct", deviation(frequency, reference))
+    if sample_start is None:
+        return 0
+    measure.say("t_start_ns", sample_start * 1e9)
+
+    # leave the deviation unmeasured after a late start, which fails its row
+    try:
+        frequency = window_frequency(sample_waves, sample_start)
+    except measure.MeasureError as error:
+        print(f"f_dev_pct not measured: {error}", flush=True)
+        return 0
+    measure.say("f_mhz", frequency / 1e6)
+    measure.say("f_dev_pct", deviation(frequency, reference))
     return 0
 
 

@@ -1,14 +1,14 @@
 * VCO bench fixture
 .include ../circuit/vco.sp
 
-* One VCO with the chip around it: reference current, mid-control source, control
+* One VCO with the chip around it: reference current iref, mid-control source, control
 * through 1 kohm, kit buffers from vddd on every digital input and the next stage on fout.
 * en rises at ten through a 50 ps edge; code and vctl are held.
 * With running=1, en is high from the start, and the deck starts the ring with an initial
 * condition on ringp. Most frequency benches use this, because at enable the cascode line takes
 * its charge from the 1 pF on vcasd, which dips 8.5% and recovers over about 80 ns, so a ring
 * enabled 5 ns before its window read 3.5% slow at code 16 and 0.6 V at tt.
-.subckt vco_fixture fout en vdd vddd vss code=16 vctl=0.6 ten=0.2n running=0
+.subckt vco_fixture fout en vdd vddd vss code=16 vctl=0.6 ten=0.2n running=0 iref=10u
 
 * split the band code into bits
 .param bit0={floor(code/1)-2*floor(code/2)}
@@ -18,7 +18,7 @@
 .param bit4={floor(code/16)-2*floor(code/32)}
 
 * bias block stand-ins
-iref vdd iref 10u
+iref vdd iref {iref}
 rref vdd iref 1meg
 cref vdd iref 1p
 vmid vmid_source vss 0.6

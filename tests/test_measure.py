@@ -1,5 +1,6 @@
 """Tests of the bench waveform measurements."""
 
+import math
 import sys
 from pathlib import Path
 
@@ -121,8 +122,45 @@ def test_pushing_known_answer(tmp_path, capsys):
     assert "pushing_ratio = 0.2666" in capsys.readouterr().out
 
 
+def settling_ring(early, late, switch, stop=95e-9, step=5e-12):
+    """Clipped sine waves at early until switch and at late after it, as the bias recovery after enable."""
+    time = [k * step for k in range(int(stop / step) + 1)]
+    phase, values = 0.0, []
+    for t in time:
+        values.append(0.6 + 0.6 * max(-1.0, min(1.0, 4 * math.sin(2 * math.pi * phase))))
+        phase += (early if t < switch else late) * step
+    return time, values
+
+
+def test_band_ends_reads_after_the_recovery_both_orders(tmp_path, capsys):
+    time, low = settling_ring(170e6, 180e6, 60e-9)
+    _, high = settling_ring(1060e6, 1100e6, 60e-9)
+    columns = {"time": time, "v(fout_low)": low, "v(fout_high)": high, "v(vdd)": [1.2] * len(time)}
+    assert measure.main(["measure.py", "band_ends", str(write(tmp_path / "waves.txt", columns))]) == 0
+    found = [line.split(" = ") for line in capsys.readouterr().out.strip().split("\n")]
+    assert [name for name, _ in found] == ["f_low_mhz", "duty_pct", "f_high_mhz", "duty_pct"]
+    assert float(found[0][1]) == pytest.approx(180, rel=1e-3)
+    assert float(found[2][1]) == pytest.approx(1100, rel=1e-3)
+    assert float(found[1][1]) == pytest.approx(50, abs=0.5) and float(found[3][1]) == pytest.approx(50, abs=0.5)
+    columns["v(fout_low)"], columns["v(fout_high)"] = high, low
+    assert measure.main(["measure.py", "band_ends", str(write(tmp_path / "swapped.txt", columns))]) == 0
+    found = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n") if "duty" not in line)
+    assert float(found["f_low_mhz"]) == pytest.approx(1100, rel=1e-3)
+    assert float(found["f_high_mhz"]) == pytest.approx(180, rel=1e-3)
+
+
+def test_band_ends_ring_that_stops_before_the_window_is_not_measured(tmp_path, capsys):
+    time, high = settling_ring(1100e6, 1100e6, 0.0)
+    _, low = settling_ring(180e6, 0.0, 60e-9)
+    columns = {"time": time, "v(fout_low)": low, "v(fout_high)": high, "v(vdd)": [1.2] * len(time)}
+    assert measure.main(["measure.py", "band_ends", str(write(tmp_path / "waves.txt", columns))]) == 0
+    printed = capsys.readouterr().out
+    assert "f_low_mhz not measured" in printed and "f_low_mhz = " not in printed
+    assert "f_high_mhz = 1100" in printed
+
+
 def test_band_ends_reports_the_end_that_runs(tmp_path, capsys):
-    time, high = square(1100e6, 50)
+    time, high = square(1100e6, 50, stop=95e-9)
     columns = {"time": time, "v(fout_low)": [1.2] * len(time), "v(fout_high)": high, "v(vdd)": [1.2] * len(time)}
     assert measure.main(["measure.py", "band_ends", str(write(tmp_path / "waves.txt", columns))]) == 0
     printed = capsys.readouterr().out
