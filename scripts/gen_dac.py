@@ -14,6 +14,9 @@ BITS = 5
 
 
 CASCODE_FINGERS = 20
+COMMON_SWING = 0.35
+DUMMY_SWING = 1.2
+DUMMY_WIDTH_SHARE = 0.76
 
 
 def mos(name, drain, gate, source, kind, finger, length, fingers=1, reason="", bulk="vss"):
@@ -34,6 +37,22 @@ def unit(label, gate, fingers, finger, first, switch_width):
         mos(f"XMU{label}", drain, "iref", "vss", "nmos", finger, GRAIN_LENGTH, fingers, source_reason),
         mos(f"XMS{label}", "common", gate, drain, "nmos", switch_width, 0.13, fingers, switch_reason),
     ]
+
+
+def dummy_size(unit_width):
+    # Match the unit's width times its drain swing, for the overlap kick, and its gate area, for the channel
+    # charge. Then trim the width to 0.76 of that, fitted on the steps from 16 to 8 and 16 to 24 at tt and
+    # ss_cold, because a unit whose drain sits at 0.35 V is near the edge of saturation and gives up less
+    # channel charge than the long dummy at the full supply.
+    matched = unit_width * COMMON_SWING / DUMMY_SWING
+    length = round(unit_width * GRAIN_LENGTH / matched, 2)
+    return round(matched * DUMMY_WIDTH_SHARE, 2), length
+
+
+def dummy(label, bit, width, length, first):
+    reason = ("gate length for the unit's channel charge, width for its overlap kick at the full swing, 1.4 uA on"
+              if first else "")
+    return mos(f"XMD{label}", f"nb{bit}", "iref", "vss", "nmos", width, length, 1, reason)
 
 
 def netlist(base_current, lsb_current, finger_current):
@@ -82,11 +101,28 @@ def netlist(base_current, lsb_current, finger_current):
     for index, finger in enumerate(base):
         lines += unit(f"base{index}", "vdd", fingers, finger, index == 0, switch_width)
 
+    width, length = dummy_size(grain_width * fingers)
+    lines += [
+        "",
+        "* complement of every bit",
+        "* Every unit has a dummy on iref whose drain is driven by the complement of its bit, because a unit",
+        "* switched off falls into deep triode and pulls charge from the unit gates, which settle only over",
+        "* about 50 ns. The dummy goes the other way at the same time, so the net kick of a code step cancels.",
+    ]
+    for bit in range(BITS):
+        lines += [
+            mos(f"XMNI{bit}", f"nb{bit}", f"b{bit}", "vss", "nmos", 0.5, 0.13, 1),
+            mos(f"XMPI{bit}", f"nb{bit}", f"b{bit}", "vdd", "pmos", 1.0, 0.13, 1,
+                "drops 44 mV at the 23 uA of bit 4's dummies at tt, inside the width fit" if bit == 0 else "", "vdd"),
+        ]
+
     for bit in range(BITS):
         count = 2 ** bit
-        lines += ["", f"* bit {bit}, {count} unit{'s' if count > 1 else ''} of {fingers} fingers"]
+        lines += ["", f"* bit {bit}, {count} unit{'s' if count > 1 else ''} of {fingers} fingers and {'their dummies' if count > 1 else 'its dummy'}"]
         for index in range(count):
-            lines += unit(f"b{bit}u{index}", f"b{bit}", fingers, grain_width, bit == 0 and index == 0, switch_width)
+            first = bit == 0 and index == 0
+            lines += unit(f"b{bit}u{index}", f"b{bit}", fingers, grain_width, first, switch_width)
+            lines.append(dummy(f"b{bit}u{index}", bit, width, length, first))
 
     lines += ["", ".ends vco_dac", ""]
     return "\n".join(lines)

@@ -1,19 +1,87 @@
-# Design note: slow settling after a band change
+# Design note: DAC settling after a band step
+
+## Design
+
+Every unit of the band DAC is an NMOS sink of 8 um by 2 um (four fingers, 13.3 uA) whose gate sits on the reference diode's line, iref. Its switch passes the current into the node under the shared cascode, common, which sits at 0.3 to 0.38 V. Beside every unit there is a dummy on the same line, an NMOS of 1.77 um by 6.86 um whose drain is driven by the complement of the unit's bit, from an inverter for each bit inside the DAC. A unit that turns off falls from saturation into deep triode as its drain drops to vss, and draws charge from the gate line through its channel and its gate-drain overlap. At the same moment its dummy's drain rises from vss to vdd and the dummy moves from deep triode into saturation, which gives the charge back. A code step then leaves only a small net kick on iref, whatever the number of units switched.
+
+Every unit and every dummy is its own device line, so each carries its own mismatch draw. The dummies carry no current into isum, so the band currents are unchanged.
 
 ## Failure
 
-The calibration run at tt (bench calibration of the CI run of `signoff run signoff/vco.toml`, schematic) lands on band 12 at 745.7 MHz, but its plot (doc/calibration_tt.png, drawn by `python3 scripts/plot_calibration.py` from that run's waves.txt) shows that the output frequency takes about 200 ns to settle after each code change. After the step from code 16 to 8 the output falls to 630 MHz and recovers to 665 MHz only at the end of the count window, and the first trial after enable settles from 910 to 820 MHz. Each count window starts 40 ns after the change, so a trial is counted while its frequency still moves by up to 5%.
+The calibration search steps from code 16 to 8 or 24 for its second trial, and its count window opens 40 ns after the step. In the calibration run at tt of the CI run of a67b5a4 the output read 2.6% low over the first 4 periods of that window and 0.79% low averaged over the window. The own row trial_settling did not see it, because its bench stepped only from 15 to 16.
 
 ## Cause
 
-The gate node of the DAC units (iref) has a high impedance and a large capacitance. The reference diode carries only the 10 uA of iref, so its transconductance is about 0.2 mS, and the 39 units of 9 um by 2 um and the bench's 1 pF put about 6 pF on the node, a time constant near 30 to 60 ns. When a unit is switched, its drain jumps by about 0.4 V between vss and vbp, and its gate-drain overlap kicks the shared gate, which then recovers with that time constant. A run of the bench fixture at tt with bit 3 switched on at 100 ns (code 16 to 24, experiment deck under /tmp, not kept) shows it: iref steps up by 10 mV and recovers with a time constant near 50 ns, and the output reads 998 MHz 10 ns after the step, 964 MHz at 80 ns and 954 MHz at 180 ns. At the start of calibration the logic's outputs move from 0 to code 16, which gives the same kick.
+The reference diode carries 10 uA, so the line's transconductance is about 0.2 mS, and with the gates of the 36 units, the reference diode and the cascode feed and the bench's 1 pF the line held about 6 pF. A kick recovers over about 50 ns. The error integrated over a window is the injected charge over the line's transconductance, so a larger capacitor on the line does not help. In the step from 15 to 16 the 15 units that turn off and the 16 that turn on nearly cancel, while the steps from 16 to 8 and from 16 to 24 switch 8 units' worth net, which moved iref by 4.3 mV at tt 40 ns after the step.
 
 ## Fix
 
-The shared DAC cascode of the design note on supply pushing holds the switched side of every unit at the common node, about 0.3 to 0.38 V, instead of at vbp (0.5 to 0.9 V). A unit's drain now moves by less than half as much when it is switched, and the kicks of the units that turn off and on in one step cancel more closely. A copied-up reference that tripled the transconductance on the unit gates was tried first and dropped, because its PMOS mirror doubled the supply pushing of the band current.
+The dummy is sized from its unit in scripts/gen_dac.py. Its width times its 1.2 V drain swing matches the unit's 8 um times the 0.35 V that the unit's drain falls (2.33 um), and at that width its length matches the unit's gate area (6.86 um). The width is then trimmed to 0.76 of the matched value, because the unit's drain sits near the edge of saturation and gives up less channel charge than the dummy does at the full supply. The trim was fitted with a DAC-only deck (the converter and the DAC with the bench's reference and no ring, not kept) on the iref deviation 40 ns after each of the three steps at tt and ss_cold. A dummy draws 1.4 uA while its bit is low.
 
-The own row trial_settling holds it: the bench bench/dac_step.sp steps the code from 15 to 16 (every bit changes) and compares the frequency over 8 periods from 40 ns after the step, when a count window opens, with the frequency 320 ns after it. On the schematic (`signoff sim signoff/vco.toml dac_step --corner tt,ss_cold`), the error is 0.39% at tt and 0.34% at ss_cold, against 0.5%.
+What remains after the trim comes from common itself. At tt it rises by 29 mV in the step to 8 and falls by 23 mV in the step to 24, as the cascode's gate-source voltage follows the band current, and the drains of the units that stay on move with it. This kick opposes the switched units' own, as the dummies' does, but it is about twice as large in the step to 24, where 29 units stay on, as in the step to 8, where 13 do. No dummy size cancels both, and the trim leaves at most 0.19 mV on iref in the DAC-only deck, against 4.3 mV before.
+
+Steering every unit between common and a dump node under a second cascode would also cancel the kick, but it keeps every unit conducting, which costs up to 0.4 mW at tt against the 0.25 mW left under the analog power limit. A helper amplifier on iref would lift the pin by a gate-source drop and close a loop that needs its own stability row. Neither was built.
+
+## Bench
+
+The bench dac_step selects the step with one parameter, case, and the own row trial_settling runs all three at tt and ss_cold.
+
+| case | Step | Units switched |
+|---|---|---|
+| 1 | 15 to 16 | 15 off, 16 on |
+| 2 | 16 to 8 | 16 off, 8 on |
+| 3 | 16 to 24 | 8 on |
+
+The ring starts running from its operating point with en high, so the step comes 20 ns after the start. The figure settle_error_pct compares the frequency over 8 periods from the window's opening with the frequency over 8 periods 120 ns after the step. f_first_mhz and first_error_pct give the first 4 periods of the window. A case other than 1, 2 or 3 stops the run with an error.
+
+The settled window at 120 ns reads the error low, because what is left of the kick still decays, with a time constant of about 55 to 60 ns as estimated from the two windows below. Runs with the settled window at 320 ns (`--at settle=320n`) bound this at a tenth of the margin on this design. A DAC without the dummies would need the 320 ns window again. The earlier DAC read 1.94% on this bench in case 2 at tt, against 2.39% on the earlier bench with its window at 320 ns.
+
+| Case and corner | settle_error_pct, 120 ns (%) | settle_error_pct, 320 ns (%) | Difference | Tenth of the margin |
+|---|---|---|---|---|
+| 1, ss_cold | 0.045 | 0.061 | 0.016 | 0.045 |
+| 2, ss_cold | 0.007 | 0.008 | 0.001 | 0.049 |
+| 3, ss_cold | 0.082 | 0.112 | 0.029 | 0.042 |
+| 2, tt | 0.042 | 0.078 | 0.036 | 0.046 |
+
+## Results
+
+Every run below is `signoff sim signoff/vco.toml dac_step --corner CORNER --at case=N` on the schematic DAC with the ring and converter extracted. The before column is the earlier DAC and the earlier bench (enable at 0.2 ns, step at 60 ns, settled window 320 ns after it), so both columns rest on a settled window that has finished settling.
+
+| Case | Corner | Before (%) | After (%) | CPU after (s) |
+|---|---|---|---|---|
+| 1, 15 to 16 | tt | 0.329 | 0.015 | 81 |
+| 2, 16 to 8 | tt | 2.39 | 0.042 | 78 |
+| 3, 16 to 24 | tt | 2.85 | 0.022 | 88 |
+| 1, 15 to 16 | ss_cold | 0.287 | 0.045 | 68 |
+| 2, 16 to 8 | ss_cold | 1.92 | 0.007 | 63 |
+| 3, 16 to 24 | ss_cold | 2.17 | 0.082 | 71 |
+
+The limit is 0.5%. The six runs took 449 CPU-seconds in all (user and system time of each `signoff sim` command), against 928 for the same six on the earlier bench and DAC.
+
+The first 4 periods of the window after the step from 16 to 8 read as follows.
+
+| Corner | Before, first 4 periods (MHz) | Before, settled (MHz) | After, first 4 periods (MHz) | After, settled (MHz) |
+|---|---|---|---|---|
+| tt | 674.9 (2.5% low) | 692.3 | 691.8 (0.04% low) | 692.1 |
+| ss_cold | 521.7 (2.1% low) | 532.8 | 532.8 (0.01% high) | 532.8 |
+
+## DC band current and power
+
+An operating-point deck of the converter and the DAC (0.6 V control, hold low, the bench's reference, the inputs through kit buffers, taken at the end of a 200 ns transient) gives the current into isum and the current the DAC draws from vdd, before and after the dummies.
+
+| Corner | Code | isum before (uA) | isum after (uA) | Change | DAC supply before (uA) | DAC supply after (uA) |
+|---|---|---|---|---|---|---|
+| tt | 0 | 73.141 | 73.140 | -0.002% | 23.42 | 67.04 |
+| tt | 11 | 229.18 | 229.17 | -0.003% | 23.42 | 51.54 |
+| tt | 16 | 298.86 | 298.85 | -0.003% | 23.42 | 44.56 |
+| tt | 31 | 504.41 | 504.39 | -0.004% | 23.42 | 23.42 |
+| ss_hot | 0 | 70.901 | 70.900 | -0.001% | 20.47 | 62.68 |
+| ss_hot | 16 | 289.92 | 289.91 | -0.001% | 20.47 | 40.94 |
+| ss_hot | 31 | 486.67 | 486.66 | -0.002% | 20.47 | 20.47 |
+
+At code 11, near where calibration lands at tt, the dummies add 28.1 uA, 34 uW at 1.2 V. The inverter of bit 4 drops 44 mV at tt while it feeds its 16 dummies, which the trim includes.
 
 ## Remaining
 
-The step from 15 to 16 switches every unit, and the kicks of the 15 units that turn off and the 16 that turn on cancel, so the row does not see the largest net kick. The search's second trial steps from 16 to 8 or 24, which turns 8 units' worth off or on at once. In the calibration run at tt of the CI run of a67b5a4, the output after the step from 16 to 8 read 674.1 MHz over the first 4 periods of trial 8's count window and 692.0 MHz over the 8 periods before the next step, and the frequency averaged over the window was 686.6 MHz, 0.79% below. The later steps read +0.35% (to 12), -0.19% (to 10) and +0.10% (to 11). A count is 1.67% of 750 MHz, so such a bias only moves a decision when a trial lies within 0.8% of the 60-count boundary, and it adds at most that much to the half step and one count that bound the calibration error. The run's own result (band 11, 1.29% from 750 MHz) was not affected. This is listed in the pending list as trial_settling_net_step.
+- The residual from the move of common sets the figure's floor at about 0.1% at ss_cold. Holding common stiller would need a wider shared cascode.
+- The dummies add 376 um2 of gate area to the iref line. The calibration, power, startup, mismatch and model rows and the power-up page have not been rerun with them. The analog power at tt is expected near 2.78 mW from the added 34 uW, but no calibration run has measured it.
