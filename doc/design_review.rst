@@ -6,7 +6,10 @@ estimates from the kit's model and Liberty files, and the plan was changed as th
 names the test or run that covers it. A second reading of the plan added C1 and C2, which were then run on
 the circuit. The first whole circuit was then rerun and read (V1 to V7), the changed plan was read once more
 (W1 to W5), and the rework of the bias and stage topology was read by one reviewer given only the
-specification and the changed plan (N1 to N4).
+specification and the changed plan (N1 to N4). The built specification was then rerun on a clean clone and
+with corners, reference currents and wiring that no bench in CI used (X1 to X7), and the plan beyond the
+specification was read by hand (B1 to B7). Findings of B that concern parts not built yet are covered by rows
+of the pending list, named below, until those parts exist.
 
 .. list-table::
    :header-rows: 1
@@ -207,6 +210,106 @@ specification and the changed plan (N1 to N4).
      - A 1 um NMOS on enb pulls the buffer's output node to vss while en is low (design note on the buffer
        output in standby).
      - The own row standby_level at every corner.
+   * - X1
+     - A clean-clone CI run failed. Two fault builds started KLayout in the same second, and the kit's PCell
+       library writes its preprocessed modules to the temporary folder under fixed names and deletes them, so
+       one build lost its devices.
+     - serious
+     - Every KLayout run of layout/layout.mk, the drawing and the pictures, gets a temporary folder of its own.
+     - tests/test_layout_parallel.py draws both blocks with make -j 2, three times over, and compares the
+       gate counts. The faults group of the whole CI run.
+   * - X2
+     - The band top at ss_hot kept 8.3%, and with 20% more ring wiring and iref at 9 uA it fell to 980 MHz.
+       The blocks still to be drawn will take more.
+     - serious
+     - Read on the running ring (X5), the band top is 1107 MHz at ss_hot and 1161 MHz at ss_cold, and
+       1071 and 1127 MHz with iref at 9 uA. No circuit change was made, so the margin at ss_hot is 0.7%.
+     - The own rows band_top_margin (at least 1.10 GHz at ss_hot and ss_cold) and band_high_low_reference
+       (at least 1.0 GHz with iref at 9 uA).
+   * - X3
+     - The mismatch bench started every sample with en high and 0.3 V forced on ringp, so a sample whose
+       offsets would hold the stopped ring still was started anyway.
+     - moderate
+     - Each sample and its nominal run start from standby on the rising edge of en, and both frequencies
+       are read over the same 6 periods from 8 ns after enable.
+     - mismatch_start and mismatch_freq.
+   * - X4
+     - After the search's step from 16 to 8 the output was 2.6% low over the first periods of the count
+       window, because the kicks of the switched units on their shared gate line did not cancel.
+     - moderate
+     - Every unit has a complementary dummy on the gate line whose drain follows the inverse of its bit, so
+       the charge of a step cancels (design note on slow settling after a band change). The helper device of
+       B2 was not taken.
+     - The own row trial_settling on the steps 15 to 16, 16 to 8 and 16 to 24 at tt and ss_cold.
+   * - X5
+     - band_ends measured each end during the bias recovery after enable, up to 3.5% below the running ring.
+     - minor
+     - Both ends are still enabled from standby, because the ring of the planted fault skew_uncrossed latched
+       when started with en high, and are read 80 ns after enable (design note on the frequency after
+       enable).
+     - band_low and band_high, and the fault skew_uncrossed.
+   * - X6
+     - The phase-noise estimate left out the bias lines and flicker noise.
+     - moderate
+     - The bias term is added: the real bias under ``.noise``, flicker included, through the ring's measured
+       sensitivities to vbp, vbn and vcas. It is 11 dB above the stage term, and the sum misses the stretch
+       row by about 0.5 dB (listed as phase_noise_estimate).
+     - phase_noise, which prints the stage term, the bias term and their sum.
+   * - X6a
+     - Checked whether the stage term itself is right, by a transient with seeded noise sources.
+     - checked, sound
+     - None.
+     - The cross-check was run outside the project.
+   * - X7
+     - At fs, 1.32 V and -20 C a calibration run drew 3.35 mW, and the specification holds power at tt only.
+     - minor
+     - The datasheet gives the analog power at 750 MHz at every sign-off corner from the calibration runs,
+       and says that the specification's limit is at tt.
+     - The calibration runs of the whole CI run, and one calibration run at that crossing.
+   * - B1
+     - A recalibration on a 1 nF filter left at 1.0 V would search with the converter at about 0.9 V.
+     - checked, wrong for the circuit
+     - None. The converter's gate sits on vmid while hold is high, and hold is an output, so a loop can stop
+       its charge pump during a search.
+     - cal_loop_filter.
+   * - B2
+     - A helper device on the unit gate line would lift the iref pin by a gate-source drop and move I_b and the
+       units by 5 to 12%, close a loop that needs a stability row, and cost 0.1 to 0.17 mW.
+     - serious
+     - Not taken. Switching whose charge cancels was used instead (X4), which leaves the DC band currents
+       within 0.004% and adds 34 uW at tt.
+     - trial_settling, band_ends at every corner.
+   * - B3
+     - The macro placed five blocks and forgot the quadrature latches, had no configuration of its own, and the
+       model fault patched a schematic that no bench simulates once the top is drawn.
+     - serious
+     - The latch pair is a drawn block, the macro gets a kind analog configuration, and the model fault patches
+       the strap script and the schematic together.
+     - Not built yet (pending macro_vco and mode_quadrature).
+   * - B4
+     - Three new leaf configurations, a calibration-length run with iq_en high and quadrature rows at five
+       corners add about 23 CPU-minutes, over 180.
+     - serious
+     - The quadrature rows and the power with iq_en high come from one short manual-band run a corner, and
+       one extracted calibration run is timed before the benches switch over.
+     - Not built yet (pending mode_quadrature and layout_vco_dac); ci_time records the whole run.
+   * - B5
+     - The I and Q edges differ by the two buffers' delay difference, and with iq_en low a gated-off buffer
+       leaves its output at a level set by leakage, where a transparent latch would oscillate.
+     - serious
+     - The second buffer drives a copy of the divider's clock input, its output is forced low and the latch
+       clocks are gated with iq_en, and the quadrature error gets a short mismatch run.
+     - Not built yet (pending mode_quadrature).
+   * - B6
+     - Releasing manual during what would have been a search leaves no search running.
+     - minor
+     - The falling edge of manual counts as a recalibration request.
+     - Not built yet (pending mode_manual_band).
+   * - B7
+     - The latch clock at the ss_hot band top is near 2.2 GHz, a 0.23 ns half period.
+     - minor
+     - TSPC or current-mode latches, tested at the band top.
+     - Not built yet (pending mode_quadrature).
 
 Not taken: counting over 32 reference periods to halve the count error, because the specification fixes 16
 periods and a target count of 60.
