@@ -16,6 +16,8 @@ nappe-skew is a self-calibrating ring VCO for a receiver's frequency synthesizer
 | fout | out | digital, vdd | Divided output, 0.5 to 1.0 GHz |
 | band[4:0], done | out | digital, vddd | Selected band, calibration finished |
 
+Every row of the results was run with iref at 10 uA, apart from the own row band_high_low_reference, which runs the band top at 9 uA at ss_hot and ss_cold. The calibration record of the model covers 9 to 11 uA. The IP is not characterised outside 9 to 11 uA.
+
 The analog top is the subcircuit `vco` in circuit/vco.sp (ports vctrl vmid iref en hold b0 b1 b2 b3 b4 fout vdd vss), and the logic is the module `vco_cal` in rtl/vco_cal.sv (clk_ref en fout band hold done). You connect band to b[4:0] and hold to hold.
 
 ## Operation
@@ -33,7 +35,7 @@ After en rises, the logic runs the steps below and then hands vctrl back to your
 | Sixth window | 220 ns, only when needed | Whichever of the final code k and k+1 has no count yet is counted |
 | Done | | The code whose count is nearer 60 is kept, hold falls and done rises |
 
-done rises 1.27 us after en, or 1.50 us when the sixth window runs. The first count window opens 190 ns after en, and the frequency of a trial is within 0.5% of its settled value when its window opens (own row trial_settling).
+done rises 1.27 us after en, or 1.50 us when the sixth window runs. The first count window opens 190 ns after en. Every DAC unit has a complementary dummy on the shared unit gate line, so the charge that a code step kicks onto that line cancels, and the frequency of a trial is within 0.5% of its settled value when its window opens. The own row trial_settling holds this on the step from 15 to 16, which switches every unit, and on the steps from 16 to 8 and 16 to 24, which switch the most units net (design note on slow settling after a band change).
 
 While hold is high, the converter's gate is switched to vmid and away from vctrl, so the search does not depend on the state of your loop filter. vctrl is precharged towards vmid through a transmission gate and 20 kohm, so a discharged filter of any size pulls vmid down by 15 mV at most. Note that a large filter is therefore not at 0.6 V when done rises. A discharged 1 nF filter reaches only about 6% of vmid by then, so your loop starts near the bottom of the chosen band and must settle vctrl from there (own row cal_loop_filter).
 
@@ -130,7 +132,6 @@ These are make targets outside CI. Their pages say which run made each figure.
 ## Known limits of this version
 
 - The band step at 0.6 V near 750 MHz is 3.40% at ff_hot, over the 3.3% that the frequency plan budgets. The calibration error there stays within half a step plus one count, 3.37%.
-- band_ends measures each end with en raised from standby, during the bias recovery after enable, so band_low and band_high read up to 3.5% below the running ring.
-- After the search's step from code 16 to 8, the output is 2.6% low over the first periods of the next count window and 0.79% low averaged over it at tt, because the kicks of the switched DAC units on their shared gate line do not cancel. This can move a decision only for a trial within 0.8% of the 60-count boundary (design note on slow settling after a band change).
-- Phase noise is an estimate from one stage's `.noise`, without flicker upconversion or the noise of the bias lines (design note on the phase-noise estimate).
+- The band top at ss_hot keeps only 0.7% above the own row band_top_margin (1.10 GHz). The blocks still to be drawn add load to the ring and will need more current at the band top.
+- Phase noise is an estimate from `.noise`, the power sum of one stage's white noise through the ring's ISF and of the bias lines' noise, flicker included, through the ring's measured sensitivities. The bias term dominates, and the sum misses the stretch row by about 0.5 dB (design note on the phase-noise estimate).
 - signoff/pending lists every open item with its reason.
