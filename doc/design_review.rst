@@ -200,8 +200,9 @@ of the pending list, named below, until those parts exist.
        from 10 uA for 0.25 to 0.4 us before the ring can start.
      - moderate
      - None needed. With the supplies and the reference ramped over 100 ns and en raised as they reach
-       their level, fout is within 0.17% of its final value 0.25 us after en at tt, ss_cold and ff_hot. The
-       logic's reset is en, so the datasheet asks for en low while the supplies come up.
+       their level, fout is within 0.17% of its final value 0.25 us after en at tt, ss_cold and ff_hot. Since
+       the DAC's dummies (X4) it is within 0.46% at 0.25 us and 0.02% at 0.5 us. The logic's reset is en,
+       so the datasheet asks for en low while the supplies come up, and for 0.5 us more after them.
      - make power-up (doc/power_up.md), outside CI.
    * - N4
      - With en low both ring outputs sit at vdd, so the buffer's output node has no defined level and the

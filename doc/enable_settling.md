@@ -4,11 +4,11 @@ While en is low, the cascode gates of the ring's tails (vcas) are pulled to vss,
 
 | Corner | f at 5 ns | f at 40 ns | f at 80 ns | vcasd dip | Within 0.1% from |
 |---|---|---|---|---|---|
-| tt | -3.53% | -0.51% | -0.07% | 8.8% | 80 ns |
-| ss_cold | -2.00% | -0.08% | +0.02% | 8.5% | 40 ns |
-| ff_hot | -2.79% | -0.58% | -0.07% | 8.8% | 80 ns |
+| tt | -3.35% | -0.55% | -0.03% | 8.8% | 80 ns |
+| ss_cold | -1.89% | -0.10% | +0.01% | 8.5% | 80 ns |
+| ff_hot | -2.78% | -0.58% | -0.13% | 8.8% | 160 ns |
 
-The table is from `make power-up` (doc/power_up.md), at code 16 and 0.6 V, each window against the frequency 280 ns after enable.
+The table is from `make power-up` (doc/power_up.md) on the DAC with complementary dummies, at code 16 and 0.6 V, each window against the frequency 280 ns after enable.
 
 ## How the whole-circuit benches start
 
