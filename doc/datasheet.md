@@ -45,7 +45,7 @@ While en is low, vcas is pulled to vss and the ring stops, while vbp, vbn and vc
 
 At enable, the vcas line takes its charge from the 1 pF on vcasd, which dips by about 8.5%. The output reaches full swing within 4 ns at every corner, and the frequency starts about 3% low and settles within 0.1% in 80 to 160 ns, before the first count window opens (design note on the frequency after enable).
 
-en is the logic's reset, so you must hold en low while vdd, vddd and iref come up. You may raise it as soon as they are valid. With the supplies and the reference ramped over 100 ns and en raised as they reach their level, fout was within 0.46% of its final value 0.25 us after en and within 0.02% 0.5 us after en at tt, ss_cold and ff_hot (doc/power_up.md). The DAC's unit gate line charges from iref, so a search started that early counts its first trials up to 0.5% low. To avoid it, raise en 0.5 us after the supplies and the reference are valid.
+en is the logic's reset, so you must hold en low while vdd, vddd and iref come up. With the supplies and the reference ramped over 100 ns and en raised as they reach their level, fout was within 0.46% of its final value 0.25 us after en and within 0.02% 0.5 us after en at tt, ss_cold and ff_hot (doc/power_up.md). The DAC's unit gate line charges from iref, so a search started that early counts its first trials up to 0.5% low. To avoid it, raise en 0.5 us after the supplies and the reference are valid.
 
 ## Real-number model
 
