@@ -18,9 +18,15 @@ SKEW = 1e-9
 
 
 def code_changes(waves, level):
-    """(time, code before, code after) of every band change whose count window ends before hold falls."""
+    """(time, code before, code after) of every band change after en rises whose count window ends before hold falls.
+
+    The band settles to 16 in reset before en rises, and the first trial's window is timed from en, not from a
+    change, so only the later trials are taken."""
     time = waves["time"]
+    rises = measure.crossings(time, measure.column(waves, "v(en)"), level, "rise")
     falls = measure.crossings(time, measure.column(waves, "v(hold)"), level, "fall")
+    if not rises:
+        raise measure.MeasureError("en never rises")
     if not falls:
         raise measure.MeasureError("hold never falls")
     bits = [measure.column(waves, f"v(b{bit})") for bit in range(5)]
@@ -28,7 +34,7 @@ def code_changes(waves, level):
     changes, last = [], code(0)
     for k in range(1, len(time)):
         now = code(k)
-        if now != last and time[k] + WAIT + WINDOW <= falls[-1]:
+        if now != last and rises[0] < time[k] and time[k] + WAIT + WINDOW <= falls[-1]:
             # join the bits' edges of one step, which the output cells skew by a few ps
             if changes and time[k] - changes[-1][0] < SKEW:
                 changes[-1] = (changes[-1][0], changes[-1][1], now)

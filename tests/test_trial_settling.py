@@ -14,12 +14,12 @@ STEP = 10e-12
 SUPPLY = 1.2
 
 
-def calibration_waves(steps, lag=0.0, droop=0.0, stop=1.2e-6, hold_fall=1.1e-6):
+def calibration_waves(steps, lag=0.0, droop=0.0, stop=1.2e-6, hold_fall=1.1e-6, enable=20e-9):
     """A calibration record: codes at times, fout whose frequency follows the code with an exponential lag.
 
     The frequency is 500 MHz + 10 MHz a code, and right after a step it starts droop % low and recovers
     with time constant lag."""
-    time, phase, waves = 0.0, 0.0, {name: [] for name in ("time", "v(fout)", "v(hold)", "v(vdd)", "v(vddd)")}
+    time, phase, waves = 0.0, 0.0, {name: [] for name in ("time", "v(fout)", "v(en)", "v(hold)", "v(vdd)", "v(vddd)")}
     for bit in range(5):
         waves[f"v(b{bit})"] = []
     while time <= stop:
@@ -28,6 +28,7 @@ def calibration_waves(steps, lag=0.0, droop=0.0, stop=1.2e-6, hold_fall=1.1e-6):
         phase += frequency * STEP
         waves["time"].append(time)
         waves["v(fout)"].append(SUPPLY if phase % 1 < 0.5 else 0.0)
+        waves["v(en)"].append(SUPPLY if time >= enable else 0.0)
         waves["v(hold)"].append(SUPPLY if time < hold_fall else 0.0)
         waves["v(vdd)"].append(SUPPLY)
         waves["v(vddd)"].append(SUPPLY)
@@ -59,6 +60,16 @@ def test_a_slow_recovery_reads_low_and_a_fast_one_near_zero():
 def test_a_window_cut_by_hold_falling_is_left_out():
     found = trial_settling.trials(calibration_waves([(0, 16), (300e-9, 8), (1000e-9, 9)]))
     assert [(before, after) for before, after, *_ in found] == [(16, 8)]
+
+
+def test_the_reset_code_before_enable_is_no_trial():
+    found = trial_settling.trials(calibration_waves([(0, 0), (3e-9, 16), (300e-9, 8)]))
+    assert [(before, after) for before, after, *_ in found] == [(16, 8)]
+
+
+def test_en_that_never_rises_fails():
+    with pytest.raises(measure.MeasureError):
+        trial_settling.trials(calibration_waves([(0, 16), (300e-9, 8)], enable=2e-6))
 
 
 def test_no_step_fails():

@@ -1,6 +1,6 @@
 # nappe-skew
 
-nappe-skew is a self-calibrating ring VCO for the synthesizer of a receiver on IHP SG13G2. It covers 0.5 to 1.0 GHz at 50% duty and, after a band search at start-up, lands on 750 MHz at 0.6 V control. The oscillator is a five-stage differential current-mode ring in the negative-skew dual-delay-path scheme: each stage has a second NMOS pair on the shared PMOS loads, driven from the stage two earlier with its polarity crossed, so that it leads the main input by about one stage delay. The ring runs at twice the output frequency and a TSPC divide-by-two gives the 50% output. A plain mirror V-to-I converter and a five-bit binary-weighted current DAC set the tail currents through one PMOS diode, which also biases the load gates. Cascodes above the tails and one shared cascode above the DAC hold their drains still against the supply. SystemVerilog logic holds control at 0.6 V, counts the output over 16 periods of a 100 MHz reference, and searches for the band whose count is nearest 60.
+nappe-skew is a self-calibrating ring VCO for the synthesizer of a receiver on IHP SG13G2. It covers 0.5 to 1.0 GHz at 50% duty and, after a band search at start-up, lands on 750 MHz at 0.6 V control. The oscillator is a five-stage differential current-mode ring in the negative-skew dual-delay-path scheme: each stage has a second NMOS pair on the shared PMOS loads, driven from the stage two earlier with its polarity crossed, so that it leads the main input by about one stage delay. The ring runs at twice the output frequency and a TSPC divide-by-two gives the 50% output. A plain mirror V-to-I converter and a five-bit binary-weighted current DAC set the tail currents through one PMOS diode, which also biases the load gates. Cascodes above the tails and one shared cascode above the DAC hold their drains still against the supply. Every DAC unit has a complementary dummy on the shared unit gate line, so that the charge a band step kicks onto that line cancels and each search trial has settled when it is counted. SystemVerilog logic holds control at 0.6 V, counts the output over 16 periods of a 100 MHz reference, and searches for the band whose count is nearest 60.
 
 ```
             hold                          b[4:0]
@@ -83,6 +83,7 @@ Longer runs that CI leaves out write their results to doc/ or build/:
 | `make model-curves` | Every band's frequency against control at every corner from the model, written to doc/model_curves.md and doc/model_curves.png |
 | `make calibration-record` | The logic on the model at every corner, iref 9 to 11 uA and clk_ref 99 to 101 MHz, written to doc/calibration_record.md |
 | `make power-up` | The frequency after enable from standby, and with en raised as the supplies come up, written to doc/power_up.md |
+| `python3 scripts/trial_settling.py WAVES...` | The settling of every search trial in calibration runs (for example build/signoff/vco/spec/calibration/*/waves.txt after `make check`) |
 
 ## Documents
 
