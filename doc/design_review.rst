@@ -87,7 +87,7 @@ of the pending list, named below, until those parts exist.
      - The uncrossed-skew fault can still oscillate in a slower mode and start within a few ns.
      - moderate
      - The fault is aimed at band_high.
-     - The fault skew_uncrossed, caught with band_high at 216.4 MHz at ss_hot in the CI run of a67b5a4.
+     - The fault skew_uncrossed, caught with band_high at 229.3 MHz at ss_hot in the CI run of d90a49f.
    * - R11
      - The fold order 0, 4, 1, 3, 2 does not give equal output wire lengths.
      - moderate
@@ -218,7 +218,7 @@ of the pending list, named below, until those parts exist.
      - serious
      - Every KLayout run of layout/layout.mk, the drawing and the pictures, gets a temporary folder of its own.
      - tests/test_layout_parallel.py draws both blocks with make -j 2, three times over, and compares the
-       gate counts. The faults group of the whole CI run.
+       gate counts. The faults group of the CI run of d90a49f, which caught all four faults.
    * - X2
      - The band top at ss_hot kept 8.3%, and with 20% more ring wiring and iref at 9 uA it fell to 980 MHz.
        The blocks still to be drawn will take more.
@@ -233,7 +233,7 @@ of the pending list, named below, until those parts exist.
      - moderate
      - Each sample and its nominal run start from standby on the rising edge of en, and both frequencies
        are read over the same 6 periods from 8 ns after enable.
-     - mismatch_start and mismatch_freq.
+     - mismatch_start and mismatch_freq (40 of 40 started, worst 1.91% in the CI run of d90a49f).
    * - X4
      - After the search's step from 16 to 8 the output was 2.6% low over the first periods of the count
        window, because the kicks of the switched units on their shared gate line did not cancel.
@@ -241,7 +241,9 @@ of the pending list, named below, until those parts exist.
      - Every unit has a complementary dummy on the gate line whose drain follows the inverse of its bit, so
        the charge of a step cancels (design note on slow settling after a band change). The helper device of
        B2 was not taken.
-     - The own row trial_settling on the steps 15 to 16, 16 to 8 and 16 to 24 at tt and ss_cold.
+     - The own row trial_settling on the steps 15 to 16, 16 to 8 and 16 to 24 at tt and ss_cold (0.042% and
+       0.082% in the CI run of d90a49f), and scripts/trial_settling.py on that run's calibration waveforms
+       (every trial within 0.21%).
    * - X5
      - band_ends measured each end during the bias recovery after enable, up to 3.5% below the running ring.
      - minor

@@ -15,7 +15,7 @@ SOURCES = {
     "logic_bench": "RTL with the model",
     "logic_reset": "RTL",
     "logic_flow": "routed logic",
-    "noise": "estimate from one stage's .noise",
+    "noise": "estimate from .noise of one stage and of the bias",
     "rules": "drawn layout",
 }
 CIRCUITS = {

@@ -20,37 +20,39 @@ The circuits are hand-written SPICE on the kit's sg13_lv devices and rppd, one b
 
 ## Results
 
-Every figure below is from one run of `.ci/run` on a clean clone of commit a67b5a4, which ran `signoff run` on signoff/vco.toml, signoff/vco_ring.toml and signoff/vco_v2i.toml and ended with SIGNOFF PASS on each. In the whole-circuit rows the ring and the converter are extracted (Magic through `signoff extract`, with parallel fingers joined into multi-finger devices, see the design note on the drawn ring), and the DAC, buffer and divider are schematics with junction areas and the estimated wire loads of circuit/vco.sp. The block rows ring_freq and tail_bias are on `signoff`'s own finger-by-finger extraction of each drawn block. The model row compares the real-number model with the whole circuit, the logic rows run the RTL, and the phase noise is an estimate. The limits are the specification's, apart from the own rows trial_settling, latchup_ties, wide_metal_space, standby_level and cal_loop_filter. `python3 scripts/results_table.py build/signoff` writes this table from a run.
+Every figure below is from one run of `.ci/run` on a clean clone of commit d90a49f, which ran `signoff run` on signoff/vco.toml, signoff/vco_ring.toml and signoff/vco_v2i.toml and ended with SIGNOFF PASS on each. In the whole-circuit rows the ring and the converter are extracted (Magic through `signoff extract`, with parallel fingers joined into multi-finger devices, see the design note on the drawn ring), and the DAC, buffer and divider are schematics with junction areas and the estimated wire loads of circuit/vco.sp. The block rows ring_freq and tail_bias are on `signoff`'s own finger-by-finger extraction of each drawn block. The model row compares the real-number model with the whole circuit, the logic rows run the RTL, and the phase noise is an estimate, which misses its stretch row (listed in signoff/pending). The limits are the specification's, apart from the own rows trial_settling, band_top_margin, band_high_low_reference, latchup_ties, wide_metal_space, standby_level and cal_loop_filter. `python3 scripts/results_table.py build/signoff` writes this table from a run.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| Lowest band at 0.2 V control reaches down to (band_low) | at most 500 MHz | 237 | 212.3 | 175.9 | 265.7 | 350.5 | band_ends | ring and converter extracted, other blocks schematic |
-| Highest band at 1.0 V control reaches up to (band_high) | at least 1000 MHz | 1395 | 1083 | 1142 | 1708 | 1585 | band_ends | ring and converter extracted, other blocks schematic |
-| Band k at 1.0 V lies above band k+1 at 0.2 V, every adjacent pair (band_overlap) | at least 0 % | 46.18 | 26.42 | 40.56 | 67.15 | 41.21 | bands | ring and converter extracted, other blocks schematic |
-| Divided output duty cycle at both ends of every band (duty) | 45 to 55 % | 49.96 to 51.01 | 49.86 to 51.27 | 49.69 to 51.22 | 50.03 to 51.2 | 50.22 to 51.25 | bands | ring and converter extracted, other blocks schematic |
-| Whole circuit with calibration logic, error from 750 MHz at 0.6 V control (cal_tt) | at most 4 % | 1.29 |  |  |  |  | calibration | ring and converter extracted, other blocks schematic |
-| After calibration, error from 750 MHz at 0.6 V control (cal_accuracy) | at most 4 % | 1.29 | 1.529 | 0.5602 | 1.034 | 1.065 | calibration | ring and converter extracted, other blocks schematic |
+| Lowest band at 0.2 V control reaches down to (band_low) | at most 500 MHz | 240.9 | 214.4 | 177.3 | 269.7 | 353.6 | band_ends | ring and converter extracted, other blocks schematic |
+| Highest band at 1.0 V control reaches up to (band_high) | at least 1000 MHz | 1453 | 1107 | 1161 | 1798 | 1669 | band_ends | ring and converter extracted, other blocks schematic |
+| Band k at 1.0 V lies above band k+1 at 0.2 V, every adjacent pair (band_overlap) | at least 0 % | 46.22 | 26.42 | 40.56 | 67.17 | 41.23 | bands | ring and converter extracted, other blocks schematic |
+| Divided output duty cycle at both ends of every band (duty) | 45 to 55 % | 49.96 to 51 | 49.86 to 51.27 | 49.69 to 51.22 | 50.04 to 51.18 | 50.22 to 51.29 | bands | ring and converter extracted, other blocks schematic |
+| Whole circuit with calibration logic, error from 750 MHz at 0.6 V control (cal_tt) | at most 4 % | 1.602 |  |  |  |  | calibration | ring and converter extracted, other blocks schematic |
+| After calibration, error from 750 MHz at 0.6 V control (cal_accuracy) | at most 4 % | 1.602 | 0.7474 | 1.679 | 1.034 | 1.058 | calibration | ring and converter extracted, other blocks schematic |
 | Ring starts, mid-scale code, 0.6 V control, 40 mismatch samples (mismatch_start) | at least 1 |  | 40 of 40 |  |  |  | mismatch | ring and converter extracted, other blocks schematic |
-| Frequency deviation from the run without mismatch, 40 samples (mismatch_freq) | at most 6 % |  | 1.73 |  |  |  | mismatch | ring and converter extracted, other blocks schematic |
-| Divided output at full swing after enable (startup) | at most 20 ns | 2.29 | 3.324 | 3.542 | 2.64 | 1.842 | startup | ring and converter extracted, other blocks schematic |
+| Frequency deviation from the run without mismatch, 40 samples (mismatch_freq) | at most 6 % |  | 1.912 |  |  |  | mismatch | ring and converter extracted, other blocks schematic |
+| Divided output at full swing after enable (startup) | at most 20 ns | 2.29 | 3.324 | 3.541 | 2.64 | 1.842 | startup | ring and converter extracted, other blocks schematic |
 | Supply pushing, code and control held (pushing) | at most 0.6 %/% | 0.2545 |  |  |  |  | pushing | ring and converter extracted, other blocks schematic |
-| Analog power at 750 MHz (power) | at most 3 mW | 2.75 |  |  |  |  | calibration | ring and converter extracted, other blocks schematic |
-| Model frequency against transistors, five codes by three control voltages (model) (model_agreement) | at most 3 % | 0.3914 | 0.2591 | 0.2812 | 0.4701 | 0.3355 | model | model against the whole circuit |
-| Phase noise at 1 MHz offset, 750 MHz, estimate from the stage's .noise (phase_noise) | at most -85 dBc/Hz | -95.55 |  |  |  |  | noise | estimate from one stage's .noise |
+| Analog power at 750 MHz (power) | at most 3 mW | 2.69 |  |  |  |  | calibration | ring and converter extracted, other blocks schematic |
+| Model frequency against transistors, five codes by three control voltages (model) (model_agreement) | at most 3 % | 0.3941 | 0.2613 | 0.28 | 0.4912 | 0.3376 | model | model against the whole circuit |
+| Phase noise at 1 MHz offset, 750 MHz, estimate from the stage's .noise (phase_noise) | at most -85 dBc/Hz | -84.5 |  |  |  |  | noise | estimate from .noise of one stage and of the bias |
 | Self-checking logic bench around the model, failed cases (logic_bench) | at most 0 | 0 |  |  |  |  | logic_bench | RTL with the model |
 | Reset test in Icarus, outputs unknown after reset (logic_reset) | at most 0 | 0 |  |  |  |  | logic_reset | RTL |
 | Routed logic, worst setup slack at the slow and fast corners, 5% derate (logic_setup) | at least 0 ns | 0.1146 |  |  |  |  | logic_flow | routed logic |
 | Routed logic, worst hold slack at the slow and fast corners, 5% derate (logic_hold) | at least 0 ns | 0.1241 |  |  |  |  | logic_flow | routed logic |
 | Routed logic, violations after detailed routing (logic_route) | at most 0 | 0 |  |  |  |  | logic_flow | routed logic |
-| Frequency when a count window opens, 40 ns after the largest band step (15 to 16), from its settled value (trial_settling) | at most 0.5 % | 0.3292 |  | 0.2867 |  |  | dac_step | ring and converter extracted, other blocks schematic |
+| Frequency when a count window opens, 40 ns after a band step (15 to 16, 16 to 8, 16 to 24), from its settled value (trial_settling) | at most 0.5 % | 0.04176 |  | 0.08239 |  |  | dac_step | ring and converter extracted, other blocks schematic |
+| Highest band at 1.0 V control, read on the running ring, margin for the blocks still to be drawn (band_top_margin) | at least 1100 MHz |  | 1107 | 1161 |  |  | band_ends | ring and converter extracted, other blocks schematic |
+| Highest band at 1.0 V control with the reference current 10% low (9 uA) (band_high_low_reference) | at least 1000 MHz |  | 1071 | 1127 |  |  | band_ends | ring and converter extracted, other blocks schematic |
 | N+ areas outside a well farther than 20 um from a substrate tie (LU.b), drawn ring and converter (latchup_ties) | at most 0 | 0 |  |  |  |  | rules | drawn layout |
 | Wide-metal spacing violations (M1.e, Mx.e, Mx.f, TM2.bR), drawn ring and converter (wide_metal_space) | at most 0 | 0 |  |  |  |  | rules | drawn layout |
 | Buffer output node with en low, share of the supply from vss (standby_level) | at most 10 % | 4.107 | 4.944 | 4.228 | 3.895 | 4.478 | standby | ring and converter extracted, other blocks schematic |
-| Calibration with a 1 nF loop filter, discharged at start, error from 750 MHz at 0.6 V control (cal_loop_filter) | at most 4 % | 1.264 |  |  |  |  | calibration | ring and converter extracted, other blocks schematic |
+| Calibration with a 1 nF loop filter, discharged at start, error from 750 MHz at 0.6 V control (cal_loop_filter) | at most 4 % | 1.263 |  |  |  |  | calibration | ring and converter extracted, other blocks schematic |
 | Ring output frequency at a forced mirror current of 560 uA, extracted (ring_freq) | 500 to 1330 MHz | 905 |  | 795.9 |  | 1040 | ring_block | ring extracted finger by finger |
 | Tail bias current through a copy of the vbn diode at 0.6 V control with the band current of code 16 (280 uA), extracted (tail_bias) | 90 to 160 uA | 140.2 |  | 120.8 |  | 157.8 | v2i_block | converter extracted finger by finger |
 
-The four planted faults were caught in the same run: skew_uncrossed (every skew pair wired uncrossed) by band_high at 216.4 MHz at ss_hot, band_bus_order (the two top band bits crossed at the DAC in the analog top) by model_agreement at 34.2% to 44.6%, guard_ring_ties (the ring's substrate mesh drawn without ties) by latchup_ties with 89 violations, and keep_above_60 (a trial bit kept at a count of 61) by logic_bench with 402 failed checks. signoff/pending lists what is still open, each with its reason.
+The four planted faults were caught in the same run: skew_uncrossed (every skew pair wired uncrossed) by band_high at 229.3 MHz at ss_hot (229.3 to 469.1 MHz over the corners), band_bus_order (the two top band bits crossed at the DAC in the analog top) by model_agreement at 34.2% to 44.5%, guard_ring_ties (the ring's substrate mesh drawn without ties) by latchup_ties with 89 violations, and keep_above_60 (a trial bit kept at a count of 61) by logic_bench with 402 failed checks. signoff/pending lists what is still open, each with its reason.
 
 ## Use
 
@@ -69,7 +71,7 @@ Run the logic bench around the model and the reset test, or route the logic thro
     make logic-test
     make logic-flow
 
-Run the project's tests and then the whole sign-off of every configuration in signoff/ (this is what CI runs; it took 33 min 10 s of wall time on 8 cores and 161 CPU-minutes):
+Run the project's tests and then the whole sign-off of every configuration in signoff/ (this is what CI runs; it took 35 min 26 s of wall time on 8 cores and 170 CPU-minutes):
 
     make check
 

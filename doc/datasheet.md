@@ -41,7 +41,7 @@ While hold is high, the converter's gate is switched to vmid and away from vctrl
 
 ### Enable, standby and power-up
 
-While en is low, vcas is pulled to vss and the ring stops, while vbp, vbn and vcasd stay biased, so the analog supply draws 1.13 mA in standby at tt (0.90 to 1.44 mA over the corners). A weak device holds one ring node low so that the ring always starts from the same state, and the buffer's output node is pulled to vss (own row standby_level). The logic is held in reset (band 16, hold high, done low).
+While en is low, vcas is pulled to vss and the ring stops, while vbp, vbn and vcasd stay biased, so the analog supply draws 1.15 mA in standby at tt (0.92 to 1.46 mA over the corners). A weak device holds one ring node low so that the ring always starts from the same state, and the buffer's output node is pulled to vss (own row standby_level). The logic is held in reset (band 16, hold high, done low).
 
 At enable, the vcas line takes its charge from the 1 pF on vcasd, which dips by about 8.5%. The output reaches full swing within 4 ns at every corner, and the frequency starts about 3% low and settles within 0.1% in 80 to 160 ns, before the first count window opens (design note on the frequency after enable).
 
@@ -64,58 +64,76 @@ To use the model, load a corner with the plusargs `+vco_parameters=model/paramet
 
 rtl/vco_cal.sv is synthesisable SystemVerilog with 51 flip-flops. The logic bench (tests/logic/tb_vco_cal.sv) runs it with the model over 280 cases, among them the fitted parameters of every corner, parameters scattered around them, 750 MHz exactly on a band and between two, trials that count exactly 60 and 61, unreachable frequencies, a dead or stuck fout and en dropped in every phase. The reset test (tests/logic/tb_reset.sv) fails on any unknown output after reset.
 
-scripts/logic_flow.py runs the kit's stock OpenROAD flow on vco_cal with flow/vco_cal/config.mk and constraint.sdc. clk_ref is constrained at 100 MHz and fout at 1.5 GHz, above the highest output at code 31 and 0.6 V of the five corners (1350.6 MHz at ff_hot in the model bench), with fout/2 derived on a buffer after the divider flop, the reference and VCO domains asynchronous, and a 5% derate. It is timed after detailed routing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, each in its own session. The routed block holds 299 cells besides fill, in a core of 100.3 um by 102.1 um at 49% utilisation.
+scripts/logic_flow.py runs the kit's stock OpenROAD flow on vco_cal with flow/vco_cal/config.mk and constraint.sdc. clk_ref is constrained at 100 MHz and fout at 1.5 GHz, above the highest output at code 31 and 0.6 V of the five corners (1350.4 MHz at ff_hot in the model bench), with fout/2 derived on a buffer after the divider flop, the reference and VCO domains asynchronous, and a 5% derate. It is timed after detailed routing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, each in its own session. The routed block holds 299 cells besides fill, in a core of 100.3 um by 102.1 um at 49% utilisation.
 
 ## Results
 
-Every figure below is from one run of `.ci/run` on a clean clone of commit a67b5a4, which ran `signoff run` on signoff/vco.toml, signoff/vco_ring.toml and signoff/vco_v2i.toml. The Netlist column says what each figure was measured on. In the whole-circuit rows the ring and the converter are extracted (Magic through `signoff extract`, with parallel fingers joined into multi-finger devices, see the design note on the drawn ring), and the DAC, buffer and divider are schematics with junction areas and the estimated wire loads of circuit/vco.sp. The block rows ring_freq and tail_bias are on `signoff`'s own finger-by-finger extraction of each drawn block. The limits are the specification's, apart from the own rows trial_settling, latchup_ties, wide_metal_space, standby_level and cal_loop_filter. The table is written by `scripts/results_table.py` from the run's build/signoff folder.
+Every figure below is from one run of `.ci/run` on a clean clone of commit d90a49f, which ran `signoff run` on signoff/vco.toml, signoff/vco_ring.toml and signoff/vco_v2i.toml. The Netlist column says what each figure was measured on. In the whole-circuit rows the ring and the converter are extracted (Magic through `signoff extract`, with parallel fingers joined into multi-finger devices, see the design note on the drawn ring), and the DAC, buffer and divider are schematics with junction areas and the estimated wire loads of circuit/vco.sp. The block rows ring_freq and tail_bias are on `signoff`'s own finger-by-finger extraction of each drawn block. The limits are the specification's, apart from the own rows trial_settling, band_top_margin, band_high_low_reference, latchup_ties, wide_metal_space, standby_level and cal_loop_filter. The table is written by `scripts/results_table.py` from the run's build/signoff folder.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| Lowest band at 0.2 V control reaches down to (band_low) | at most 500 MHz | 237 | 212.3 | 175.9 | 265.7 | 350.5 | band_ends | ring and converter extracted, other blocks schematic |
-| Highest band at 1.0 V control reaches up to (band_high) | at least 1000 MHz | 1395 | 1083 | 1142 | 1708 | 1585 | band_ends | ring and converter extracted, other blocks schematic |
-| Band k at 1.0 V lies above band k+1 at 0.2 V, every adjacent pair (band_overlap) | at least 0 % | 46.18 | 26.42 | 40.56 | 67.15 | 41.21 | bands | ring and converter extracted, other blocks schematic |
-| Divided output duty cycle at both ends of every band (duty) | 45 to 55 % | 49.96 to 51.01 | 49.86 to 51.27 | 49.69 to 51.22 | 50.03 to 51.2 | 50.22 to 51.25 | bands | ring and converter extracted, other blocks schematic |
-| Whole circuit with calibration logic, error from 750 MHz at 0.6 V control (cal_tt) | at most 4 % | 1.29 |  |  |  |  | calibration | ring and converter extracted, other blocks schematic |
-| After calibration, error from 750 MHz at 0.6 V control (cal_accuracy) | at most 4 % | 1.29 | 1.529 | 0.5602 | 1.034 | 1.065 | calibration | ring and converter extracted, other blocks schematic |
+| Lowest band at 0.2 V control reaches down to (band_low) | at most 500 MHz | 240.9 | 214.4 | 177.3 | 269.7 | 353.6 | band_ends | ring and converter extracted, other blocks schematic |
+| Highest band at 1.0 V control reaches up to (band_high) | at least 1000 MHz | 1453 | 1107 | 1161 | 1798 | 1669 | band_ends | ring and converter extracted, other blocks schematic |
+| Band k at 1.0 V lies above band k+1 at 0.2 V, every adjacent pair (band_overlap) | at least 0 % | 46.22 | 26.42 | 40.56 | 67.17 | 41.23 | bands | ring and converter extracted, other blocks schematic |
+| Divided output duty cycle at both ends of every band (duty) | 45 to 55 % | 49.96 to 51 | 49.86 to 51.27 | 49.69 to 51.22 | 50.04 to 51.18 | 50.22 to 51.29 | bands | ring and converter extracted, other blocks schematic |
+| Whole circuit with calibration logic, error from 750 MHz at 0.6 V control (cal_tt) | at most 4 % | 1.602 |  |  |  |  | calibration | ring and converter extracted, other blocks schematic |
+| After calibration, error from 750 MHz at 0.6 V control (cal_accuracy) | at most 4 % | 1.602 | 0.7474 | 1.679 | 1.034 | 1.058 | calibration | ring and converter extracted, other blocks schematic |
 | Ring starts, mid-scale code, 0.6 V control, 40 mismatch samples (mismatch_start) | at least 1 |  | 40 of 40 |  |  |  | mismatch | ring and converter extracted, other blocks schematic |
-| Frequency deviation from the run without mismatch, 40 samples (mismatch_freq) | at most 6 % |  | 1.73 |  |  |  | mismatch | ring and converter extracted, other blocks schematic |
-| Divided output at full swing after enable (startup) | at most 20 ns | 2.29 | 3.324 | 3.542 | 2.64 | 1.842 | startup | ring and converter extracted, other blocks schematic |
+| Frequency deviation from the run without mismatch, 40 samples (mismatch_freq) | at most 6 % |  | 1.912 |  |  |  | mismatch | ring and converter extracted, other blocks schematic |
+| Divided output at full swing after enable (startup) | at most 20 ns | 2.29 | 3.324 | 3.541 | 2.64 | 1.842 | startup | ring and converter extracted, other blocks schematic |
 | Supply pushing, code and control held (pushing) | at most 0.6 %/% | 0.2545 |  |  |  |  | pushing | ring and converter extracted, other blocks schematic |
-| Analog power at 750 MHz (power) | at most 3 mW | 2.75 |  |  |  |  | calibration | ring and converter extracted, other blocks schematic |
-| Model frequency against transistors, five codes by three control voltages (model) (model_agreement) | at most 3 % | 0.3914 | 0.2591 | 0.2812 | 0.4701 | 0.3355 | model | model against the whole circuit |
-| Phase noise at 1 MHz offset, 750 MHz, estimate from the stage's .noise (phase_noise) | at most -85 dBc/Hz | -95.55 |  |  |  |  | noise | estimate from one stage's .noise |
+| Analog power at 750 MHz (power) | at most 3 mW | 2.69 |  |  |  |  | calibration | ring and converter extracted, other blocks schematic |
+| Model frequency against transistors, five codes by three control voltages (model) (model_agreement) | at most 3 % | 0.3941 | 0.2613 | 0.28 | 0.4912 | 0.3376 | model | model against the whole circuit |
+| Phase noise at 1 MHz offset, 750 MHz, estimate from the stage's .noise (phase_noise) | at most -85 dBc/Hz | -84.5 |  |  |  |  | noise | estimate from .noise of one stage and of the bias |
 | Self-checking logic bench around the model, failed cases (logic_bench) | at most 0 | 0 |  |  |  |  | logic_bench | RTL with the model |
 | Reset test in Icarus, outputs unknown after reset (logic_reset) | at most 0 | 0 |  |  |  |  | logic_reset | RTL |
 | Routed logic, worst setup slack at the slow and fast corners, 5% derate (logic_setup) | at least 0 ns | 0.1146 |  |  |  |  | logic_flow | routed logic |
 | Routed logic, worst hold slack at the slow and fast corners, 5% derate (logic_hold) | at least 0 ns | 0.1241 |  |  |  |  | logic_flow | routed logic |
 | Routed logic, violations after detailed routing (logic_route) | at most 0 | 0 |  |  |  |  | logic_flow | routed logic |
-| Frequency when a count window opens, 40 ns after the largest band step (15 to 16), from its settled value (trial_settling) | at most 0.5 % | 0.3292 |  | 0.2867 |  |  | dac_step | ring and converter extracted, other blocks schematic |
+| Frequency when a count window opens, 40 ns after a band step (15 to 16, 16 to 8, 16 to 24), from its settled value (trial_settling) | at most 0.5 % | 0.04176 |  | 0.08239 |  |  | dac_step | ring and converter extracted, other blocks schematic |
+| Highest band at 1.0 V control, read on the running ring, margin for the blocks still to be drawn (band_top_margin) | at least 1100 MHz |  | 1107 | 1161 |  |  | band_ends | ring and converter extracted, other blocks schematic |
+| Highest band at 1.0 V control with the reference current 10% low (9 uA) (band_high_low_reference) | at least 1000 MHz |  | 1071 | 1127 |  |  | band_ends | ring and converter extracted, other blocks schematic |
 | N+ areas outside a well farther than 20 um from a substrate tie (LU.b), drawn ring and converter (latchup_ties) | at most 0 | 0 |  |  |  |  | rules | drawn layout |
 | Wide-metal spacing violations (M1.e, Mx.e, Mx.f, TM2.bR), drawn ring and converter (wide_metal_space) | at most 0 | 0 |  |  |  |  | rules | drawn layout |
 | Buffer output node with en low, share of the supply from vss (standby_level) | at most 10 % | 4.107 | 4.944 | 4.228 | 3.895 | 4.478 | standby | ring and converter extracted, other blocks schematic |
-| Calibration with a 1 nF loop filter, discharged at start, error from 750 MHz at 0.6 V control (cal_loop_filter) | at most 4 % | 1.264 |  |  |  |  | calibration | ring and converter extracted, other blocks schematic |
+| Calibration with a 1 nF loop filter, discharged at start, error from 750 MHz at 0.6 V control (cal_loop_filter) | at most 4 % | 1.263 |  |  |  |  | calibration | ring and converter extracted, other blocks schematic |
 | Ring output frequency at a forced mirror current of 560 uA, extracted (ring_freq) | 500 to 1330 MHz | 905 |  | 795.9 |  | 1040 | ring_block | ring extracted finger by finger |
 | Tail bias current through a copy of the vbn diode at 0.6 V control with the band current of code 16 (280 uA), extracted (tail_bias) | 90 to 160 uA | 140.2 |  | 120.8 |  | 157.8 | v2i_block | converter extracted finger by finger |
 
-Every row is met at every corner where it is judged, and `signoff` ended with SIGNOFF PASS on each configuration. The four planted faults were caught in the same run:
+Every binding row is met at every corner where it is judged, and `signoff` ended with SIGNOFF PASS on each configuration. The stretch row phase_noise, which gates nothing, is missed by 0.5 dB. The four planted faults were caught in the same run:
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| skew_uncrossed | Every stage's skew pair wired uncrossed | band_high, 216.4 MHz at ss_hot (433.3 MHz at most over the corners) |
-| band_bus_order | The two top band bits crossed at the DAC in the analog top | model_agreement, 34.2% to 44.6% over the corners |
+| skew_uncrossed | Every stage's skew pair wired uncrossed | band_high, 229.3 MHz at ss_hot (469.1 MHz at most over the corners) |
+| band_bus_order | The two top band bits crossed at the DAC in the analog top | model_agreement, 34.2% to 44.5% over the corners |
 | guard_ring_ties | The ring's substrate mesh drawn without ties | latchup_ties, 89 violations |
 | keep_above_60 | A trial bit kept at a count of 61 | logic_bench, 402 failed checks |
 
 | Further figure | Value | Run |
 |---|---|---|
-| Calibrated bands at tt, ss_hot, ss_cold, ff_cold and ff_hot | 11, 18, 20, 4, 3 | calibration |
+| Calibrated bands at tt, ss_hot, ss_cold, ff_cold and ff_hot | 10, 17, 19, 4, 3 | calibration |
+| Worst trial of the search, first 4 periods of its count window against its last 8, every calibration run | 0.20% (16 to 8 at tt) | calibration, read by scripts/trial_settling.py |
 | Calibration time, en to done | 1.27 us, or 1.50 us with the sixth window | calibration |
-| Analog supply current with en low | 1.13 mA at tt, 0.90 to 1.44 mA over the corners | standby |
-| Highest output at code 31 and 0.6 V | 1350.6 MHz at ff_hot | model |
+| Analog supply current with en low | 1.15 mA at tt, 0.92 to 1.46 mA over the corners | standby |
+| Highest output at code 31 and 0.6 V | 1350.4 MHz at ff_hot | model |
 | Area of the drawn ring (vco_ring) | 2721 um2 | vco_ring sign-off |
 | Area of the drawn converter (vco_v2i) | 1022 um2 | vco_v2i sign-off |
 | Routed logic | 299 cells besides fill, core 100.3 um by 102.1 um | logic_flow |
+
+### Analog power over the corners
+
+The specification limits the analog power at 750 MHz to 3 mW at tt alone. The table gives it at every corner, from the calibration runs of the same CI run, each on the band it chose with vctrl at 0.6 V. It is the mean supply current of vdd over the last 8 periods of fout, times vdd, and leaves out the logic on vddd. The last line is a calibration run at a crossing that the sign-off corners leave out, `signoff sim` of the calibration bench on commit 07113f0, whose circuit and calibration bench are those of d90a49f, with a scratch configuration of that one corner (build/scratch/power/vco_fs.toml, written from signoff/vco.toml with the corner table of scripts/crossings.py).
+
+| Corner | Band | fout (MHz) | Analog power (mW) |
+|---|---|---|---|
+| tt | 10 | 738.0 | 2.69 |
+| ss_hot | 17 | 744.4 | 2.50 |
+| ss_cold | 19 | 737.4 | 2.52 |
+| ff_cold | 4 | 742.2 | 2.92 |
+| ff_hot | 3 | 757.9 | 2.69 |
+| fs, 1.32 V, -20 C | 11 | 745.8 | 3.37 |
+
+At the fast PMOS corners and the highest supply the power exceeds 3 mW, because the standby part of the bias and the ring's swing grow with the supply. The specification does not limit power there.
 
 ## Longer records
 

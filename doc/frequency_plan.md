@@ -68,6 +68,8 @@ The W1 inequality of the plan, G(1.0 V, slow) - G(0.6 V, ff_hot) against I(1.05 
 
 Two margins are thin. The band step at ff_hot is 3.40% against the plan's 3.3%, so the calibration bound there is half a step plus one count, 3.37%, still under the specification's 4%. Code 31 at 0.6 V at ff_hot runs at 1350.6 MHz in the model bench, above the 1.33 GHz that the plan set as the logic's clock limit. The routed logic meets timing with fout at 1.5 GHz (logic_flow), so that is the limit that holds, and the search only reaches code 31 at a slow corner.
 
+The band top is held with margin for the blocks still to be drawn. Read on the running ring, 80 ns after enable, band_ends gives 1107 MHz at ss_hot and 1161 MHz at ss_cold against the own row band_top_margin (1.10 GHz), and 1071 and 1127 MHz with iref 10% low against band_high_low_reference (1.0 GHz), in the CI run of d90a49f. At ss_hot that margin is 0.7%, so the next load on the ring must come with more current at the band top, which the band step at ff_hot leaves little room to take from I_lsb.
+
 Note that the ring tables on this page were measured with en raised 0.2 ns into each run. At enable the cascode line takes its charge from the 1 pF on vcasd, and the frequency settles over about 80 ns (design note on the frequency after enable), so these tables read up to about 3% below the running ring. The whole-circuit benches and the model bench start with the bias already running, and their figures supersede these for absolute frequency.
 
 ## Extracted against schematic

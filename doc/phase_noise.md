@@ -47,7 +47,7 @@ bench/noise.py is a command bench of signoff/vco.toml, run at tt only. It prints
 
 ## Results at tt
 
-These figures are from `signoff sim` of noise at tt on commit f37f176 plus the changes that added the bias term, run on an export of that commit with those changes on top. The ring and the converter are extracted, the DAC, buffer and divider are schematics, and the stage under `.noise` is the schematic with extracted wiring. The run took 58 s of CPU (31 s before the bias term), with four ring transients (360 uA gave 1530.8 MHz, 350.1 uA gave 1500.2 MHz, a current into vbn 1522.6 MHz and a current into vcasd 1510.2 MHz), the stage's `.noise` run and the bias run.
+These figures are from the bench noise in the CI run of d90a49f (`signoff run signoff/vco.toml` on a clean clone), on the DAC with complementary dummies. The ring and the converter are extracted, the DAC, buffer and divider are schematics, and the stage under `.noise` is the schematic with extracted wiring. The run took 81 s of wall time in CI. Run alone before the DAC's dummies, the bench took 58 s of CPU (31 s before the bias term), with four ring transients (360 uA gave 1530.8 MHz, 350.1 uA gave 1500.2 MHz, a current into vbn 1522.6 MHz and a current into vcasd 1510.2 MHz), the stage's `.noise` run and the bias run, and read the bias term 0.14 dB lower.
 
 | Figure | Printed as | Value |
 |---|---|---|
@@ -66,24 +66,24 @@ These figures are from `signoff sim` of noise at tt on commit f37f176 plus the c
 | Ring frequency against mirror current (K) | df_di_mhz_per_ua | 3.095 MHz/uA |
 | Ring frequency against vbp, vbn and vcas | df_dvbp_mhz_per_mv, df_dvbn_mhz_per_mv, df_dvcas_mhz_per_mv | -2.542, 11.43 and 0.627 MHz/mV |
 | Band code and control voltage at the 750 MHz current | bias_code, bias_vctrl_v | 11 and 0.593 V |
-| Bias noise referred to the mirror at 1 MHz | bias_noise_current_pa_rthz | 53.1 pA/rtHz |
-| Flicker share of the bias term at 1 MHz | bias_flicker_share_pct | 53.2% |
-| Flicker corner of the bias term | flicker_corner_hz | 1.16 MHz |
+| Bias noise referred to the mirror at 1 MHz | bias_noise_current_pa_rthz | 52.3 pA/rtHz |
+| Flicker share of the bias term at 1 MHz | bias_flicker_share_pct | 54.4% |
+| Flicker corner of the bias term | flicker_corner_hz | 1.25 MHz |
 | Stage term at 1 MHz from 750 MHz | pn_stage_1mhz_dbc | -95.6 dBc/Hz |
-| Bias term at 1 MHz from 750 MHz | pn_bias_1mhz_dbc | -84.7 dBc/Hz |
-| Phase noise at 1 MHz from 750 MHz, sum of both terms | pn_1mhz_dbc | -84.4 dBc/Hz |
+| Bias term at 1 MHz from 750 MHz | pn_bias_1mhz_dbc | -84.9 dBc/Hz |
+| Phase noise at 1 MHz from 750 MHz, sum of both terms | pn_1mhz_dbc | -84.5 dBc/Hz |
 
-The rms ISF is 0.881 (eta 0.41), and q_max is 32.7 fC. The bias term is 10.8 dB above the stage term, so the sum misses the stretch row by 0.6 dB. The estimate is now set by the bias, and with its flicker corner at 1.16 MHz the bias term rises toward 30 dB a decade below 1 MHz.
+The rms ISF is 0.881 (eta 0.41), and q_max is 32.7 fC. The bias term is 10.7 dB above the stage term, so the sum misses the stretch row by 0.5 dB. The estimate is now set by the bias, and with its flicker corner at 1.25 MHz the bias term rises toward 30 dB a decade below 1 MHz.
 
 The bench's log names the largest sources of the bias term at 1 MHz, and the run's noise file splits each into its sources.
 
 | Device | Share at 1 MHz | Mostly |
 |---|---|---|
-| DAC reference diode (XMR) | 36.1% | channel white noise |
-| vbn copy in the converter (XM13) | 25.7% | flicker |
-| vbp diode (XM12) | 17.1% | flicker |
-| vbn diode (XM14) | 9.2% | flicker |
-| vcasd stack and its feed (XMF, XMPA, XMPB, XMK1, XMK2) | 7.5% | |
+| DAC reference diode (XMR) | 33.9% | channel white noise |
+| vbn copy in the converter (XM13) | 26.6% | flicker |
+| vbp diode (XM12) | 17.7% | flicker |
+| vbn diode (XM14) | 9.5% | flicker |
+| vcasd stack and its feed (XMF, XMPA, XMPB, XMK1, XMK2) | 7.5% in the run before the dummies, which the CI log does not list | |
 
 The reference diode carries 10 uA, and at code 11 the DAC copies it about 21 times into the mirror (16 units of a nominal 13.3 uA), so its noise reaches the mirror about 27 dB up in power. The converter device, the DAC's units, the 1 kohm on vctrl and the 1 Mohm beside the reference each give under 1.5%.
 
