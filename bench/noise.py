@@ -632,13 +632,7 @@ def printed(log, name):
 def check_resistor(folder, header, temperature):
     """Resistance and noise error in percent from 4kTR of the kit's rppd, failing beyond the tolerance."""
     log = simulate(folder, "resistor", RESISTOR.format(header=header, current=RESISTOR_CURRENT))
-    found = re.search(r"(?im)^\s*resistance\s*=\s*(\S+)", log)
-    if not found:
-        raise NoiseError("the resistor deck printed no resistance")
-    try:
-        resistance = float(found.group(1))
-    except ValueError:
-        raise NoiseError(f"the resistor deck printed '{found.group(1)}' for its resistance") from None
+    resistance = printed(log, "resistance")
     table = read_table(folder / "resistor_noise.txt", ["onoise_spectrum"])
     density = at_frequency(table["frequency"], table["onoise_spectrum"], RESISTOR_FREQUENCY) ** 2
     error = resistor_error(density, resistance, temperature)
