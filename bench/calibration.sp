@@ -52,8 +52,12 @@ xbuf3 b3 b3_logic vddd 0 sg13g2_buf_1
 xbuf4 b4 b4_logic vddd 0 sg13g2_buf_1
 xbufhold hold hold_logic vddd 0 sg13g2_buf_1
 
+* power-down held low
+vpd pd_in 0 0
+xbufpd pd pd_in vddd 0 sg13g2_buf_1
+
 * device under test
-xvco vctrl vmid iref en hold b0 b1 b2 b3 b4 fout vdd 0 vco
+xvco vctrl vmid iref en hold pd b0 b1 b2 b3 b4 fout vdd 0 vco
 
 * next stage on fout
 cload fout 0 20f

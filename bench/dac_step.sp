@@ -48,6 +48,7 @@ Vb3 b3_in 0 pwl(0 {from3*vddd} {tstep} {from3*vddd} {tstep+50p} {to3*vddd})
 Vb4 b4_in 0 pwl(0 {from4*vddd} {tstep} {from4*vddd} {tstep+50p} {to4*vddd})
 Ven en_in 0 {vddd}
 Vhold hold_in 0 0
+Vpd pd_in 0 0
 Xbuf0 b0 b0_in vddd 0 sg13g2_buf_1
 Xbuf1 b1 b1_in vddd 0 sg13g2_buf_1
 Xbuf2 b2 b2_in vddd 0 sg13g2_buf_1
@@ -55,9 +56,10 @@ Xbuf3 b3 b3_in vddd 0 sg13g2_buf_1
 Xbuf4 b4 b4_in vddd 0 sg13g2_buf_1
 Xbufen en en_in vddd 0 sg13g2_buf_2
 Xbufhold hold hold_in vddd 0 sg13g2_buf_1
+Xbufpd pd pd_in vddd 0 sg13g2_buf_1
 
 * device under test and its load
-Xvco vctrl vmid iref en hold b0 b1 b2 b3 b4 fout vdd 0 vco
+Xvco vctrl vmid iref en hold pd b0 b1 b2 b3 b4 fout vdd 0 vco
 Cload fout 0 20f
 Xload fout_next fout vddd 0 sg13g2_inv_1
 

@@ -448,8 +448,8 @@ iforce vbp 0 {current}
 * cascode bias from the band DAC, its band current led away to a held node
 iref vdd iref 10u
 vaway away 0 0.6
-xdac 0 0 0 0 0 iref away vcasd vdd 0 vco_dac
-xv2i vctrl vmid hold en vbp vbn vcas vcasd enb vdd 0 vco_v2i
+xdac 0 0 0 0 0 iref away vcasd enb hold 0 vdd 0 vco_dac
+xv2i vctrl vmid hold en 0 vbp vbn vcas vcasd enb vdd 0 vco_v2i
 """
 
 RESISTOR = """* rppd noise against 4kTR
@@ -480,7 +480,7 @@ RING = """* ring at {current_ua:.2f} uA
 xring outp outn vbp vbn vcas enb vdd 0 vco_ring
 .ic v(outp)=0.3
 xbuffer outp outn clk vbn enb vdd 0 vco_buffer
-xdivider clk fout vdd 0 vco_divider
+xdivider clk fout enb vdd 0 vco_divider
 cclk clk 0 3f
 cfout fout 0 20f
 
@@ -571,8 +571,8 @@ vband band 0 0
 {bits}
 
 * converter and band DAC into the vbp diode
-xv2i vctrl vmid hold en vbp vbn vcas vcasd enb vdd 0 vco_v2i
-xdac b0 b1 b2 b3 b4 iref vbp vcasd vdd 0 vco_dac
+xv2i vctrl vmid hold en 0 vbp vbn vcas vcasd enb vdd 0 vco_v2i
+xdac b0 b1 b2 b3 b4 iref vbp vcasd enb hold 0 vdd 0 vco_dac
 cvbp vbp 0 8f
 cvbn vbn 0 8f
 

@@ -22,6 +22,7 @@ rctrl vctrl_source vctrl 1k
 vb b_in 0 pwl(0 0 {tvalid} {vddd})
 ven en_in 0 pwl(0 0 {tvalid} 0 {tvalid+50p} {vddd})
 vhold hold_in 0 0
+vpd pd_in 0 0
 xbuf0 b0 0 vddd 0 sg13g2_buf_1
 xbuf1 b1 0 vddd 0 sg13g2_buf_1
 xbuf2 b2 0 vddd 0 sg13g2_buf_1
@@ -29,7 +30,8 @@ xbuf3 b3 0 vddd 0 sg13g2_buf_1
 xbuf4 b4 b_in vddd 0 sg13g2_buf_1
 xbufen en en_in vddd 0 sg13g2_buf_2
 xbufhold hold hold_in vddd 0 sg13g2_buf_1
-xvco vctrl vmid iref en hold b0 b1 b2 b3 b4 fout vdd 0 vco
+xbufpd pd pd_in vddd 0 sg13g2_buf_1
+xvco vctrl vmid iref en hold pd b0 b1 b2 b3 b4 fout vdd 0 vco
 
 * next stage on fout
 cload fout 0 20f

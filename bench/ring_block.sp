@@ -20,10 +20,10 @@ Iforce vbp 0 560u
 * cascode bias from the band DAC, its band current led away to a held node
 Iref vdd iref 10u
 Vaway away 0 0.6
-XD 0 0 0 0 0 iref away vcasd vdd 0 vco_dac
+XD 0 0 0 0 0 iref away vcasd enb hold 0 vdd 0 vco_dac
 
 * converter and ring
-XV vctrl vmid hold en vbp vbn vcas vcasd enb vdd 0 vco_v2i
+XV vctrl vmid hold en 0 vbp vbn vcas vcasd enb vdd 0 vco_v2i
 XR outp outn vbp vbn vcas enb vdd 0 vco_ring
 
 * buffer input load and probe

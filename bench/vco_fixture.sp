@@ -34,6 +34,7 @@ vb3 b3_in vss {bit3*vddd}
 vb4 b4_in vss {bit4*vddd}
 ven en_in vss pwl(0 {running*vddd} {ten} {running*vddd} {ten+50p} {vddd})
 vhold hold_in vss 0
+vpd pd_in vss 0
 xbuf0 b0 b0_in vddd vss sg13g2_buf_1
 xbuf1 b1 b1_in vddd vss sg13g2_buf_1
 xbuf2 b2 b2_in vddd vss sg13g2_buf_1
@@ -41,9 +42,10 @@ xbuf3 b3 b3_in vddd vss sg13g2_buf_1
 xbuf4 b4 b4_in vddd vss sg13g2_buf_1
 xbufen en en_in vddd vss sg13g2_buf_2
 xbufhold hold hold_in vddd vss sg13g2_buf_1
+xbufpd pd pd_in vddd vss sg13g2_buf_1
 
 * device under test
-xvco vctrl vmid iref en hold b0 b1 b2 b3 b4 fout vdd vss vco
+xvco vctrl vmid iref en hold pd b0 b1 b2 b3 b4 fout vdd vss vco
 
 * next stage on fout
 cload fout vss 20f

@@ -5,16 +5,16 @@
 .include vco_buffer.sp
 .include vco_divider.sp
 
-.subckt vco vctrl vmid iref en hold b0 b1 b2 b3 b4 fout vdd vss
+.subckt vco vctrl vmid iref en hold pd b0 b1 b2 b3 b4 fout vdd vss
 
 * bias and band
-xv2i vctrl vmid hold en vbp vbn vcas vcasd enb vdd vss vco_v2i
-xdac b0 b1 b2 b3 b4 iref vbp vcasd vdd vss vco_dac
+xv2i vctrl vmid hold en pd vbp vbn vcas vcasd enb vdd vss vco_v2i
+xdac b0 b1 b2 b3 b4 iref vbp vcasd enb hold pd vdd vss vco_dac
 
 * oscillator and output path
 xring ringp ringn vbp vbn vcas enb vdd vss vco_ring
 xbuffer ringp ringn clk vbn enb vdd vss vco_buffer
-xdivider clk fout vdd vss vco_divider
+xdivider clk fout enb vdd vss vco_divider
 
 * wire estimates between blocks
 * vbp and vbn run the length of the ring row, about 60 um of Metal2 each

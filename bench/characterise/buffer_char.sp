@@ -24,7 +24,7 @@ Rsrcn srcn inn 2k
 
 * buffer into divider and its bench load
 Xdut inp inn clk vbn 0 vdd 0 vco_buffer
-Xdivider clk divout vdiv 0 vco_divider
+Xdivider clk divout 0 vdiv 0 vco_divider
 Cload divout 0 20f
 Xload next divout vload 0 sg13g2_inv_1
 

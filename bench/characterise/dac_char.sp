@@ -25,7 +25,7 @@ Xbuf3 b3 in3 vddd 0 sg13g2_buf_1
 Xbuf4 b4 in4 vddd 0 sg13g2_buf_1
 
 * DAC into a held mirror voltage
-Xdut b0 b1 b2 b3 b4 iref isum vcasd vdd 0 vco_dac
+Xdut b0 b1 b2 b3 b4 iref isum vcasd 0 0 0 vdd 0 vco_dac
 Vcasd vcasd 0 {vcasd}
 Visum isum 0 {visum}
 

@@ -16,7 +16,7 @@ Vclk clkin 0 PULSE(0 {vsupply} 0.2n {tedge} {tedge} {0.5/freq-tedge} {1/freq})
 Xdrive clk clkin vddd 0 sg13g2_inv_2
 
 * divider on its bench load
-Xdut clk out vdd 0 vco_divider
+Xdut clk out 0 vdd 0 vco_divider
 Cload out 0 20f
 Xload next out vload 0 sg13g2_inv_1
 
