@@ -55,7 +55,28 @@ def test_dummy_drain_is_the_complement_of_its_own_bit(written):
             switch = written[f"XMSb{bit}u{index}"]
             dummy = written[f"XMDb{bit}u{index}"]
             assert switch["gate"] == f"b{bit}" and switch["source"] == unit["drain"]
-            assert (dummy["drain"], dummy["gate"], dummy["source"]) == (f"nb{bit}", "iref", "vss")
+            assert (dummy["drain"], dummy["gate"], dummy["source"]) == (f"nb{bit}", "unit_gate", "vss")
+
+
+def test_units_take_their_gates_from_the_filtered_line(written):
+    units = [device for name, device in written.items() if name.startswith(("XMU", "XMD"))]
+    print(f"{len(units)} units and dummies on the unit gate line")
+    assert units and all(device["gate"] == "unit_gate" for device in units)
+    assert written["XMR"]["gate"] == written["XMR"]["drain"] == "iref"
+    resistor = written["XRF"]
+    assert (resistor["drain"], resistor["gate"]) == ("iref", "unit_gate")
+    switch = written["XMFS"]
+    assert {switch["drain"], switch["source"]} == {"unit_gate", "iref"} and switch["gate"] == "filter_short"
+    capacitors = [device for name, device in written.items() if name.startswith("XCF")]
+    assert len(capacitors) == gen_dac.FILTER_CAPACITORS
+    assert all((device["drain"], device["gate"]) == ("unit_gate", "vss") for device in capacitors)
+
+
+def test_power_down_takes_the_reference_and_the_cascode_low(written):
+    for name, net in (("XMPD", "iref"), ("XMPC", "vcasd")):
+        device = written[name]
+        print(f"{name}: {device['drain']} to {device['source']} on {device['gate']}")
+        assert (device["drain"], device["gate"], device["source"]) == (net, "pd", "vss")
 
 
 def test_dummy_kick_matches_the_trimmed_unit(written):
@@ -77,7 +98,7 @@ def test_check_passes_on_the_written_file_and_fails_on_another(tmp_path):
     passed = subprocess.run([sys.executable, SCRIPT, "--check", "--output", output], capture_output=True, text=True)
     print(passed.stdout.strip())
     assert passed.returncode == 0
-    output.write_text(output.read_text().replace("nb4 iref", "nb3 iref", 1))
+    output.write_text(output.read_text().replace("nb4 unit_gate", "nb3 unit_gate", 1))
     failed = subprocess.run([sys.executable, SCRIPT, "--check", "--output", output], capture_output=True, text=True)
     print(failed.stdout.strip())
     assert failed.returncode == 1
