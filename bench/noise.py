@@ -35,9 +35,12 @@ STOP = 11e-9
 STEP = 2e-12
 
 # resistor check
+# The converter's 38 um rppd, and the DAC's filter resistor at the geometry read from the netlist.
 RESISTOR_TOLERANCE = 0.03
 RESISTOR_FREQUENCY = 1e6
 RESISTOR_CURRENT = 1e-6
+CONVERTER_RESISTOR = (0.5e-6, 38e-6)
+FILTER_RESISTOR = "xrf"
 
 # ring sensitivity to the bias lines
 # Each run moves one line from the final search point: the mirror current, a current added to the vbn
@@ -62,6 +65,8 @@ SLOPE_TOLERANCE = 0.05
 PARSE_TOLERANCE = 0.01
 FLICKER_NAMES = ("flicker", "1overf", "1/f")
 MOS_FLICKER = re.compile(r"[np]mos_flicker$", re.IGNORECASE)
+DAC = "xdac"
+SHARE_FLOOR = 0.01
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.IGNORECASE)
@@ -117,6 +122,31 @@ def wire_capacitance(netlist, pairs=RING_PAIRS):
                 raise NoiseError(f"the extracted ring has no capacitance on {net}")
             other.append(sum(found))
     return sum(other) / len(other), sum(between) / len(between)
+
+
+def filter_geometry(netlist, instance=FILTER_RESISTOR):
+    """Width and length in m of the rppd filter resistor in the band DAC."""
+    found = [line for line in subcircuit(netlist, "vco_dac") if line.split()[0].lower() == instance]
+    if len(found) != 1:
+        raise NoiseError(f"the band DAC has {len(found)} {instance} resistors")
+    words = re.split(r"[$;]", found[0], maxsplit=1)[0].split()
+    nodes = [word for word in words[1:] if "=" not in word]
+    if not nodes or nodes[-1].lower() != "rppd":
+        raise NoiseError(f"{instance} in the band DAC is not an rppd: '{found[0][:60]}'")
+    parameters = {}
+    for word in words[1:]:
+        if "=" in word:
+            key, _, value = word.partition("=")
+            parameters[key.lower()] = value
+    geometry = []
+    for key in ("w", "l"):
+        if key not in parameters:
+            raise NoiseError(f"{instance} in the band DAC has no {key}")
+        value = spice_value(parameters[key])
+        if not (math.isfinite(value) and value > 0):
+            raise NoiseError(f"{instance} in the band DAC has {key} = {parameters[key]}")
+        geometry.append(value)
+    return tuple(geometry)
 
 
 def read_table(path, names):
@@ -215,14 +245,33 @@ def split_sources(vectors):
     return devices, parts
 
 
-def largest_devices(vectors, frequency, count=4):
-    """The devices with the largest shares of the output noise at a swept frequency, as (name, share)."""
+def device_shares(vectors, frequency, floor=None):
+    """Devices' shares of the output noise at a swept frequency, above floor if one is given, as (name, share), largest first."""
     named = {name.lower(): values for name, values in vectors}
-    index = min(range(len(named["frequency"])), key=lambda k: abs(math.log(named["frequency"][k] / frequency)))
+    if "frequency" not in named or "onoise_spectrum" not in named:
+        raise NoiseError("the noise plot has no frequency or output noise vector")
+    frequencies = named["frequency"]
+    index = min(range(len(frequencies)), key=lambda k: abs(math.log(frequencies[k] / frequency)))
+    if abs(frequencies[index] / frequency - 1) > PARSE_TOLERANCE:
+        raise NoiseError(f"the sweep has no point at {frequency:.4g} Hz")
     total = named["onoise_spectrum"][index] ** 2
+    if not total > 0:
+        raise NoiseError(f"the output noise is zero at {frequency:.4g} Hz")
     devices, _ = split_sources(vectors)
-    shares = sorted(((values[index] ** 2 / total, name[len("onoise_"):]) for name, values in devices), reverse=True)
-    return [(name, share) for share, name in shares[:count]]
+    shares = [(name[len("onoise_"):], values[index] ** 2 / total) for name, values in devices]
+    kept = [(name, share) for name, share in shares if floor is None or share > floor]
+    return sorted(kept, key=lambda pair: pair[1], reverse=True)
+
+
+def filter_share(vectors, frequency, instance=FILTER_RESISTOR):
+    """Share of the output noise at a swept frequency from the devices of the band DAC's filter resistor."""
+    path = f"{DAC}.{instance}.".lower()
+    found = [share for name, share in device_shares(vectors, frequency) if name.lower().partition(".")[2].startswith(path)]
+    if not found:
+        raise NoiseError(f"the noise plot has no device of {DAC}.{instance}")
+    if not sum(found) > 0:
+        raise NoiseError(f"{DAC}.{instance} makes no noise at {frequency:.4g} Hz")
+    return sum(found)
 
 
 def noise_parts(vectors):
@@ -455,7 +504,7 @@ xv2i vctrl vmid hold en 0 vbp vbn vcas vcasd enb vdd 0 vco_v2i
 RESISTOR = """* rppd noise against 4kTR
 {header}
 itest 0 a dc {current} ac 1
-xr a 0 0 rppd w=0.5u l=38u b=0
+xr a 0 0 rppd w={width:.6g} l={length:.6g} b=0
 
 .control
 set num_threads=1
@@ -466,7 +515,7 @@ let resistance = v(a) / {current}
 print resistance
 noise v(a) itest dec 10 100k 10meg
 setplot previous
-wrdata resistor_noise.txt onoise_spectrum
+wrdata {name}_noise.txt onoise_spectrum
 .endc
 .end
 """
@@ -629,15 +678,17 @@ def printed(log, name):
     return value
 
 
-def check_resistor(folder, header, temperature):
-    """Resistance and noise error in percent from 4kTR of the kit's rppd, failing beyond the tolerance."""
-    log = simulate(folder, "resistor", RESISTOR.format(header=header, current=RESISTOR_CURRENT))
+def check_resistor(folder, header, temperature, geometry=CONVERTER_RESISTOR, name="resistor"):
+    """Resistance and noise error in percent from 4kTR of the kit's rppd of a (width, length), failing beyond the tolerance."""
+    width, length = geometry
+    log = simulate(folder, name, RESISTOR.format(header=header, current=RESISTOR_CURRENT, width=width, length=length,
+                                                 name=name))
     resistance = printed(log, "resistance")
-    table = read_table(folder / "resistor_noise.txt", ["onoise_spectrum"])
+    table = read_table(folder / f"{name}_noise.txt", ["onoise_spectrum"])
     density = at_frequency(table["frequency"], table["onoise_spectrum"], RESISTOR_FREQUENCY) ** 2
     error = resistor_error(density, resistance, temperature)
     if abs(error) > 100 * RESISTOR_TOLERANCE:
-        raise NoiseError(f"the kit's rppd noise is {error:+.1f}% from 4kTR")
+        raise NoiseError(f"the kit's rppd of {width * 1e6:g} by {length * 1e6:g} um is {error:+.1f}% from 4kTR")
     return resistance, error
 
 
@@ -764,6 +815,10 @@ def main():
         # check the kit's resistor noise first
         resistance, error = check_resistor(folder, header, temperature)
         print(f"rppd of {resistance:.1f} ohm: noise {error:+.2f}% from 4kTR", file=sys.stderr, flush=True)
+        geometry = filter_geometry(cells)
+        filter_resistance, filter_error = check_resistor(folder, header, temperature, geometry, "filter_resistor")
+        print(f"filter rppd of {filter_resistance:.1f} ohm: noise {filter_error:+.2f}% from 4kTR", file=sys.stderr,
+              flush=True)
 
         # bias the ring for 750 MHz out
         wire, pair = wire_capacitance(cells)
@@ -785,9 +840,10 @@ def main():
         # noise of the real bias lines as frequency noise
         code, control, vectors = run_bias(folder, header, netlist, vbp, line_slopes)
         frequencies, total, flicker, referred = noise_parts(vectors)
-        print("largest bias noise at 1 MHz: " + ", ".join(f"{name} {100 * share:.1f}%"
-                                                         for name, share in largest_devices(vectors, OFFSET)),
+        print(f"bias noise at 1 MHz above {100 * SHARE_FLOOR:g}%: "
+              + ", ".join(f"{name} {100 * share:.1f}%" for name, share in device_shares(vectors, OFFSET, SHARE_FLOOR)),
               file=sys.stderr, flush=True)
+        filter_noise = filter_share(vectors, OFFSET)
         frequency_noise = at_frequency(frequencies, total, OFFSET) * SCALE ** 2
         bias_density = at_frequency(frequencies, referred, OFFSET)
         small_signal = math.sqrt(frequency_noise / bias_density)
@@ -804,6 +860,7 @@ def main():
     eta = (slopes[0] + slopes[1]) / 2 / (2 * frequency * swing * STAGES)
     print(f"rms ISF {isf:.3f}, eta {eta:.3f}; the phase noise is an estimate", file=sys.stderr, flush=True)
     measure.say("rppd_noise_error_pct", error)
+    measure.say("rppd_filter_noise_error_pct", filter_error)
     measure.say("wire_cap_ff", wire * 1e15)
     measure.say("wire_pair_cap_ff", pair * 1e15)
     measure.say("isum_ua", current * 1e6)
@@ -824,6 +881,7 @@ def main():
     measure.say("bias_vctrl_v", control)
     measure.say("bias_noise_current_pa_rthz", math.sqrt(bias_density) * 1e12)
     measure.say("bias_flicker_share_pct", 100 * flicker_share)
+    measure.say("filter_noise_share_pct", 100 * filter_noise)
     measure.say("flicker_corner_hz", corner)
     measure.say("pn_stage_1mhz_dbc", divided(stage_ring))
     measure.say("pn_bias_1mhz_dbc", divided(bias_ring))

@@ -312,12 +312,79 @@ def test_noise_parts_of_case():
     assert noise.flicker_corner(frequencies, flicker, white) == pytest.approx(5e4, rel=1e-6)
 
 
-def test_largest_devices_of_case():
+def test_device_shares_of_case():
     # at 1 MHz: the MOS 1.1e-15, rref and nr1 0.5e-15 each, of 2.1e-15
-    found = noise.largest_devices(noise.read_raw(CASES / "bias_noise_raw.txt"), 1e6, count=2)
-    assert found[0][0] == "n.xm1.nsg13_lv_nmos"
-    assert found[0][1] == pytest.approx(1.1 / 2.1, rel=1e-9)
-    assert found[1][1] == pytest.approx(0.5 / 2.1, rel=1e-9)
+    found = noise.device_shares(noise.read_raw(CASES / "bias_noise_raw.txt"), 1e6)
+    assert [name for name, _ in found][0] == "n.xm1.nsg13_lv_nmos"
+    assert [share for _, share in found] == pytest.approx([1.1 / 2.1, 0.5 / 2.1, 0.5 / 2.1], rel=1e-9)
+
+
+def device_plot(devices, frequencies=(1e5, 1e6, 1e7)):
+    """A noise plot of device totals with no sources, each at its squared density (V^2/Hz) over the sweep."""
+    count = len(frequencies)
+    vectors = [("frequency", list(frequencies)), ("inoise_spectrum", [1e-12] * count)]
+    vectors += [(f"onoise_{name}", [math.sqrt(density)] * count) for name, density in devices]
+    vectors.append(("onoise_spectrum", [math.sqrt(sum(density for _, density in devices))] * count))
+    return vectors
+
+
+SHARES = [("n.xdac.xmr.nsg13_lv_nmos", 6e-16), ("n.xdac.xrf.nr1", 3e-16), ("rref", 0.95e-16),
+          ("n.xload0.xm1.nsg13_lv_pmos", 0.05e-16)]
+
+
+def test_device_shares_above_a_floor_in_both_orders():
+    # of 1e-15: 60, 30, 9.5 and 0.5%, the last under the 1% floor
+    for devices in (SHARES, SHARES[::-1]):
+        found = noise.device_shares(device_plot(devices), 1e6, noise.SHARE_FLOOR)
+        assert [name for name, _ in found] == ["n.xdac.xmr.nsg13_lv_nmos", "n.xdac.xrf.nr1", "rref"]
+        assert [share for _, share in found] == pytest.approx([0.6, 0.3, 0.095], rel=1e-9)
+    assert len(noise.device_shares(device_plot(SHARES), 1e6)) == 4
+
+
+@pytest.mark.parametrize("change", ["off_grid", "no_output", "zero_output", "no_device"])
+def test_device_shares_of_an_incomplete_plot_fail(change):
+    vectors = device_plot(SHARES)
+    frequency = 1e6
+    if change == "off_grid":
+        frequency = 3e6
+    elif change == "no_output":
+        vectors = drop_vector(vectors, "onoise_spectrum")
+    elif change == "zero_output":
+        vectors = [(name, [0.0] * len(values)) if name == "onoise_spectrum" else (name, values) for name, values in vectors]
+    else:
+        vectors = [(name, values) for name, values in vectors if not name.startswith("onoise_n.")
+                   and name != "onoise_rref"]
+    print(f"device shares with {change}")
+    with pytest.raises(noise.NoiseError):
+        noise.device_shares(vectors, frequency)
+
+
+def test_filter_share_in_both_orders():
+    for devices in (SHARES, SHARES[::-1]):
+        assert noise.filter_share(device_plot(devices), 1e6) == pytest.approx(0.3, rel=1e-9)
+
+
+def test_filter_share_counts_each_source_once():
+    # the case's nr1 renamed into the DAC's filter, its total 0.5e-15 of 2.1e-15 at 1 MHz and its two sources
+    # left out of the sum
+    vectors = [(name.replace("onoise_n.x5.nr1", "onoise_n.xdac.xrf.nr1"), values)
+               for name, values in noise.read_raw(CASES / "bias_noise_raw.txt")]
+    assert noise.filter_share(vectors, 1e6) == pytest.approx(0.5 / 2.1, rel=1e-9)
+
+
+@pytest.mark.parametrize("renamed", ["n.xdac.xrfb.nr1", "n.xrf.nr1", "n.xv2i.xrf.nr1", None])
+def test_filter_share_without_the_filter_fails(renamed):
+    devices = [(renamed, density) if name == "n.xdac.xrf.nr1" else (name, density) for name, density in SHARES]
+    devices = [(name, density) for name, density in devices if name]
+    print(f"filter resistor named {renamed}")
+    with pytest.raises(noise.NoiseError, match="xrf"):
+        noise.filter_share(device_plot(devices), 1e6)
+
+
+def test_filter_share_of_a_silent_filter_fails():
+    devices = [(name, 0.0 if name == "n.xdac.xrf.nr1" else density) for name, density in SHARES]
+    with pytest.raises(noise.NoiseError, match="no noise"):
+        noise.filter_share(device_plot(devices), 1e6)
 
 
 def test_noise_parts_without_mos_flicker_fail():
@@ -457,19 +524,38 @@ def test_simulate_returns_a_clean_log(tmp_path, monkeypatch):
 
 # Resistor check
 
-def fake_resistor(monkeypatch, density, resistance="19436.9"):
+def fake_resistor(monkeypatch, density, resistance="19436.9", decks=None):
     def run(folder, name, text):
-        (folder / "resistor_noise.txt").write_text(
+        if decks is not None:
+            decks.append(text)
+        (folder / f"{name}_noise.txt").write_text(
             f" frequency onoise_spectrum\n 1e5 {math.sqrt(density)}\n 1e7 {math.sqrt(density)}\n")
         return f"resistance = {resistance}\n"
     monkeypatch.setattr(noise, "simulate", run)
 
 
 def test_resistor_at_4ktr_passes(tmp_path, monkeypatch):
-    fake_resistor(monkeypatch, 4 * noise.BOLTZMANN * 300.15 * 19436.9)
+    decks = []
+    fake_resistor(monkeypatch, 4 * noise.BOLTZMANN * 300.15 * 19436.9, decks=decks)
     resistance, error = noise.check_resistor(tmp_path, "", 27)
     assert resistance == pytest.approx(19436.9)
     assert error == pytest.approx(0, abs=1e-6)
+    assert "xr a 0 0 rppd w=5e-07 l=3.8e-05 b=0" in decks[0]
+
+
+def test_filter_resistor_at_its_own_geometry(tmp_path, monkeypatch):
+    # 4kTR of 49905.6 ohm at 27 C passes and half of it reads -50%, in a deck of its own
+    decks = []
+    fake_resistor(monkeypatch, 4 * noise.BOLTZMANN * 300.15 * 49905.6, resistance="49905.6", decks=decks)
+    resistance, error = noise.check_resistor(tmp_path, "", 27, (0.5e-6, 98e-6), "filter_resistor")
+    assert (resistance, error) == (pytest.approx(49905.6), pytest.approx(0, abs=1e-6))
+    assert "xr a 0 0 rppd w=5e-07 l=9.8e-05 b=0" in decks[0]
+    assert "wrdata filter_resistor_noise.txt" in decks[0]
+    assert (tmp_path / "filter_resistor_noise.txt").is_file()
+
+    fake_resistor(monkeypatch, 2 * noise.BOLTZMANN * 300.15 * 49905.6, resistance="49905.6")
+    with pytest.raises(noise.NoiseError, match="98"):
+        noise.check_resistor(tmp_path, "", 27, (0.5e-6, 98e-6), "filter_resistor")
 
 
 @pytest.mark.parametrize("share", [0.0, 0.5, 0.9, 1.1])
@@ -491,15 +577,16 @@ def test_resistor_without_resistance_fails(tmp_path, monkeypatch):
         noise.check_resistor(tmp_path, "", 27)
 
 
-def test_kit_rppd_makes_noise(tmp_path, monkeypatch):
+@pytest.mark.parametrize("geometry, low, high", [((0.5e-6, 38e-6), 15e3, 25e3), ((0.5e-6, 98e-6), 40e3, 60e3)])
+def test_kit_rppd_makes_noise(tmp_path, monkeypatch, geometry, low, high):
     # A short live run of the kit's resistor, since a silent one would read as a quiet circuit.
     osdi = PDK / "libs.tech" / "ngspice" / "osdi" / "r3_cmc.osdi"
     (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {osdi}\n")
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
     header = f".lib {PDK}/libs.tech/ngspice/models/cornerRES.lib res_typ\n.temp 27\n"
-    resistance, error = noise.check_resistor(tmp_path, header, 27)
-    print(f"rppd {resistance:.1f} ohm, {error:+.3f}% from 4kTR")
-    assert 15e3 < resistance < 25e3
+    resistance, error = noise.check_resistor(tmp_path, header, 27, geometry)
+    print(f"rppd of {geometry[1] * 1e6:g} um: {resistance:.1f} ohm, {error:+.3f}% from 4kTR")
+    assert low < resistance < high
     assert abs(error) < 3
 
 
@@ -542,6 +629,37 @@ def test_wire_capacitance_without_a_net_fails():
         noise.wire_capacitance(text)
 
 
+DAC_CELL = """.subckt vco_v2i vctrl vmid vss
+XRF vctrl vmid vss rppd w=2u l=1u b=0
+.ends vco_v2i
+.subckt vco_dac b0 iref isum vss
+XMR iref iref vss vss sg13_lv_nmos w=6u l=2u ng=3
+XRF iref unit_gate vss rppd w=0.5u l=98u b=0 $ 50 kohm
+XCF0 unit_gate vss cap_cmim w=55u l=55u
+.ends vco_dac
+"""
+
+
+def test_filter_geometry_of_the_dac_alone():
+    assert noise.filter_geometry(DAC_CELL) == pytest.approx((0.5e-6, 98e-6), rel=1e-9)
+    swapped = DAC_CELL.replace("w=0.5u l=98u", "l=98u w=0.5u")
+    assert noise.filter_geometry(swapped) == pytest.approx((0.5e-6, 98e-6), rel=1e-9)
+    continued = DAC_CELL.replace("rppd w=0.5u l=98u", "rppd\n+ W=0.5e-6 L=98e-6")
+    assert noise.filter_geometry(continued) == pytest.approx((0.5e-6, 98e-6), rel=1e-9)
+
+
+@pytest.mark.parametrize("old, new", [("XRF iref unit_gate vss rppd w=0.5u l=98u b=0 $ 50 kohm\n", ""),
+                                      ("XCF0", "XRF iref unit_gate vss rppd w=0.5u l=98u\nXCF0"),
+                                      ("w=0.5u l=98u", "w=abc l=98u"), ("w=0.5u l=98u", "l=98u"),
+                                      ("w=0.5u l=98u", "w={width} l=98u"), ("w=0.5u l=98u", "w=0 l=98u"),
+                                      ("vss rppd w=0.5u", "vss rhigh w=0.5u"), ("vco_dac", "vco_dac_old")])
+def test_filter_geometry_missing_or_garbled_fails(old, new):
+    text = DAC_CELL.replace(old, new)
+    print(f"filter resistor with '{old.strip()}' made '{new.strip()}'")
+    with pytest.raises(noise.NoiseError):
+        noise.filter_geometry(text)
+
+
 def test_wire_capacitance_without_ring_fails():
     with pytest.raises(noise.NoiseError):
         noise.wire_capacitance(".subckt vco_v2i a b\nCx a b 1f\n.ends vco_v2i\n")
@@ -554,6 +672,20 @@ def test_bench_without_environment_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert noise.main() == 1
     assert "pn_1mhz_dbc" not in capsys.readouterr().out
+
+
+def test_bench_without_filter_resistor_fails(tmp_path, monkeypatch, capsys):
+    (tmp_path / "header.spice").write_text("* tt\n")
+    (tmp_path / "cells.spice").write_text(DAC_CELL.replace("XRF iref", "XRS iref"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setattr(noise, "check_resistor", lambda *arguments: (19436.9, 0.0))
+    assert noise.main() == 1
+    output = capsys.readouterr().out
+    assert output.startswith("Error: the band DAC has 0 xrf resistors")
+    assert "pn_1mhz_dbc" not in output
 
 
 def test_bench_without_netlist_fails(tmp_path, monkeypatch, capsys):
