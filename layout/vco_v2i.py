@@ -13,11 +13,19 @@ sys.path.insert(0, HERE)
 import kit  # noqa: E402
 
 # rows from top to bottom: device kind, side of the rail, and the groups placed left to right
+# In the two inner rows each control gate's PMOS half stands above its NMOS half, so that its nets stay short.
+# A power-down pull sits by the node that it holds, and the switch XM36 beside XR1, whose lower end it takes to vss.
 ROWS = [
-    ("pmos", "top", [["xm6"], ["xm12", "xm13"]]),
-    ("pmos", "bottom", [["xm8"], ["xm10"], ["xm16"], ["xm2"], ["xm4"]]),
-    ("nmos", "bottom", [["xm14"], ["xm11"], ["xr1"]]),
-    ("nmos", "top", [["xm1"], ["xm3"], ["xm19"], ["xm5"], ["xm7"], ["xm9"]]),
+    # mirror diodes, vbp pull-up, precharge PMOS
+    ("pmos", "top", [["xm12", "xm13"], ["xm38"], ["xm6"]]),
+    # control gates, then gate select
+    ("pmos", "bottom", [["xm23"], ["xm2", "xm21"], ["xm16"], ["xm4"], ["xm26", "xm27"], ["xm29"], ["xm32", "xm33"],
+                        ["xm35"], ["xm8"], ["xm10"]]),
+    # control gates, then precharge NMOS under the gate select
+    ("nmos", "bottom", [["xm22"], ["xm20", "xm1"], ["xm19"], ["xm3"], ["xm24", "xm25"], ["xm28"], ["xm30", "xm31"],
+                        ["xm34"], ["xm5"]]),
+    # converter with its pulls, gate select and degeneration
+    ("nmos", "top", [["xm14"], ["xm39"], ["xm11"], ["xm37"], ["xm7"], ["xm9"], ["xr1"], ["xm36"]]),
 ]
 # the precharge resistor stands beside the NMOS rows, in segments of the PCell
 BESIDE = "xr2"
@@ -105,8 +113,26 @@ def column_nets(fingers, devices, start, rail):
     return nets
 
 
+def plan_pair(names, devices, rail):
+    """One island of two one-finger devices on different gates that share a diffusion net, such as a series stack
+    or the two parallel devices of a NOR. The shared net is the middle column, a signal net before the rail."""
+    first, second = (devices[name] for name in names)
+    if first.fingers != 1 or second.fingers != 1:
+        raise ValueError(f"{' '.join(names)}: devices on different gates must have one finger each")
+    if (first.finger_width, first.length) != (second.finger_width, second.length):
+        raise ValueError(f"{' '.join(names)}: devices on different gates must have the same finger")
+    shared = {first.drain, first.source} & {second.drain, second.source}
+    if not shared:
+        raise ValueError(f"{' '.join(names)} share no diffusion net")
+    middle = min(sorted(shared), key=lambda net: net == rail)
+    start = first.source if first.drain == middle else first.drain
+    return [(list(names), column_nets(names, devices, start, rail), first.finger_width, first.length)]
+
+
 def plan_islands(names, devices, rail):
     """Islands of abutted fingers: (fingers, column nets, finger width, length). A dummy is None."""
+    if len(names) == 2 and devices[names[0]].gate != devices[names[1]].gate:
+        return plan_pair(names, devices, rail)
     if len(names) == 1:
         device = devices[names[0]]
         fingers = [device.name] * device.fingers
@@ -182,7 +208,7 @@ class Pin:
 class Unit:
     """One group of devices drawn in place: fingers, gate bus, diffusion straps and rail ties."""
 
-    def __init__(self, layout, names, devices, kind, rail_side):
+    def __init__(self, layout, names, devices, ports, kind, rail_side):
         self.layout, self.names, self.devices = layout, names, devices
         self.kind, self.rail, self.rail_side = kind, RAILS[kind], rail_side
         self.resistor = isinstance(devices[names[0]], Resistor)
@@ -199,12 +225,23 @@ class Unit:
                               for (fingers, _, _, _), shape in zip(self.islands, self.shapes))
             self.extent += ISLAND_GAP * (len(self.islands) - 1)
             self.height = max(width for _, _, width, _ in self.islands)
-            gates = {devices[name].gate for fingers, _, _, _ in self.islands for name in fingers if name is not None}
-            if len(gates) != 1:
-                raise ValueError(f"{' '.join(names)}: one gate net a group, found {sorted(gates)}")
-            self.gate_net = gates.pop()
-            self.strap_nets = list(dict.fromkeys(net for _, nets, _, _ in self.islands for net in nets if net != self.rail))
-            self.pin_count = len(self.strap_nets) + 1
+            gates = list(dict.fromkeys(devices[name].gate for fingers, _, _, _ in self.islands
+                                       for name in fingers if name is not None))
+            if len(gates) != 1 and len(names) != 2:
+                raise ValueError(f"{' '.join(names)}: one gate net a group, or a pair, found {sorted(gates)}")
+            self.gate_nets = gates
+
+            # strap the diffusion nets
+            # A stack's inner node reaches no other device, so it gets no strap and no lane.
+            beyond = set(ports)
+            for name, device in devices.items():
+                if name not in names:
+                    beyond |= {device.body, *device.ends} if isinstance(device, Resistor) else \
+                        {device.drain, device.gate, device.source, device.body}
+            columns = [net for _, nets, _, _ in self.islands for net in nets]
+            self.strap_nets = [net for net in dict.fromkeys(columns)
+                               if net != self.rail and (net in beyond or columns.count(net) > 1)]
+            self.pin_count = len(self.strap_nets) + len(self.gate_nets)
         self.width = kit.snap(max(self.extent + 2 * UNIT_MARGIN, self.pin_count * LANE_PITCH + 2 * LANE_EDGE))
         self.pins = []
 
@@ -216,7 +253,7 @@ class Unit:
         inward = 1 if self.rail_side == "top" else -1
         bus_y = gate_edge - inward * BUS_OFFSET
         x = kit.snap(x0 + (self.width - self.extent) / 2)
-        columns = []
+        columns, gate_centres = [], []
 
         # place fingers
         for (fingers, nets, width, length), shape in zip(self.islands, self.shapes):
@@ -231,13 +268,18 @@ class Unit:
                     self.tie_dummy(cell, placed, rail_edge + inward * BUS_OFFSET, rail_edge)
                 else:
                     gate_contact(cell, placed["gate"], gate_edge, bus_y)
+                    gate_centres.append(sum(placed["gate"]) / 2)
                 x += shape["pitch"]
             x += shape["column"] + ISLAND_GAP
         x0_bus, x1_bus = self.x0 + 0.05, self.x1 - 0.05
 
         # draw the gate bus
-        kit.box(cell, "Metal1", x0_bus, bus_y - BUS_WIDTH / 2, x1_bus, bus_y + BUS_WIDTH / 2)
-        self.pins.append(Pin(self.gate_net, "Metal1", bus_y, self.x0 + LANE_EDGE, self.x1 - LANE_EDGE, " ".join(self.names)))
+        owner = " ".join(self.names)
+        if len(self.gate_nets) == 1:
+            kit.box(cell, "Metal1", x0_bus, bus_y - BUS_WIDTH / 2, x1_bus, bus_y + BUS_WIDTH / 2)
+            self.pins.append(Pin(self.gate_nets[0], "Metal1", bus_y, self.x0 + LANE_EDGE, self.x1 - LANE_EDGE, owner))
+        else:
+            self.split_bus(cell, gate_centres, bus_y, x0_bus, x1_bus)
 
         # tie rail columns to the rail
         for cx, net, rail_edge in columns:
@@ -256,7 +298,19 @@ class Unit:
                     kit.box(cell, "Metal1", cx - 0.105, y - 0.145, cx + 0.105, y + 0.145)
                     via_cut(cell, "Via1", cx, y)
             kit.box(cell, "Metal2", x0_bus, y - STRAP_WIDTH / 2, x1_bus, y + STRAP_WIDTH / 2)
-            self.pins.append(Pin(net, "Metal2", y, self.x0 + LANE_EDGE, self.x1 - LANE_EDGE, " ".join(self.names)))
+            self.pins.append(Pin(net, "Metal2", y, self.x0 + LANE_EDGE, self.x1 - LANE_EDGE, owner))
+
+    def split_bus(self, cell, gate_centres, bus_y, x0_bus, x1_bus):
+        """A pair's bus in two halves, the left gate's running left and the right gate's running right.
+        Each half ends just past its contact, and its lanes stay where a via's pad lies wholly on it."""
+        left, right = gate_centres
+        reach = kit.CONT / 2 + kit.ENDCAP
+        inset = reach - kit.VIA / 2 - kit.ENDCAP
+        owner = " ".join(self.names)
+        kit.box(cell, "Metal1", x0_bus, bus_y - BUS_WIDTH / 2, left + reach, bus_y + BUS_WIDTH / 2)
+        kit.box(cell, "Metal1", right - reach, bus_y - BUS_WIDTH / 2, x1_bus, bus_y + BUS_WIDTH / 2)
+        self.pins.append(Pin(self.gate_nets[0], "Metal1", bus_y, self.x0 + LANE_EDGE, kit.snap(left + inset), owner))
+        self.pins.append(Pin(self.gate_nets[1], "Metal1", bus_y, kit.snap(right - inset), self.x1 - LANE_EDGE, owner))
 
     def tie_dummy(self, cell, placed, y, rail_edge):
         gate_contact(cell, placed["gate"], rail_edge, y)
@@ -270,13 +324,17 @@ class Unit:
         body = gate_edge if inward > 0 else gate_edge - device.length
         heads = kit_resistor(cell, device, x, body, 1)
         rail_head, other_head = (heads[1], heads[0]) if inward > 0 else heads
+
+        # tie a rail end straight to the rail
         if self.rail in device.ends:
             net = device.ends[1] if device.ends[0] == self.rail else device.ends[0]
             kit.box(cell, "Metal1", rail_head[0], rail_head[1], rail_head[2], rail_y + inward * 0.1)
             self.pins.append(head_pin(net, other_head, self.names[0]))
-        else:
-            for net, head in zip(device.ends, (rail_head, other_head)):
-                self.pins.append(head_pin(net, head, self.names[0]))
+            return
+
+        # pin both signal ends on their heads
+        for net, head in zip(device.ends, (rail_head, other_head)):
+            self.pins.append(head_pin(net, head, self.names[0]))
 
 
 def head_pin(net, head, owner):
@@ -408,7 +466,7 @@ def draw_block(top, devices, ports, spare):
     print("planning the device groups")
     rows = []
     for kind, rail_side, groups in ROWS:
-        units = [Unit(top.layout(), group, devices, kind, rail_side) for group in groups]
+        units = [Unit(top.layout(), group, devices, ports, kind, rail_side) for group in groups]
         rows.append({"kind": kind, "rail_side": rail_side, "units": units,
                      "height": max(unit.height for unit in units),
                      "width": sum(unit.width for unit in units) + UNIT_GAP * (len(units) - 1)})
