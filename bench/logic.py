@@ -27,6 +27,7 @@ COUNT_FIGURES = {"cases", "failures", "unknown_outputs", "wrong_reset_values"}
 
 RESULT = re.compile(r"^  (\S+): band (\d+), nearest (\d+), (.+), windows (\d+), done (\S+) ns after enable$")
 DROP = re.compile(r"^  (\S+): en dropped in [A-Z]+, window \d+$")
+POWER_DOWN = re.compile(r"^  (\S+): \d+ fout rises in 200 ns after pd fell$")
 UNFINISHED = re.compile(r"^  error: (\S+) never finished$")
 REACHED = re.compile(r"^distance (\S+), excess (\S+)$")
 UNREACHED = re.compile(r"^unreachable, excess (\S+)$")
@@ -70,7 +71,7 @@ def case_results(text):
     results = []
     seen = 0
     for line in text.splitlines():
-        if DROP.match(line) or UNFINISHED.match(line):
+        if DROP.match(line) or POWER_DOWN.match(line) or UNFINISHED.match(line):
             seen += 1
             continue
         match = RESULT.match(line)

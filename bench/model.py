@@ -63,7 +63,7 @@ def bias_block(tag, current, dac_out, bits="0 0 0 0 0", control=None, enable="vd
         f"iref_{tag} vdd iref_{tag} 10u",
         f"rref_{tag} vdd iref_{tag} 1meg",
         f"xdac_{tag} {bits} iref_{tag} {dac_out} vcasd_{tag} enb_{tag} 0 0 vdd 0 vco_dac",
-        f"xv2i_{tag} {control} vmid_{tag} 0 {enable} 0 vbp_{tag} vbn_{tag} vcas_{tag} vcasd_{tag} enb_{tag} vdd 0 vco_v2i",
+        f"xv2i_{tag} {control} vmid_{tag} 0 {enable} 0 vbp_{tag} vbn_{tag} vcas_{tag} vcasd_{tag} enb_{tag} start_{tag} vdd 0 vco_v2i",
     ]
     if current is not None:
         lines.append(f"iforce_{tag} vbp_{tag} 0 {current}")
@@ -109,7 +109,7 @@ def dac_deck(header, netlist, codes, waves):
 
 OUTPUT_PATH = """
 * output path with its loads
-xring ringp ringn vbp_ring vbn_ring vcas_ring enb_ring vdd 0 vco_ring
+xring ringp ringn vbp_ring vbn_ring vcas_ring start_ring vdd 0 vco_ring
 xbuffer ringp ringn clk vbn_ring enb_ring vdd 0 vco_buffer
 xdivider clk fout enb_ring vdd 0 vco_divider
 cvbp vbp_ring 0 8f

@@ -11,7 +11,7 @@ module model_points;
   logic [4:0] band = 5'd0;
   logic       fout;
 
-  vco_model model (.vctrl, .vmid, .hold, .en, .band, .fout);
+  vco_model model (.vctrl, .vmid, .hold, .en, .pd(1'b0), .band, .fout);
 
   localparam int PERIODS = 50;
 

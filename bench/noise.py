@@ -498,7 +498,7 @@ iforce vbp 0 {current}
 iref vdd iref 10u
 vaway away 0 0.6
 xdac 0 0 0 0 0 iref away vcasd enb hold 0 vdd 0 vco_dac
-xv2i vctrl vmid hold en 0 vbp vbn vcas vcasd enb vdd 0 vco_v2i
+xv2i vctrl vmid hold en 0 vbp vbn vcas vcasd enb start vdd 0 vco_v2i
 """
 
 RESISTOR = """* rppd noise against 4kTR
@@ -526,7 +526,7 @@ RING = """* ring at {current_ua:.2f} uA
 {bias}
 {bump}
 * ring with its buffer and divider, started by an initial condition with its bias already running
-xring outp outn vbp vbn vcas enb vdd 0 vco_ring
+xring outp outn vbp vbn vcas start vdd 0 vco_ring
 .ic v(outp)=0.3
 xbuffer outp outn clk vbn enb vdd 0 vco_buffer
 xdivider clk fout enb vdd 0 vco_divider
@@ -620,7 +620,7 @@ vband band 0 0
 {bits}
 
 * converter and band DAC into the vbp diode
-xv2i vctrl vmid hold en 0 vbp vbn vcas vcasd enb vdd 0 vco_v2i
+xv2i vctrl vmid hold en 0 vbp vbn vcas vcasd enb start vdd 0 vco_v2i
 xdac b0 b1 b2 b3 b4 iref vbp vcasd enb hold 0 vdd 0 vco_dac
 cvbp vbp 0 8f
 cvbn vbn 0 8f

@@ -10,16 +10,20 @@ VCO standby with en held low
 vsupply vdd 0 {vdd}
 vlogic vddd 0 {vddd}
 
-* mid-scale code at 0.6 V, en never raised
-xs fout en vdd vddd 0 vco_fixture code=16 vctl=0.6 ten=1
+* mid-scale code at 0.6 V, en never raised, hold high as the logic leaves it while en is low
+xs fout en vdd vddd 0 vco_fixture code=16 vctl=0.6 ten=1 hold=1
 
-.tran 50p 20n
-
-* buffer output node as a share of the supply, and the analog supply current
-.meas tran amp_v avg v(xs.xvco.xbuffer.amp) from=10n to=20n
-.meas tran supply_v avg v(vdd) from=10n to=20n
-.meas tran amp_pct param='100*amp_v/supply_v'
-.meas tran supply_a avg i(vsupply) from=10n to=20n
-.meas tran standby_ua param='-supply_a*1e6'
+* The operating point gives the level of every node that only leakage drives (the divider's q,
+* the buffer's output node), where a short transient would keep their starting charge.
+* standby_ua is the IP's supply pin alone, without the reference current.
+.control
+op
+let amp_pct = 100 * v(xs.xvco.xbuffer.amp) / v(vdd)
+let fout_pct = 100 * v(fout) / v(vdd)
+let q_v = v(xs.xvco.xdivider.q)
+let clk_v = v(xs.xvco.clk)
+let standby_ua = i(v.xs.vipin) * 1e6
+print amp_pct fout_pct q_v clk_v standby_ua
+.endc
 
 .end

@@ -22,7 +22,7 @@ Cref iref 0 1p
 Vaway away 0 0.6
 XD 0 0 0 0 0 iref away vcasd enb hold 0 vdd 0 vco_dac
 
-XV vctrl vmid hold en 0 vbp vbn vcas vcasd enb vdd 0 vco_v2i
+XV vctrl vmid hold en 0 vbp vbn vcas vcasd enb start vdd 0 vco_v2i
 
 * tail copy of the vbn diode, drain held at 0.4 V
 Vtail tail 0 0.4

@@ -8,11 +8,11 @@
 .subckt vco vctrl vmid iref en hold pd b0 b1 b2 b3 b4 fout vdd vss
 
 * bias and band
-xv2i vctrl vmid hold en pd vbp vbn vcas vcasd enb vdd vss vco_v2i
+xv2i vctrl vmid hold en pd vbp vbn vcas vcasd enb start vdd vss vco_v2i
 xdac b0 b1 b2 b3 b4 iref vbp vcasd enb hold pd vdd vss vco_dac
 
 * oscillator and output path
-xring ringp ringn vbp vbn vcas enb vdd vss vco_ring
+xring ringp ringn vbp vbn vcas start vdd vss vco_ring
 xbuffer ringp ringn clk vbn enb vdd vss vco_buffer
 xdivider clk fout enb vdd vss vco_divider
 

@@ -1,6 +1,6 @@
 * vco_v2i
 
-.subckt vco_v2i vctrl vmid hold en pd vbp vbn vcas vcasd enb vdd vss
+.subckt vco_v2i vctrl vmid hold en pd vbp vbn vcas vcasd enb start vdd vss
 
 * control gates
 * enb is high while en is low or pd is high, so power-down stops the ring and closes the DAC's filter switch.
@@ -12,6 +12,14 @@ XM2 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p pd=2.68u as=0.34p ps=
 XM21 enb pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p pd=2.68u as=0.34p ps=2.68u
 XM3 holdb hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p pd=1.68u as=0.17p ps=1.68u
 XM4 holdb hold vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p pd=2.68u as=0.34p ps=2.68u
+
+* ring start state, start = en nor pd
+* The ring's start device pulls one ring node against its diode loads, 245 uA at ff_hot, so it runs in
+* standby alone and not in power-down.
+XM40 startstack en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p pd=4.68u as=0.68p ps=4.68u $ two in series, so twice the inverter's PMOS
+XM41 start pd startstack vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p pd=4.68u as=0.68p ps=4.68u
+XM42 start en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p pd=1.68u as=0.17p ps=1.68u
+XM43 start pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p pd=1.68u as=0.17p ps=1.68u
 
 * gate select, both paths off in power-down
 * midon = hold and not pd, ctrlon = not hold and not pd, each a NOR with its complement

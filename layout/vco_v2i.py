@@ -19,11 +19,11 @@ ROWS = [
     # mirror diodes, vbp pull-up, precharge PMOS
     ("pmos", "top", [["xm12", "xm13"], ["xm38"], ["xm6"]]),
     # control gates, then gate select
-    ("pmos", "bottom", [["xm23"], ["xm2", "xm21"], ["xm16"], ["xm4"], ["xm26", "xm27"], ["xm29"], ["xm32", "xm33"],
-                        ["xm35"], ["xm8"], ["xm10"]]),
+    ("pmos", "bottom", [["xm23"], ["xm2", "xm21"], ["xm40", "xm41"], ["xm16"], ["xm4"], ["xm26", "xm27"], ["xm29"],
+                        ["xm32", "xm33"], ["xm35"], ["xm8"], ["xm10"]]),
     # control gates, then precharge NMOS under the gate select
-    ("nmos", "bottom", [["xm22"], ["xm20", "xm1"], ["xm19"], ["xm3"], ["xm24", "xm25"], ["xm28"], ["xm30", "xm31"],
-                        ["xm34"], ["xm5"]]),
+    ("nmos", "bottom", [["xm22"], ["xm20", "xm1"], ["xm42", "xm43"], ["xm19"], ["xm3"], ["xm24", "xm25"], ["xm28"],
+                        ["xm30", "xm31"], ["xm34"], ["xm5"]]),
     # converter with its pulls, gate select and degeneration
     ("nmos", "top", [["xm14"], ["xm39"], ["xm11"], ["xm37"], ["xm7"], ["xm9"], ["xr1"], ["xm36"]]),
 ]

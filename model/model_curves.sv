@@ -17,7 +17,7 @@ module model_curves;
   logic [4:0] band = 5'd0;
   logic       fout;
 
-  vco_model model (.vctrl, .vmid, .hold, .en, .band, .fout);
+  vco_model model (.vctrl, .vmid, .hold, .en, .pd(1'b0), .band, .fout);
 
   logic [8*1024-1:0] parameter_path;
   logic [8*24-1:0]   corner;

@@ -7,6 +7,7 @@ module vco_model (
   input  real        vmid,
   input  logic       hold,
   input  logic       en,
+  input  logic       pd,
   input  logic [4:0] band,
   output logic       fout
 );
@@ -82,18 +83,20 @@ module vco_model (
   real control;
   real half_period;
 
+  // fout is low while pd is high or en is not high, as the divider's q is held there, and
+  // unknown for an unknown pd, band or parameters.
   always begin
-    if (en !== 1'b1) begin
+    if (pd === 1'b1 || en !== 1'b1) begin
       fout = 1'b0;
-      @(en);
-    end else if (!loaded || (^band) === 1'bx) begin
+      @(en or pd);
+    end else if (pd !== 1'b0 || !loaded || (^band) === 1'bx) begin
       fout = 1'bx;
-      @(en or band);
+      @(en or pd or band);
     end else begin
       control = hold === 1'b0 ? vctrl : vmid;
       half_period = 0.5e9 / frequency(band, control);
       #(half_period);
-      if (en === 1'b1) fout = ~fout;
+      if (en === 1'b1 && pd === 1'b0) fout = ~fout;
     end
   end
 

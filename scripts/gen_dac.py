@@ -14,7 +14,7 @@ BITS = 5
 
 
 FILTER_LENGTH = 98.0
-FILTER_CAPACITORS = 8
+FILTER_CAPACITORS = 5
 FILTER_CAPACITOR_SIDE = 55.0
 CASCODE_FINGERS = 20
 COMMON_SWING = 0.35
@@ -104,11 +104,14 @@ def netlist(base_current, lsb_current, finger_current):
         "* gate line, which a band step does not move because the units are switched at their drains. The line",
         "* draws only gate current, 2.8 nA at ff_hot, so the resistor is kept small enough for a step under 0.2%",
         "* when its switch opens, and the corner comes from MIM, since thin oxide leaks in proportion to its area.",
+        "* The capacitance is held to 23 pF, because the reference charges it from 0 V after power-down: with 36 pF",
+        "* the line came within 0.35 mV of its level 4.2 us after pd fell at ss_cold, which left no room in 5 us",
+        "* for the search.",
         f"XRF iref unit_gate vss rppd w=0.5u l={FILTER_LENGTH:g}u b=0 $ 50 kohm, 0.14 mV across it at 2.8 nA",
     ]
     for index in range(FILTER_CAPACITORS):
         side = f"{FILTER_CAPACITOR_SIDE:g}u"
-        reason = " $ 4.5 pF each, 36 pF in all, a corner under 90 kHz with the resistor" if index == 0 else ""
+        reason = " $ 4.5 pF each, 23 pF in all, a corner near 140 kHz with the resistor" if index == 0 else ""
         lines.append(f"XCF{index} unit_gate vss cap_cmim w={side} l={side}{reason}")
     lines += [
         mos("XMFS", "unit_gate", "filter_short", "iref", "nmos", 2.0, 0.13, 1,

@@ -22,12 +22,12 @@ def replace_line(text, start, new):
 
 def test_bench_known_answer():
     figures = logic.bench_figures(known_bench(), min_cases=8)
-    assert figures == {"failures": 2, "cases": 8, "worst_distance_counts": 1.53, "worst_excess_counts": 1.25}
+    assert figures == {"failures": 2, "cases": 9, "worst_distance_counts": 1.53, "worst_excess_counts": 1.25}
 
 
 def test_bench_case_results_known_answer():
     results, seen = logic.case_results(known_bench())
-    assert seen == 8
+    assert seen == 9
     assert ("ss_hot_all_fast", None, 1.25) in results
     assert ("tt_dead", None, None) in results
     assert ("ff_cold_scatter11", 1.53, 1.127) in results
@@ -90,7 +90,13 @@ def test_bench_garbled_case_line_fails():
 
 def test_bench_case_count_differs_fails():
     text = replace_line(known_bench(), "  tt_drop_read:", None)
-    with pytest.raises(logic.LogicError, match="printed 7"):
+    with pytest.raises(logic.LogicError, match="printed 8"):
+        logic.bench_figures(text, min_cases=7)
+
+
+def test_bench_power_down_line_is_a_case():
+    text = replace_line(known_bench(), "  tt_power_down:", None)
+    with pytest.raises(logic.LogicError, match="counted 9 cases and printed 8"):
         logic.bench_figures(text, min_cases=7)
 
 

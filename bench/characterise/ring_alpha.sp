@@ -22,8 +22,8 @@ Iref vdd iref 10u
 Vaway away 0 0.6
 XD 0 0 0 0 0 iref away vcasd enb hold 0 vdd 0 vco_dac
 
-XV vctrl vmid hold en 0 vbp vbn vcas vcasd enb vdd 0 vco_v2i
-XR outp outn vbp vbn vcas enb vddring 0 vco_ring
+XV vctrl vmid hold en 0 vbp vbn vcas vcasd enb start vdd 0 vco_v2i
+XR outp outn vbp vbn vcas start vddring 0 vco_ring
 
 * buffer input load and probe
 CLP outp 0 5f

@@ -18,7 +18,7 @@ Iref vdd iref 10u
 Vaway away 0 0.6
 XD 0 0 0 0 0 iref away vcasd enb hold 0 vdd 0 vco_dac
 
-XV vctrl vmid hold en 0 vbp vbn vcas vcasd enb vdd 0 vco_v2i
+XV vctrl vmid hold en 0 vbp vbn vcas vcasd enb start vdd 0 vco_v2i
 
 .save v(vbp) v(vbn) @n.xv.xm11.nsg13_lv_nmos[ids]
 .dc Vctrl 0.2 1.0 0.05

@@ -18,7 +18,7 @@ module tb_calibration_record;
   real        vmid = 0.6;
 
   vco_cal dut (.clk_ref, .en, .fout, .band, .hold, .done);
-  vco_model model (.vctrl, .vmid, .hold, .en, .band, .fout);
+  vco_model model (.vctrl, .vmid, .hold, .en, .pd(1'b0), .band, .fout);
 
   logic [8*1024-1:0] parameter_path;
   logic [8*24-1:0]   corner;

@@ -25,13 +25,14 @@ module tb_vco_cal;
   real  vmid = 0.6;
   bit   use_model = 1'b0;
   bit   model_enable = 1'b1;
+  logic model_pd = 1'b0;
   logic model_en;
   logic model_fout;
   logic law_fout = 1'b0;
 
   assign model_en = en & model_enable;
 
-  vco_model model (.vctrl, .vmid, .hold, .en(model_en), .band, .fout(model_fout));
+  vco_model model (.vctrl, .vmid, .hold, .en(model_en), .pd(model_pd), .band, .fout(model_fout));
 
   assign fout = use_model ? model_fout : law_fout;
 
@@ -269,6 +270,43 @@ module tb_vco_cal;
     end
     if (done_at - enabled_at < 1200.0 || done_at - enabled_at > 1600.0) begin
       $display("  error: done rose %0.1f ns after enable", done_at - enabled_at);
+      failures++;
+    end
+  endtask
+
+  // Power-down of the model
+  // fout stays low while pd is high, even with en high, and the model runs again once pd falls.
+  task automatic power_down(input string name);
+    int   edges;
+    logic previous;
+
+    cases++;
+    en = 1'b0;
+    model_pd = 1'b1;
+    #20;
+    clear_reference();
+    en = 1'b1;
+    edges = 0;
+    for (int step = 0; step < 2000; step++) begin
+      #0.1;
+      if (model_fout !== 1'b0) edges++;
+    end
+    if (edges != 0) begin
+      $display("  error: %s: fout left low for %0d of 2000 samples in power-down", name, edges);
+      failures++;
+    end
+    model_pd = 1'b0;
+    edges = 0;
+    previous = model_fout;
+    for (int step = 0; step < 2000; step++) begin
+      #0.1;
+      if (previous === 1'b0 && model_fout === 1'b1) edges++;
+      previous = model_fout;
+    end
+    en = 1'b0;
+    $display("  %s: %0d fout rises in 200 ns after pd fell", name, edges);
+    if (edges < 50) begin
+      $display("  error: %s: the model ran below 250 MHz after pd fell", name);
       failures++;
     end
   endtask
@@ -614,6 +652,12 @@ module tb_vco_cal;
     drop_in("tt_drop_sixth_count", "COUNT", 5, 60.0);
     drop_in("tt_drop_resolve_after_recount", "RESOLVE", 6, 4.0);
     calibrate("tt_after_recount_drops", 0);
+
+    // Power-down, then a calibration
+    use_corner(0);
+    case_started_at = $realtime;
+    power_down("tt_power_down");
+    calibrate("tt_after_power_down", -1);
 
     $display("cases = %0d", cases);
     $display("failures = %0d", failures);
