@@ -33,8 +33,10 @@ signoff: build
 check: test signoff
 
 # Calibrate the whole circuit at tt and print band, frequency and error
+# One run with the bench's 10 pF loop filter: --at replaces the rows' own cases, so the 1 nF run of
+# cal_loop_filter is left to the sign-off, and every row line printed here is of this one run.
 calibrate: build
-	$(SIGNOFF) sim signoff/vco.toml calibration --corner tt
+	$(SIGNOFF) sim signoff/vco.toml calibration --corner tt --at cloop=1e-11 --at tstop=1.58e-6
 
 # Reproduce the frequency plan's tables in build/plan
 plan: extract

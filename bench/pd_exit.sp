@@ -23,10 +23,12 @@ vlogic vddd 0 {vddd}
 .ic v(xs.xvco.ringp)=0.3
 
 * A step grid for the running ring
-* The wait before en is simulated with steps up to 1 ns, but a ring started with such steps stays
-* balanced at ff_hot, a numerical damping of its start. This source's corners hold the step to 20 ps
-* from 1 ns before en rises, in both runs, so the two frequencies are read on the same grid.
-vgrid grid 0 pulse(0 1 {exit ? ten - 1n : 0} 20p 20p 20p 80p)
+* With steps up to 1 ns, a ring started at en stayed balanced at ff_hot, a numerical damping of its
+* start, and steps up to 100 ps read the first window 1.1% off the 50 ps and 20 ps runs, which agreed
+* within 0.03%. The wait before en needs no short steps, so this source's corners hold the step to
+* 50 ps only from 1 ns before en rises, and from the start of the settled run, so that the two
+* frequencies are read on the same grid.
+vgrid grid 0 pulse(0 1 {exit ? ten - 1n : 0} 50p 50p 50p 200p)
 rgrid grid 0 1k
 
 .option method=gear reltol=1e-4
@@ -37,13 +39,13 @@ rgrid grid 0 1k
 set wr_singlescale
 set wr_vecnames
 save v(fout) v(xs.xvco.xdac.unit_gate) v(xs.xvco.vbp) v(en)
-tran 20p $&stop_exit 0 1n
+tran 50p $&stop_exit 0 1n
 meas tran exit_ns trig v(fout) val=$&half rise=1 td=$&open targ v(fout) val=$&half rise=9 td=$&open
 meas tran gate_at_open find v(xs.xvco.xdac.unit_gate) at=$&open
 wrdata exit_waves.txt v(xs.xvco.xdac.unit_gate) v(xs.xvco.vbp) v(en)
 alterparam exit=0
 reset
-tran 20p 45n 0 1n
+tran 50p 45n 0 1n
 meas tran settled_ns trig v(fout) val=$&half rise=1 td=30n targ v(fout) val=$&half rise=9 td=30n
 meas tran gate_settled find v(xs.xvco.xdac.unit_gate) at=30n
 let f_exit_mhz = 8e3 / (tran1.exit_ns * 1e9)

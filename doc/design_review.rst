@@ -9,7 +9,8 @@ the circuit. The first whole circuit was then rerun and read (V1 to V7), the cha
 specification and the changed plan (N1 to N4). The built specification was then rerun on a clean clone and
 with corners, reference currents and wiring that no bench in CI used (X1 to X7), and the plan beyond the
 specification was read by hand (B1 to B7). Findings of B that concern parts not built yet are covered by rows
-of the pending list, named below, until those parts exist.
+of the pending list, named below, until those parts exist. A reading of the margin work and the bias term
+(Y1 to Y7) led to the power-down input, the defined standby state and the reference filter of the band DAC.
 
 .. list-table::
    :header-rows: 1
@@ -313,6 +314,54 @@ of the pending list, named below, until those parts exist.
      - minor
      - TSPC or current-mode latches, tested at the band top.
      - Not built yet (pending mode_quadrature).
+   * - Y1
+     - Power-down as first planned left the converter's gate on vmid with hold high, so with vbp at vdd the
+       converter sank about 150 uA at ff_hot, and an opened reference path left the chip's 10 uA nowhere to go.
+     - serious
+     - In power-down the converter's path is opened below its device (XM36) and its gate pulled to vss
+       (XM37) whatever hold is, the precharge gate is off, enb is forced high, vbp goes to vdd, vbn and vcasd
+       to vss, the iref pin is steered to vss and the unit gate line follows it, q is held and the filter
+       switch is closed. Building it found a further 245 uA in the ring's start device, which now takes
+       start = en nor pd (design note on power-down).
+     - pd_current by operating point at every corner, hold high and low; the planted fault pd_converter_on
+       (the converter left out of power-down, drawn and extracted) is caught by pd_current.
+   * - Y2
+     - The precharge path loads vmid through 20 kohm, so a 1 nF filter at 0 V or 1.0 V moves vmid by -15 or
+       +10 mV for the whole search, up to 1.5 points of the calibration margin.
+     - moderate
+     - Not built yet: it concerns the recalibration of the modes.
+     - Pending mode_manual_band; cal_loop_filter holds the discharged 1 nF case at tt meanwhile.
+   * - Y3
+     - A quadrature output from two copies of the buffer would be three to five times the 3 degree budget.
+     - serious
+     - Not built yet.
+     - Pending mode_quadrature.
+   * - Y4
+     - A band_manual synchronised bit by bit can put code 31 or 0 on the DAC for one reference period.
+     - serious
+     - Not built yet.
+     - Pending mode_manual_band.
+   * - Y5
+     - While en was low the divider's q was driven by nothing and sat at 0.68 to 1.09 V, so fout was high in
+       standby where the model says low.
+     - moderate
+     - XM10 in the divider holds q low while enb is high.
+     - The standby bench reads fout and q by operating point at every corner; own row standby_fout.
+   * - Y6
+     - The DAC's reference diode gave a third of the bias term, and the stretch row phase_noise read -84.5
+       dBc/Hz against -85.
+     - serious
+     - 50 kohm of rppd between the reference diode and the unit gate line, 23 pF of cap_cmim on the line and a
+       switch across the resistor, closed while en is low, while hold is high and in power-down. The
+       capacitance is under the 35 to 40 pF asked, for the exit from power-down (Y7).
+     - phase_noise and the own row phase_noise_margin at tt; the noise bench fails unless the filter resistor
+       makes its 4kTR noise in .noise and shows in the bias run; own row filter_step at ss_hot and ff_hot.
+   * - Y7
+     - Power-down to calibrated within 3 us against the filter of Y6.
+     - moderate
+     - The budget is 5 us: en rises 2.5 us after pd falls and done follows 1.27 to 1.50 us later. With 36 pF
+       the line took 4.2 us to settle at ss_cold, so the filter has 23 pF.
+     - pd_exit at tt, ss_cold and ff_hot; the datasheet's time from pd falling to done.
 
 Not taken: counting over 32 reference periods to halve the count error, because the specification fixes 16
 periods and a target count of 60.

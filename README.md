@@ -14,9 +14,10 @@ nappe-skew is a self-calibrating ring VCO for the synthesizer of a receiver on I
                 ▼
          vco_buffer ──► vco_divider ──► fout ──► vco_cal (RTL) ──► b[4:0], hold, done
                                                    ▲ clk_ref 100 MHz, en
+ pd ──► every block: power-down, all currents off
 ```
 
-The circuits are hand-written SPICE on the kit's sg13_lv devices and rppd, one block a file in circuit/. The ring and the converter are drawn by KLayout Python scripts in layout/ from the kit's PCells and signed off extracted. The logic is rtl/vco_cal.sv, co-simulated in ngspice through d_cosim and Icarus, and routed through the kit's stock OpenROAD flow by scripts/logic_flow.py. The benches in bench/ are plain ngspice decks with the chip around the VCO: kit buffers from vddd on every digital input, 20 fF and one sg13g2_inv_1 on fout, a 10 uA reference with 1 Mohm and 1 pF beside it, and vmid through 500 ohm. The real-number model model/vco_model.sv is fitted at each corner by the model bench and runs the logic bench and the long sweeps.
+The circuits are hand-written SPICE on the kit's sg13_lv devices and rppd, one block a file in circuit/. The ring and the converter are drawn by KLayout Python scripts in layout/ from the kit's PCells and signed off extracted. The logic is rtl/vco_cal.sv, co-simulated in ngspice through d_cosim and Icarus, and routed through the kit's stock OpenROAD flow by scripts/logic_flow.py. The benches in bench/ are plain ngspice decks with the chip around the VCO: kit buffers from vddd on every digital input, 20 fF and one sg13g2_inv_1 on fout, a 10 uA reference with 1 Mohm and 1 pF beside it, and vmid through 500 ohm. The real-number model model/vco_model.sv is fitted at each corner by the model bench and runs the logic bench and the long sweeps. en low is a standby that keeps the bias running for a fast enable; pd high turns every current off, and the datasheet gives the sequence to leave it (design note on power-down). The band DAC filters its reference diode's noise with an RC on its unit gate line, switched out while en is low, while hold is high and in power-down.
 
 ## Results
 
@@ -62,7 +63,7 @@ Draw the ring and the converter, extract them and merge their fingers (a few sec
 
     make layout extract
 
-Calibrate the whole circuit at the typical corner, which prints the band, the frequency, the error from 750 MHz and the analog power (about 10 minutes of one core):
+Calibrate the whole circuit at the typical corner with the bench's 10 pF loop filter, which prints the band, the frequency, the error from 750 MHz and the analog power (one run, about 10 minutes of one core). The target replaces the rows' own cases with that one, so the 1 nF run of cal_loop_filter is left to `make check`, and the row lines it prints are all of the 10 pF run:
 
     make calibrate
 
@@ -84,7 +85,7 @@ Longer runs that CI leaves out write their results to doc/ or build/:
 | `make model-parameters` | The model bench at every corner, gathered into model/parameters.txt for the logic bench and the sweeps |
 | `make model-curves` | Every band's frequency against control at every corner from the model, written to doc/model_curves.md and doc/model_curves.png |
 | `make calibration-record` | The logic on the model at every corner, iref 9 to 11 uA and clk_ref 99 to 101 MHz, written to doc/calibration_record.md |
-| `make power-up` | The frequency after enable from standby, and with en raised as the supplies come up, written to doc/power_up.md |
+| `make power-up` | The frequency after enable from standby, and with en raised as the supplies come up, written to doc/power_up.md (its last run predates the band DAC's reference filter) |
 | `python3 scripts/trial_settling.py WAVES...` | The settling of every search trial in calibration runs (for example build/signoff/vco/spec/calibration/*/waves.txt after `make check`) |
 
 ## Documents
@@ -97,6 +98,6 @@ Longer runs that CI leaves out write their results to doc/ or build/:
 | doc/crossings.md | Whole-circuit benches at the crossings of the ranges (generated) |
 | doc/model_curves.md, doc/calibration_record.md, doc/power_up.md | Model curves, calibration record and power-up runs (generated) |
 | doc/phase_noise.md | The phase-noise estimate and what it leaves out |
-| doc/band_top.md, doc/pushing.md, doc/dac_settling.md, doc/cascode_bias.md, doc/extraction.md, doc/ring_low_current.md, doc/buffer_mismatch.md, doc/standby_level.md, doc/enable_settling.md | Design notes: each failure with its cause and fix |
+| doc/band_top.md, doc/pushing.md, doc/dac_settling.md, doc/cascode_bias.md, doc/extraction.md, doc/ring_low_current.md, doc/buffer_mismatch.md, doc/standby_level.md, doc/enable_settling.md, doc/power_down.md | Design notes: each failure with its cause and fix |
 | doc/ring_frequency.png, doc/calibration_tt.png, doc/model_curves.png, doc/vco_ring_layout.png, doc/vco_v2i_layout.png | Ring frequency against current, a calibration run at tt, the model's curves, and the drawn ring and converter |
 | signoff/pending | Every figure not met and every part not built yet |

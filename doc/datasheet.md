@@ -9,6 +9,7 @@ nappe-skew is a self-calibrating ring VCO for a receiver's frequency synthesizer
 | vdd, vss | supply | 1.08 to 1.32 V | Analog blocks |
 | vddd | supply | equal to vdd | Calibration logic and the cells that drive en and the band code |
 | en | in | digital, vddd | Enable and the logic's reset; its rising edge starts calibration |
+| pd | in | digital, vddd | Power-down: while high, every current of the analog top is off |
 | clk_ref | in | 100 MHz, vddd | Calibration reference |
 | vctrl | in | 0.2 to 1.0 V | Control from the loop filter |
 | vmid | in | 0.6 V | Mid-control reference, used while hold is high |
@@ -18,7 +19,7 @@ nappe-skew is a self-calibrating ring VCO for a receiver's frequency synthesizer
 
 Every row of the results was run with iref at 10 uA, apart from the own row band_high_low_reference, which runs the band top at 9 uA at ss_hot and ss_cold. The calibration record of the model covers 9 to 11 uA. The IP is not characterised outside 9 to 11 uA.
 
-The analog top is the subcircuit `vco` in circuit/vco.sp (ports vctrl vmid iref en hold b0 b1 b2 b3 b4 fout vdd vss), and the logic is the module `vco_cal` in rtl/vco_cal.sv (clk_ref en fout band hold done). You connect band to b[4:0] and hold to hold.
+The analog top is the subcircuit `vco` in circuit/vco.sp (ports vctrl vmid iref en hold pd b0 b1 b2 b3 b4 fout vdd vss), and the logic is the module `vco_cal` in rtl/vco_cal.sv (clk_ref en fout band hold done). You connect band to b[4:0] and hold to hold.
 
 ## Operation
 
@@ -41,20 +42,32 @@ While hold is high, the converter's gate is switched to vmid and away from vctrl
 
 ### Enable, standby and power-up
 
-While en is low, vcas is pulled to vss and the ring stops, while vbp, vbn and vcasd stay biased, so the analog supply draws 1.15 mA in standby at tt (0.92 to 1.46 mA over the corners). A weak device holds one ring node low so that the ring always starts from the same state, and the buffer's output node is pulled to vss (own row standby_level). The logic is held in reset (band 16, hold high, done low).
+While en is low, vcas is pulled to vss and the ring stops, while vbp, vbn and vcasd stay biased, so that enable does not wait for the bias. A weak device holds one ring node low so that the ring always starts from the same state, the buffer's output node is pulled to vss (own row standby_level), and the divider's q is held low, so fout is low (own row standby_fout). The standby bench reads these nodes by operating point. The logic is held in reset (band 16, hold high, done low). The band DAC's reference filter switch is closed, so the unit gate line follows the reference diode.
 
 At enable, the vcas line takes its charge from the 1 pF on vcasd, which dips by about 8.5%. The output reaches full swing within 4 ns at every corner, and the frequency starts about 3% low and settles within 0.1% in 80 to 160 ns, before the first count window opens (design note on the frequency after enable).
 
-en is the logic's reset, so you must hold en low while vdd, vddd and iref come up. With the supplies and the reference ramped over 100 ns and en raised as they reach their level, fout was within 0.46% of its final value 0.25 us after en and within 0.02% 0.5 us after en at tt, ss_cold and ff_hot (doc/power_up.md). The DAC's unit gate line charges from iref, so a search started that early counts its first trials up to 0.5% low. To avoid it, raise en 0.5 us after the supplies and the reference are valid.
+en is the logic's reset, so you must hold en low while vdd, vddd and iref come up. The DAC's unit gate line then charges from 0 V through the closed filter switch, as after power-down, so raise en 2.5 us after the supplies and the reference are valid. The power-up runs of doc/power_up.md predate the reference filter, when the line had 14 pF of gate alone and settled within 0.5 us; with the filter's 23 pF the time after power-down below, which starts from the same discharged line, applies.
+
+### Power-down
+
+While pd is high, every current of the analog top is off: the converter's path is opened and its gate pulled to vss whatever hold is, vbp goes to vdd, vbn and vcasd to vss, the iref pin is steered to vss so that your 10 uA has a path, and enb is forced high inside the IP, so the ring, the buffer and the divider stop as in standby, with fout low. The ring's start device is off, and the DAC's filter switch is closed. The supply current at the IP's vdd pin is at most 10 uA at every corner (own row pd_current, by operating point, with hold high and low); iref's 10 uA flows to vss through the iref pin and is not counted in it.
+
+To leave power-down:
+
+1. Keep en low and pull pd low.
+2. Wait 2.5 us. The reference charges the DAC's unit gate line and its 23 pF of filter capacitance through the closed switch.
+3. Raise en. The logic searches with hold high, so the filter switch stays closed until done rises, and opens then.
+
+The frequency when the first count window opens is within 0.5% of its settled value at tt, ss_cold and ff_hot (own row pd_exit), and done rises 3.77 us after pd falls, or 4.00 us when the sixth window runs, within the 5 us budget at every corner, since the logic's timing is set by the reference (design note on power-down). Pull en low with pd or before it: the power-down bench reads the state with en low, and a state with en high and pd high was not run.
 
 ## Real-number model
 
-model/vco_model.sv is a real-number SystemVerilog model of the analog top with the ports vctrl and vmid (real), hold, en, band[4:0] and fout. It computes the mirror current and the frequency as
+model/vco_model.sv is a real-number SystemVerilog model of the analog top with the ports vctrl and vmid (real), hold, en, pd, band[4:0] and fout. It computes the mirror current and the frequency as
 
     I = I_b + (bit currents of the set bits) + G(control, I_b + bit currents)
     ln f = piecewise linear in ln I through eight fitted points
 
-where the control is vmid while hold is high and vctrl otherwise, and G is a table over control voltage (0 to 1.2 V in 0.05 V steps) and band current (five rows). fout toggles at f while en is high, and each half period takes the inputs at its start. fout is low while en is low and unknown while a band bit is unknown.
+where the control is vmid while hold is high and vctrl otherwise, and G is a table over control voltage (0 to 1.2 V in 0.05 V steps) and band current (five rows). fout toggles at f while en is high, and each half period takes the inputs at its start. fout is low while en is low or pd is high, and unknown while pd or a band bit is unknown. The model does not show the time the bias takes after power-down.
 
 The parameters of each corner come from the model bench (bench/model.py), which fits them on the transistors at that corner. It fits I_b and the bit currents by least squares to the DAC's current at twelve codes, G from sweeps of the converter beside the DAC through the vbp diode's law, and the law from eight ring runs on the converter and DAC blocks at settings that bracket the span and are not among the compared points. It then compares the model in Icarus with the whole VCO at codes 0, 8, 16, 24 and 31 by 0.2, 0.6 and 1.0 V. `make model-parameters` gathers the five corners into model/parameters.txt, the table that the logic bench and the sweeps read.
 

@@ -38,54 +38,69 @@ The flicker corner is the offset at which the flicker part of the bias term (the
 
 bench/noise.py is a command bench of signoff/vco.toml, run at tt only. It prints every figure below as a "name = number" line.
 
-1. A `.noise` run of the kit's rppd resistor (0.5 um by 38 um, as in the converter) at 1 uA is compared with 4kTR at the corner's temperature. The bench stops if the two differ by more than 3%, because a resistor model that is silent in `.noise` would make the circuit read quieter than it is.
+1. A `.noise` run of the kit's rppd resistor (0.5 um by 38 um, as in the converter) at 1 uA is compared with 4kTR at the corner's temperature, and a second one of the band DAC's filter resistor, whose width and length the bench reads from the DAC in the netlist it is given. The bench stops if either differs by more than 3%, because a resistor model that is silent in `.noise` would make the circuit read quieter than it is.
 2. The mirror current at the vbp diode is forced by an ideal sink, with vctrl at 0 V, as in the frequency plan. A transient of the extracted ring, with its buffer and divider, is run from 360 uA with en high from the start and the ring started by an initial condition, so that the bias is already running (design note on the frequency after enable), and the current is corrected until the ring runs within 0.5% of 1.5 GHz. A band code at 0.6 V would land up to half a band step from 750 MHz, so it is not used here. The frequency, the differential swing and the edge slopes of stage 1 come from 6 periods after 5 ns.
 3. One schematic stage (circuit/vco_stage.sp) is biased at the same current through the extracted converter and the DAC. Its four inputs are held at the balanced level, which a replica stage with its inputs on its own outputs sets. The next stage's main inputs and the skew inputs of the stage after it, crossed, load its outputs, with the mean extracted wiring of a ring output. The wiring is read from the extracted ring: the capacitance between the two nets of a pair stays between them, and the rest of each net is lumped to ground. A differential test current source gives the output noise, the noise current and the output impedance from 10 MHz to 10 GHz. The noise is taken at the ring frequency, where it is white.
 4. Two more transients of the ring at the final current, one with 1% of the mirror current added into the vbn diode and one with 1 uA added into the vcasd stack, and a search run at a current within 6% of the final one (or one more run 3% below it), give the ring's frequency and the mean of each bias line over the window. The three sensitivities K_vbp, K_vbn and K_vcas are solved from the three changes, and K from the two currents.
-5. The real bias is then built as in the whole-circuit benches: the extracted converter and the DAC schematic, a 10 uA reference with 1 Mohm and 1 pF beside it, vmid through 500 ohm, and vctrl from a source through 1 kohm, with hold low and en high. The code bits come from ideal sources, not from kit buffers. Five stages at their balanced level load the bias lines, with the 8 fF wire estimates of the analog top on vbp and vbn. A dc sweep of the code at 0.6 V picks the band whose vbp is nearest the stage run's vbp, as the calibration picks the band nearest 750 MHz, and a sweep of vctrl from 0.2 to 1.0 V then sets vbp to within 0.2 mV of it. The `.noise` run of the frequency sum goes from 100 Hz to 100 MHz, with every device's sources written out.
+5. The real bias is then built as in the whole-circuit benches: the extracted converter and the DAC schematic, a 10 uA reference with 1 Mohm and 1 pF beside it, vmid through 500 ohm, and vctrl from a source through 1 kohm, with hold low and en high, so the DAC's filter switch is open, as after a search. The code bits come from ideal sources, not from kit buffers. Five stages at their balanced level load the bias lines, with the 8 fF wire estimates of the analog top on vbp and vbn. A dc sweep of the code at 0.6 V picks the band whose vbp is nearest the stage run's vbp, as the calibration picks the band nearest 750 MHz, and a sweep of vctrl from 0.2 to 1.0 V then sets vbp to within 0.2 mV of it. The `.noise` run of the frequency sum goes from 100 Hz to 100 MHz, with every device's sources written out. The bench fails if the filter resistor's noise is missing from the run or zero at 1 MHz.
 6. The bench fails if the stage's noise or the bias noise is zero or not a number anywhere in the sweep, if any ngspice run reports an error or runs on KLU (which gives wrong `.noise` results), or if a result file is missing or garbled. The bias run also fails if its device contributions do not add up to its output noise within 1%, if the kit's MOS flicker sources read zero, if the flicker part does not fall by 0.5 to 1.5 decades a decade at the bottom of the sweep, if a sensitivity run moved the ring by less than 0.1%, if the runs do not separate the three lines, or if the bias run's small-signal df/dI differs from K by more than 5%.
+
+## The reference filter
+
+The band DAC's unit gate line does not move with a band step, since the units are switched at their drains, so its noise can be filtered where vbp and vbn, which carry the tuning path, cannot. 50 kohm of rppd (XRF, 0.5 um by 98 um) lies between the reference diode and the line, against 23 pF of cap_cmim on the line, a corner near 140 kHz. A switch across the resistor is closed while en is low, while hold is high and in power-down, so the line charges and follows the search at once, and it opens when done rises. The resistor is sized for the line's dc current, the thin-oxide gate current of the units and dummies, 2.8 nA at ff_hot: the own row filter_step holds the band current's step when the switch opens at most 0.2%, by operating points at 85 C (0.134% at ff_hot, 0.019% at ss_hot in the run of the design note on power-down). The capacitance is held to 23 pF, under the 35 to 40 pF that the plan asked, because the line charges from 0 V after power-down and 36 pF left no room for the search in the 5 us budget at ss_cold (design note on power-down).
 
 ## Results at tt
 
-These figures are from the bench noise in the CI run of d90a49f (`signoff run signoff/vco.toml` on a clean clone), on the DAC with complementary dummies. The ring and the converter are extracted, the DAC, buffer and divider are schematics, and the stage under `.noise` is the schematic with extracted wiring. The run took 81 s of wall time in CI. Run alone before the DAC's dummies, the bench took 58 s of CPU (31 s before the bias term), with four ring transients (360 uA gave 1530.8 MHz, 350.1 uA gave 1500.2 MHz, a current into vbn 1522.6 MHz and a current into vcasd 1510.2 MHz), the stage's `.noise` run and the bias run, and read the bias term 0.14 dB lower.
+These figures are from `signoff sim signoff/vco.toml noise --corner tt` on the circuit of commit 604f158, with the ring and the converter extracted and the DAC, buffer and divider schematics; the column before the filter is the bench noise in the CI run of d90a49f. The stage under `.noise` is the schematic with extracted wiring. The ring transients and the stage's `.noise` run do not involve the filter, and they gave the same figures as before it.
 
-| Figure | Printed as | Value |
-|---|---|---|
-| rppd noise from 4kTR (19437 ohm) | rppd_noise_error_pct | +0.001% |
-| Wiring of a ring output net, to other nets | wire_cap_ff | 14.1 fF |
-| Wiring between the two nets of a pair | wire_pair_cap_ff | 2.1 fF |
-| Mirror current | isum_ua | 350.1 uA |
-| Ring frequency | ring_mhz | 1500.2 MHz |
-| Output frequency | out_mhz | 750.1 MHz |
-| Differential swing, peak to peak | swing_diff_mv | 1122 mV |
-| Steepest slope, rising and falling edges | slope_rise_v_per_ns, slope_fall_v_per_ns | 6.85 and 6.87 V/ns |
-| Differential output noise at 1.5 GHz | stage_noise_nv_rthz | 16.4 nV/rtHz |
-| Differential noise current | stage_noise_current_pa_rthz | 4.91 pA/rtHz |
-| Differential output capacitance at 1.5 GHz | stage_cap_diff_ff | 29.1 fF |
-| Stage term at 1 MHz from 1.5 GHz | pn_ring_1mhz_dbc | -89.5 dBc/Hz |
-| Ring frequency against mirror current (K) | df_di_mhz_per_ua | 3.095 MHz/uA |
-| Ring frequency against vbp, vbn and vcas | df_dvbp_mhz_per_mv, df_dvbn_mhz_per_mv, df_dvcas_mhz_per_mv | -2.542, 11.43 and 0.627 MHz/mV |
-| Band code and control voltage at the 750 MHz current | bias_code, bias_vctrl_v | 11 and 0.593 V |
-| Bias noise referred to the mirror at 1 MHz | bias_noise_current_pa_rthz | 52.3 pA/rtHz |
-| Flicker share of the bias term at 1 MHz | bias_flicker_share_pct | 54.4% |
-| Flicker corner of the bias term | flicker_corner_hz | 1.25 MHz |
-| Stage term at 1 MHz from 750 MHz | pn_stage_1mhz_dbc | -95.6 dBc/Hz |
-| Bias term at 1 MHz from 750 MHz | pn_bias_1mhz_dbc | -84.9 dBc/Hz |
-| Phase noise at 1 MHz from 750 MHz, sum of both terms | pn_1mhz_dbc | -84.5 dBc/Hz |
+| Figure | Printed as | Before the filter | With the filter |
+|---|---|---|---|
+| rppd noise from 4kTR, converter's resistor (19437 ohm) | rppd_noise_error_pct | +0.001% | +0.001% |
+| rppd noise from 4kTR, filter resistor (49906 ohm) | rppd_filter_noise_error_pct | | +0.001% |
+| Wiring of a ring output net, to other nets | wire_cap_ff | 14.1 fF | 14.1 fF |
+| Wiring between the two nets of a pair | wire_pair_cap_ff | 2.1 fF | 2.1 fF |
+| Mirror current | isum_ua | 350.1 uA | 350.1 uA |
+| Ring frequency | ring_mhz | 1500.2 MHz | 1500.2 MHz |
+| Output frequency | out_mhz | 750.1 MHz | 750.1 MHz |
+| Differential swing, peak to peak | swing_diff_mv | 1122 mV | 1122 mV |
+| Steepest slope, rising and falling edges | slope_rise_v_per_ns, slope_fall_v_per_ns | 6.85 and 6.87 V/ns | 6.85 and 6.87 V/ns |
+| Differential output noise at 1.5 GHz | stage_noise_nv_rthz | 16.4 nV/rtHz | 16.4 nV/rtHz |
+| Differential noise current | stage_noise_current_pa_rthz | 4.91 pA/rtHz | 4.91 pA/rtHz |
+| Differential output capacitance at 1.5 GHz | stage_cap_diff_ff | 29.1 fF | 29.1 fF |
+| Stage term at 1 MHz from 1.5 GHz | pn_ring_1mhz_dbc | -89.5 dBc/Hz | -89.5 dBc/Hz |
+| Ring frequency against mirror current (K) | df_di_mhz_per_ua | 3.095 MHz/uA | 3.095 MHz/uA |
+| Ring frequency against vbp, vbn and vcas | df_dvbp_mhz_per_mv, df_dvbn_mhz_per_mv, df_dvcas_mhz_per_mv | -2.542, 11.43 and 0.627 MHz/mV | -2.542, 11.43 and 0.627 MHz/mV |
+| Band code and control voltage at the 750 MHz current | bias_code, bias_vctrl_v | 11 and 0.593 V | 11 and 0.592 V |
+| Bias noise referred to the mirror at 1 MHz | bias_noise_current_pa_rthz | 52.3 pA/rtHz | 43.4 pA/rtHz |
+| Flicker share of the bias term at 1 MHz | bias_flicker_share_pct | 54.4% | 71.0% |
+| Filter resistor's share of the bias term at 1 MHz | filter_noise_share_pct | | 2.4% |
+| Flicker corner of the bias term | flicker_corner_hz | 1.25 MHz | 2.74 MHz |
+| Stage term at 1 MHz from 750 MHz | pn_stage_1mhz_dbc | -95.6 dBc/Hz | -95.6 dBc/Hz |
+| Bias term at 1 MHz from 750 MHz | pn_bias_1mhz_dbc | -84.9 dBc/Hz | -86.5 dBc/Hz |
+| Phase noise at 1 MHz from 750 MHz, sum of both terms | pn_1mhz_dbc | -84.5 dBc/Hz | -86.0 dBc/Hz |
 
-The rms ISF is 0.881 (eta 0.41), and q_max is 32.7 fC. The bias term is 10.7 dB above the stage term, so the sum misses the stretch row by 0.5 dB. The estimate is now set by the bias, and with its flicker corner at 1.25 MHz the bias term rises toward 30 dB a decade below 1 MHz.
+The rms ISF is 0.882 (eta 0.41), and q_max is 32.7 fC. The filter takes the bias term down 1.6 dB, and the sum now meets the stretch row phase_noise (at most -85 dBc/Hz) by 1.0 dB and the own row phase_noise_margin (at most -85.5) by 0.47 dB. The bias term is still 9.1 dB above the stage term, and with its flicker corner at 2.7 MHz it rises toward 30 dB a decade below 1 MHz.
 
-The bench's log names the largest sources of the bias term at 1 MHz, and the run's noise file splits each into its sources.
+The bench's log names every source above 1% of the bias term at 1 MHz. In the extracted converter the devices are renumbered; they are named here by their schematic names, which a run of the same bench with the converter's schematic and 36 pF on the line (commit 6d49b9f) gave in the same order and within 1 point.
 
-| Device | Share at 1 MHz | Mostly |
-|---|---|---|
-| DAC reference diode (XMR) | 33.9% | channel white noise |
-| vbn copy in the converter (XM13) | 26.6% | flicker |
-| vbp diode (XM12) | 17.7% | flicker |
-| vbn diode (XM14) | 9.5% | flicker |
-| vcasd stack and its feed (XMF, XMPA, XMPB, XMK1, XMK2) | 7.5% in the run before the dummies, which the CI log does not list | |
+| Device | Before the filter | With the filter | Mostly |
+|---|---|---|---|
+| DAC reference diode (XMR) | 33.9% | 1.9% | channel white noise |
+| DAC filter resistor (XRF) | | 2.4% | thermal noise |
+| vbn copy in the converter (XM13) | 26.6% | 38.7% | flicker |
+| vbp diode (XM12) | 17.7% | 25.7% | flicker |
+| vbn diode (XM14) | 9.5% | 13.8% | flicker |
+| vcasd stack and its feed (XMPB, XMPA, XMF, XMK2, XMK1) | 7.5% in the run before the dummies | 11.3% (3.5, 3.2, 1.7, 1.6 and 1.3%) | flicker and white |
+| Converter's gate select PMOS (XM8) | under 1.5% | 1.7% | |
+| Converter device (XM11) | under 1.5% | 1.3% | |
 
-The reference diode carries 10 uA, and at code 11 the DAC copies it about 21 times into the mirror (16 units of a nominal 13.3 uA), so its noise reaches the mirror about 27 dB up in power. The converter device, the DAC's units, the 1 kohm on vctrl and the 1 Mohm beside the reference each give under 1.5%.
+The reference diode carries 10 uA, and at code 11 the DAC copies it about 21 times into the mirror (16 units of a nominal 13.3 uA), so its noise reached the mirror about 27 dB up in power; the filter takes it and its own resistor to 4.3% together. With 36 pF on the line in place of 23 pF, that run read -86.03 dBc/Hz (reference diode 1.6%, resistor 1.2%), so the smaller capacitor costs about 0.06 dB. At ff_hot, where the row is not judged, the same configuration read -84.54 dBc/Hz with 36 pF (-84.04 on commit 6b0de4d, before the filter), with the vbn copy at 49%.
+
+## Flicker of the mirrors, and what longer loads and tails would cost
+
+71% of the bias term at 1 MHz is now flicker, nearly all of it in the three mirror devices of the converter: the vbn copy (XM13), the vbp diode (XM12) and the vbn diode (XM14), 78% of the bias term together. A device's flicker falls with its gate area, but widening at a fixed length does not lower it here, because the current density and the mirror ratios must stay, and the vbp and vbn diodes share their lengths with the ring's loads (0.3 um) and tails (0.5 um), whose load share and tail ratio follow them across corners. Doubling the length means doubling the loads, the tails and the diodes in width and length together.
+
+This was estimated without a new ring. A `.ac` run of one ring load at ss_hot (85 C, the load's gate at 0.35 V, its drain at 0.6 V) read 12.2 fF at its drain for today's 18 um by 0.3 um and 24.6 fF for 36 um by 0.6 um, so each ring output node gains about 12.4 fF. The stage's differential output capacitance of 29.1 fF (above, at tt) is about 58 fF to ground on each node, so the node's capacitance grows by about 21%. At a fixed current and swing the ring's frequency falls as 1/C, by about 18%: the band top at ss_hot, 1107 MHz in the CI run of d90a49f, would fall to about 915 MHz, below the specification's 1000 MHz and the own row band_top_margin's 1100 MHz, or the ring would need about 21% more current at the band top, some 0.5 mW at tt. The tails' larger drains sit on the cascodes' sources and load the ring far less. In return, the flicker of the three devices falls by 6 dB (a quarter, for four times the area), which would take the bias term from -86.5 to about -89.8 dBc/Hz and the sum to about -89 dBc/Hz. This trade, with a rerun of the frequency plan, is left to a new ring; mirror_copy_area in the pending list is the related item.
 
 ## What the estimate leaves out
 
@@ -94,4 +109,4 @@ The reference diode carries 10 uA, and at code 11 the DAC copies it about 21 tim
 - Tail noise near twice the ring frequency. It is common mode at the balanced point, so it enters only through the switching of the pairs, which a small-signal run does not model.
 - Cyclostationary noise. The stage's noise is taken at the balanced point, which is where a node's ISF peaks, and held for the whole period. The bias term takes the ring's sensitivities from the mean of each line over a period.
 - The buffer and the divider. The 6 dB of the divider assumes a noiseless divider, and neither block's own jitter is added.
-- The other corners. The row is at tt only, and the bench was run only there.
+- The other corners. The rows are at tt only; the bench was run once at ff_hot, with the figures above.
