@@ -10,15 +10,16 @@ VCO frequency after a band step
 * Case 1 steps 15 to 16, which switches every unit, and cases 2 and 3 are the search's second trials,
 * 16 to 8 and 16 to 24, which switch 8 units' worth net. Any other case gives no stop time, so the run fails.
 .param case=1
-.param code_from={case == 1 ? 15 : 16}
 .param code_to={case == 1 ? 16 : (case == 2 ? 8 : (case == 3 ? 24 : -1))}
 
-* step and settled window
-* Take the settled frequency 120 ns after the step, not 320 ns, to halve the run. The unit-gate line settles
-* with a time constant of 55 to 60 ns, so this reads the error up to half low, by at most 0.04 points with
-* the dummies in place. A DAC without them would need the 320 ns again.
-.param tstep=20n settle=120n
-.param tstop={code_to < 0 ? -1 : tstep+settle+20n}
+* step and settled value
+* The unit gate line now carries the reference filter's 23 pF, so a kick from a step settles over the
+* diode's C/gm, some 0.3 us with the filter switch closed, and a window 120 ns after the step, as this
+* bench once read, would itself be unsettled. The settled frequency therefore comes from a second run at
+* the target code from its operating point (static=1), read on the same steps.
+.param static=0
+.param code_from={static ? code_to : (case == 1 ? 15 : 16)}
+.param tstep=20n
 
 * supplies
 Vsupply vdd 0 {vdd}
@@ -47,7 +48,7 @@ Vb2 b2_in 0 pwl(0 {from2*vddd} {tstep} {from2*vddd} {tstep+50p} {to2*vddd})
 Vb3 b3_in 0 pwl(0 {from3*vddd} {tstep} {from3*vddd} {tstep+50p} {to3*vddd})
 Vb4 b4_in 0 pwl(0 {from4*vddd} {tstep} {from4*vddd} {tstep+50p} {to4*vddd})
 Ven en_in 0 {vddd}
-Vhold hold_in 0 0
+Vhold hold_in 0 {vddd}
 Vpd pd_in 0 0
 Xbuf0 b0 b0_in vddd 0 sg13g2_buf_1
 Xbuf1 b1 b1_in vddd 0 sg13g2_buf_1
@@ -69,23 +70,34 @@ Xload fout_next fout vddd 0 sg13g2_inv_1
 .ic v(xvco.ringp)=0.3
 
 .option method=gear reltol=1e-4
-.save v(fout) v(iref) v(xvco.vcasd)
-.tran 10p {tstop}
-
-* frequency over 8 periods from the count window's opening, 40 ns after the step, and at settle after it
-.meas tran t_open trig v(fout) val={vdd/2} rise=1 td={tstep+40n} targ v(fout) val={vdd/2} rise=9 td={tstep+40n}
-.meas tran t_first trig v(fout) val={vdd/2} rise=1 td={tstep+40n} targ v(fout) val={vdd/2} rise=5 td={tstep+40n}
-.meas tran t_settled trig v(fout) val={vdd/2} rise=1 td={tstep+settle} targ v(fout) val={vdd/2} rise=9 td={tstep+settle}
-.meas tran t_before trig v(fout) val={vdd/2} rise=1 td={tstep-15n} targ v(fout) val={vdd/2} rise=9 td={tstep-15n}
-.meas tran f_before_mhz param='8/t_before/1e6'
-.meas tran f_open_mhz param='8/t_open/1e6'
-.meas tran f_first_mhz param='4/t_first/1e6'
-.meas tran f_settled_mhz param='8/t_settled/1e6'
-.meas tran settle_error_pct param='100*abs(t_settled/t_open-1)'
-.meas tran first_error_pct param='100*abs(t_settled*0.5/t_first-1)'
-.meas tran vcasd_open find v(xvco.vcasd) at={tstep+40n}
-.meas tran vcasd_end find v(xvco.vcasd) at={tstep+settle+10n}
-.meas tran iref_open find v(iref) at={tstep+40n}
-.meas tran iref_end find v(iref) at={tstep+settle+10n}
+* hold is high, as through the search, so the converter's gate sits on vmid and the filter switch is closed
+.csparam half={vdd/2}
+.csparam open={tstep+40n}
+.csparam before={tstep-15n}
+.csparam stop={code_to < 0 ? -1 : tstep+65n}
+.control
+save v(fout) v(iref) v(xvco.vcasd)
+* the step, and the frequency over 8 periods from the count window's opening, 40 ns after it
+tran 10p $&stop
+meas tran t_open trig v(fout) val=$&half rise=1 td=$&open targ v(fout) val=$&half rise=9 td=$&open
+meas tran t_first trig v(fout) val=$&half rise=1 td=$&open targ v(fout) val=$&half rise=5 td=$&open
+meas tran t_before trig v(fout) val=$&half rise=1 td=$&before targ v(fout) val=$&half rise=9 td=$&before
+meas tran vcasd_open find v(xvco.vcasd) at=$&open
+meas tran iref_open find v(iref) at=$&open
+* the settled frequency at the target code
+alterparam static=1
+reset
+tran 10p 55n
+meas tran t_settled trig v(fout) val=$&half rise=1 td=30n targ v(fout) val=$&half rise=9 td=30n
+meas tran vcasd_end find v(xvco.vcasd) at=30n
+meas tran iref_end find v(iref) at=30n
+let f_before_mhz = 8 / tran1.t_before / 1e6
+let f_open_mhz = 8 / tran1.t_open / 1e6
+let f_first_mhz = 4 / tran1.t_first / 1e6
+let f_settled_mhz = 8 / t_settled / 1e6
+let settle_error_pct = 100 * abs(t_settled / tran1.t_open - 1)
+let first_error_pct = 100 * abs(t_settled * 0.5 / tran1.t_first - 1)
+print f_before_mhz f_open_mhz f_first_mhz f_settled_mhz settle_error_pct first_error_pct
+.endc
 
 .end

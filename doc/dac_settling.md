@@ -65,6 +65,28 @@ The first 4 periods of the window after the step from 16 to 8 read as follows.
 | tt | 674.9 (2.5% low) | 692.3 | 691.8 (0.04% low) | 692.1 |
 | ss_cold | 521.7 (2.1% low) | 532.8 | 532.8 (0.01% high) | 532.8 |
 
+## With the reference filter
+
+The band DAC's unit gate line now carries the reference filter: 50 kohm between the reference diode and the line, 23 pF of MIM on it, and a switch across the resistor that is closed while hold is high (design note on the phase-noise estimate). During the search the switch is closed, and the line is held by the reference diode alone, with a time constant of C/gm near 0.3 us, against 55 to 60 ns before. A kick that a step leaves on the line is now divided by about 37 pF in place of 14 pF, but it decays over microseconds, so a window 120 ns after the step is no longer settled, and the bench would have read the error low by most of its size.
+
+The bench was changed in two ways:
+
+- hold is high, as through the search, so the filter switch is closed and the converter's gate sits on vmid (both at 0.6 V in the bench, as before).
+- The settled frequency comes from a second run of the same deck at the target code, started with en high from its operating point and read over 8 periods from 30 ns, on the same 10 ps steps. The first run stops after the window's 8 periods, so the two runs together simulate 140 ns, against the earlier 160 ns.
+
+`signoff sim signoff/vco.toml dac_step` on the circuit of commit d6fcb47, with this bench, the ring and the converter extracted:
+
+| Case | Corner | Window opening (MHz) | Settled (MHz) | settle_error_pct (%) |
+|---|---|---|---|---|
+| 1, 15 to 16 | tt | 861.87 | 862.14 | 0.032 |
+| 2, 16 to 8 | tt | 692.85 | 693.19 | 0.048 |
+| 3, 16 to 24 | tt | 1013.6 | 1013.9 | 0.024 |
+| 1, 15 to 16 | ss_cold | 684.11 | 684.08 | 0.005 |
+| 2, 16 to 8 | ss_cold | 533.11 | 533.10 | 0.002 |
+| 3, 16 to 24 | ss_cold | 816.02 | 816.44 | 0.051 |
+
+The first run of case 2 at ss_cold stopped at 45 ns, before its 9th rising edge at 533 MHz, and gave no value; both runs were lengthened by 10 ns and that case was run again. The unit gate line (iref) sat within 0.07 mV of its operating point when each window opened.
+
 ## DC band current and power
 
 An operating-point deck of the converter and the DAC (0.6 V control, hold low, the bench's reference, the inputs through kit buffers, taken at the end of a 200 ns transient) gives the current into isum and the current the DAC draws from vdd, before and after the dummies.
