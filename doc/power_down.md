@@ -41,7 +41,7 @@ The reference filter of the band DAC first had 36 pF of MIM on the unit gate lin
 | 23 pF (5) | 2.19 us | 2.80 us | 2.07 us |
 | 18 pF (4) | 1.85 us | 2.35 us | 1.77 us |
 
-With 36 pF, a wait of 3 us from pd falling to en rising left the frequency at the first count window 1.71% below its settled value at ss_cold, and a wait long enough for 0.5% would have put done after about 5.3 us, over the 5 us budget. Fix: five capacitors, 23 pF, with the resistor kept at 50 kohm for the step when the switch opens (own row filter_step). The filter's corner rises from 88 to 140 kHz. The noise bench at tt read -85.97 dBc/Hz with 23 pF (design note on the phase-noise estimate), against -86.03 with 36 pF.
+With 36 pF, a run of the first version of the exit bench on the schematic, with a wait of 3 us from pd falling to en rising, read the frequency at the first count window 1.71% below its settled value at ss_cold, and a wait long enough for 0.5% would have put done after about 5.3 us, over the 5 us budget. Fix: five capacitors, 23 pF, with the resistor kept at 50 kohm for the step when the switch opens (own row filter_step). The filter's corner rises from 88 to 140 kHz. The noise bench at tt read -85.97 dBc/Hz with 23 pF (design note on the phase-noise estimate), against -86.03 with 36 pF.
 
 ## Leaving power-down
 
@@ -51,13 +51,13 @@ The sequence the datasheet gives:
 2. Wait 2.5 us, while the reference charges the unit gate line through the closed filter switch and the bias starts.
 3. Raise en. The logic runs its search with hold high, so the filter switch stays closed until done rises.
 
-The power-down exit bench (bench/pd_exit.sp) runs this sequence from the operating point in power-down, with pd falling at 20 ns and en rising 2.5 us later, and reads the frequency over 8 periods of fout from the moment the first count window opens, 200 ns after en, at code 16 with hold high. It compares that with the frequency of the same circuit started with en high from its operating point, which is the settled value. In the run above:
+The power-down exit bench (bench/pd_exit.sp) runs this sequence from the operating point in power-down, with pd falling at 20 ns and en rising 2.5 us later, and reads the frequency over 8 periods of fout from the moment the first count window opens, 200 ns after en, at code 16 with hold high. It compares that with the frequency of the same circuit started with en high from its operating point, which is the settled value. `signoff sim signoff/vco.toml pd_exit -j 3` on commit d6fcb47, with the ring and the converter extracted, read:
 
 | Corner | At the first window | Settled | Error | Unit gate line |
 |---|---|---|---|---|
-| tt | 864.38 MHz | 865.02 MHz | 0.074% | 0.06 mV low |
-| ss_cold | 683.10 MHz | 685.81 MHz | 0.395% | 0.52 mV low |
-| ff_hot | 1066.8 MHz | 1067.3 MHz | 0.049% | 0.04 mV low |
+| tt | 862.2 MHz | 863.2 MHz | 0.116% | 0.06 mV low |
+| ss_cold | 681.55 MHz | 684.17 MHz | 0.383% | 0.52 mV low |
+| ff_hot | 1064.1 MHz | 1064.4 MHz | 0.032% | 0.04 mV low |
 
 The search's code 16 lies above 750 MHz at tt and ff_hot and below it at ss_cold, as in the calibration runs. The own row pd_exit holds the error at most 0.5% at tt, ss_cold and ff_hot.
 
