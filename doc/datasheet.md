@@ -46,7 +46,7 @@ While en is low, vcas is pulled to vss and the ring stops, while vbp, vbn and vc
 
 At enable, the vcas line takes its charge from the 1 pF on vcasd, which dips by about 8.5%. The output reaches full swing within 4 ns at every corner, and the frequency starts about 3% low and settles within 0.1% in 80 to 160 ns, before the first count window opens (design note on the frequency after enable).
 
-en is the logic's reset, so you must hold en low while vdd, vddd and iref come up. The DAC's unit gate line then charges from 0 V through the closed filter switch, as after power-down, so raise en 2.5 us after the supplies and the reference are valid. The power-up runs of doc/power_up.md predate the reference filter, when the line had 14 pF of gate alone and settled within 0.5 us; with the filter's 23 pF the time after power-down below, which starts from the same discharged line, applies.
+en is the logic's reset, so you must hold en low while vdd, vddd and iref come up. The DAC's unit gate line then charges from 0 V through the closed filter switch, as after power-down, so raise en 2.5 us after the supplies and the reference are valid. The runs of the power-up record (`make power-up`) predate the reference filter, when the line had 14 pF of gate alone and settled within 0.5 us; with the filter's 23 pF the time after power-down below, which starts from the same discharged line, applies.
 
 ### Power-down
 
@@ -164,5 +164,6 @@ These are make targets outside CI. Their pages say which run made each figure.
 
 - The band step at 0.6 V near 750 MHz is 3.40% at ff_hot, over the 3.3% that the frequency plan budgets. The calibration error there stays within half a step plus one count, 3.37%.
 - The band top at ss_hot keeps only 0.7% above the own row band_top_margin (1.10 GHz). The blocks still to be drawn add load to the ring and will need more current at the band top.
-- Phase noise is an estimate from `.noise`, the power sum of one stage's white noise through the ring's ISF and of the bias lines' noise, flicker included, through the ring's measured sensitivities. The bias term dominates, and the sum misses the stretch row by about 0.5 dB (design note on the phase-noise estimate).
+- Phase noise is an estimate from `.noise`, the power sum of one stage's white noise through the ring's ISF and of the bias lines' noise, flicker included, through the ring's measured sensitivities. With the band DAC's reference filter the sum meets the stretch row at tt with about 0.5 dB beyond the own row phase_noise_margin; the bias term still dominates, 71% of it flicker of the converter's mirrors, which only longer loads and tails would lower (design note on the phase-noise estimate). At ff_hot, where no row judges it, the estimate read -84.5 dBc/Hz in a run with 36 pF on the line, before it was cut to 23 pF.
+- After power-up or power-down, the unit gate line charges from 0 V, so en must rise 2.5 us after the supplies and iref are valid or after pd falls. The runs of the power-up record (`make power-up`) predate the filter.
 - signoff/pending lists every open item with its reason.
