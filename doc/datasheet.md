@@ -46,7 +46,7 @@ While en is low, vcas is pulled to vss and the ring stops, while vbp, vbn and vc
 
 At enable, the vcas line takes its charge from the 1 pF on vcasd, which dips by about 8.5%. The output reaches full swing within 4 ns at every corner, and the frequency starts about 3% low and settles within 0.1% in 80 to 160 ns, before the first count window opens (design note on the frequency after enable).
 
-en is the logic's reset, so you must hold en low while vdd, vddd and iref come up. The DAC's unit gate line then charges from 0 V through the closed filter switch, as after power-down, so raise en 2.5 us after the supplies and the reference are valid. The runs of the power-up record (`make power-up`) predate the reference filter, when the line had 14 pF of gate alone and settled within 0.5 us; with the filter's 23 pF the time after power-down below, which starts from the same discharged line, applies.
+en is the logic's reset, so you must hold en low while vdd, vddd and iref come up. The DAC's unit gate line then charges from 0 V through the closed filter switch, as after power-down, so raise en 2.5 us after the supplies and the reference are valid. The runs of the power-up record (`make power-up`) predate the reference filter, when the line had 14 pF of gate alone and settled within 0.5 us; with the filter's 23 pF the wait after power-down below, which starts from the same discharged line, is the one to use. A supply ramp with the filter was not run.
 
 ### Power-down
 
