@@ -66,3 +66,7 @@ The time from pd falling to done is the wait plus the search: done rises 1.27 us
 ## Design failure in the bench: a ring started with long steps
 
 The wait before en needs no short steps, since the ring is stopped, and the first version of the exit bench let the simulator take steps up to 1 ns for the whole run. At ff_hot the ring then stayed balanced after en rose: its two outputs sat at 0.9946 V each and no count window saw an edge. The same deck with the wait cut to 0.3 us started the ring with steps up to 20, 50 or 100 ps, and not with steps up to 1 ns, so the stop is the integration's damping of the ring's start, not the circuit. The first window then read 11.582, 11.585 and 11.450 ns for 8 periods with steps up to 20, 50 and 100 ps. Steps of at most 50 ps for the whole run gave errors within 0.03 points of those with a step corner every 20 ps, but took over 5 minutes of CPU a corner, most of it in the 2.5 us wait. Fix: a pulse source on a node of its own puts a step corner every 50 ps from 1 ns before en rises in the exit run, and from the start in the settled run, so both frequencies are read on the same grid, while the wait takes steps up to 1 ns.
+
+## Design failure in the benches: the operating point at ss_cold
+
+With the power-down pull-down (XMPD) and the filter on the reference node, the whole VCO's operating point at ss_cold converged only through ngspice's transient fallback in the dac_step runs and in some model bench points, and in the model bench of the band_bus_order fault, at code 0 and 0.6 V, not at all ("trouble with node xpoint.iref"), so that fault was not caught in the CI run of fcd6d5a. The same deck converged by gmin stepping without XMPD, with a nodeset of 0.3 or 0.4 V on iref (not 0.5 V), or with 1 Tohm from every node to ground. Fix: the sign-off's simulation options give every node 1 Tohm to ground (rshunt), at most 1 pA, against the unit gate line's 0.24 to 2.8 nA. With it, the deck converged by gmin stepping, the model bench at ss_cold and dac_step at ss_cold case 2 needed no fallback, and trial_settling there read 0.0029% against 0.0023% without it.
