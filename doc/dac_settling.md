@@ -85,7 +85,7 @@ The bench was changed in two ways:
 | 2, 16 to 8 | ss_cold | 533.11 | 533.10 | 0.002 |
 | 3, 16 to 24 | ss_cold | 816.02 | 816.44 | 0.051 |
 
-The first run of case 2 at ss_cold stopped at 45 ns, before its 9th rising edge at 533 MHz, and gave no value; both runs were lengthened by 10 ns and that case was run again. The unit gate line (iref) sat within 0.07 mV of its operating point when each window opened.
+The first run of case 2 at ss_cold stopped at 45 ns, before its 9th rising edge at 533 MHz, and gave no value; both runs were lengthened by 10 ns and that case was run again. The unit gate line (iref) sat within 0.07 mV of its operating point when each window opened. In the CI run of c7dda8c, with the 1 Tohm node shunts of the design note on power-down, trial_settling read at most 0.047% at tt and 0.049% at ss_cold, and the worst trial of the six calibration runs read by scripts/trial_settling.py was 0.13% (16 to 8 at ff_cold).
 
 ## DC band current and power
 

@@ -77,73 +77,80 @@ To use the model, load a corner with the plusargs `+vco_parameters=model/paramet
 
 rtl/vco_cal.sv is synthesisable SystemVerilog with 51 flip-flops. The logic bench (tests/logic/tb_vco_cal.sv) runs it with the model over 280 cases, among them the fitted parameters of every corner, parameters scattered around them, 750 MHz exactly on a band and between two, trials that count exactly 60 and 61, unreachable frequencies, a dead or stuck fout and en dropped in every phase. The reset test (tests/logic/tb_reset.sv) fails on any unknown output after reset.
 
-scripts/logic_flow.py runs the kit's stock OpenROAD flow on vco_cal with flow/vco_cal/config.mk and constraint.sdc. clk_ref is constrained at 100 MHz and fout at 1.5 GHz, above the highest output at code 31 and 0.6 V of the five corners (1350.4 MHz at ff_hot in the model bench), with fout/2 derived on a buffer after the divider flop, the reference and VCO domains asynchronous, and a 5% derate. It is timed after detailed routing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, each in its own session. The routed block holds 299 cells besides fill, in a core of 100.3 um by 102.1 um at 49% utilisation.
+scripts/logic_flow.py runs the kit's stock OpenROAD flow on vco_cal with flow/vco_cal/config.mk and constraint.sdc. clk_ref is constrained at 100 MHz and fout at 1.5 GHz, above the highest output at code 31 and 0.6 V of the five corners (1349.6 MHz at ff_hot in the model bench of the CI run of c7dda8c), with fout/2 derived on a buffer after the divider flop, the reference and VCO domains asynchronous, and a 5% derate. It is timed after detailed routing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, each in its own session. The routed block holds 299 cells besides fill, in a core of 100.3 um by 102.1 um at 49% utilisation.
 
 ## Results
 
-Every figure below is from one run of `.ci/run` on a clean clone of commit d90a49f, which ran `signoff run` on signoff/vco.toml, signoff/vco_ring.toml and signoff/vco_v2i.toml. The Netlist column says what each figure was measured on. In the whole-circuit rows the ring and the converter are extracted (Magic through `signoff extract`, with parallel fingers joined into multi-finger devices, see the design note on the drawn ring), and the DAC, buffer and divider are schematics with junction areas and the estimated wire loads of circuit/vco.sp. The block rows ring_freq and tail_bias are on `signoff`'s own finger-by-finger extraction of each drawn block. The limits are the specification's, apart from the own rows trial_settling, band_top_margin, band_high_low_reference, latchup_ties, wide_metal_space, standby_level and cal_loop_filter. The table is written by `scripts/results_table.py` from the run's build/signoff folder.
+Every figure below is from one run of `.ci/run` on a clean clone of commit c7dda8c, which ran `signoff run` on signoff/vco.toml, signoff/vco_ring.toml and signoff/vco_v2i.toml. The Netlist column says what each figure was measured on. In the whole-circuit rows the ring and the converter are extracted (Magic through `signoff extract`, with parallel fingers joined into multi-finger devices, see the design note on the drawn ring), and the DAC, buffer and divider are schematics with junction areas and the estimated wire loads of circuit/vco.sp. The block rows ring_freq and tail_bias are on `signoff`'s own finger-by-finger extraction of each drawn block. The limits are the specification's, apart from the own rows trial_settling, band_top_margin, band_high_low_reference, latchup_ties, wide_metal_space, standby_level, standby_fout, pd_current, pd_exit, filter_step, phase_noise_margin and cal_loop_filter. The table is written by `scripts/results_table.py` from the run's build/signoff folder.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| Lowest band at 0.2 V control reaches down to (band_low) | at most 500 MHz | 240.9 | 214.4 | 177.3 | 269.7 | 353.6 | band_ends | ring and converter extracted, other blocks schematic |
-| Highest band at 1.0 V control reaches up to (band_high) | at least 1000 MHz | 1453 | 1107 | 1161 | 1798 | 1669 | band_ends | ring and converter extracted, other blocks schematic |
-| Band k at 1.0 V lies above band k+1 at 0.2 V, every adjacent pair (band_overlap) | at least 0 % | 46.22 | 26.42 | 40.56 | 67.17 | 41.23 | bands | ring and converter extracted, other blocks schematic |
-| Divided output duty cycle at both ends of every band (duty) | 45 to 55 % | 49.96 to 51 | 49.86 to 51.27 | 49.69 to 51.22 | 50.04 to 51.18 | 50.22 to 51.29 | bands | ring and converter extracted, other blocks schematic |
-| Whole circuit with calibration logic, error from 750 MHz at 0.6 V control (cal_tt) | at most 4 % | 1.602 |  |  |  |  | calibration | ring and converter extracted, other blocks schematic |
-| After calibration, error from 750 MHz at 0.6 V control (cal_accuracy) | at most 4 % | 1.602 | 0.7474 | 1.679 | 1.034 | 1.058 | calibration | ring and converter extracted, other blocks schematic |
+| Lowest band at 0.2 V control reaches down to (band_low) | at most 500 MHz | 240.8 | 214.3 | 177.2 | 269.5 | 353.4 | band_ends | ring and converter extracted, other blocks schematic |
+| Highest band at 1.0 V control reaches up to (band_high) | at least 1000 MHz | 1454 | 1107 | 1162 | 1799 | 1669 | band_ends | ring and converter extracted, other blocks schematic |
+| Band k at 1.0 V lies above band k+1 at 0.2 V, every adjacent pair (band_overlap) | at least 0 % | 46.49 | 26.42 | 40.88 | 67.58 | 41.41 | bands | ring and converter extracted, other blocks schematic |
+| Divided output duty cycle at both ends of every band (duty) | 45 to 55 % | 50.02 to 51.35 | 49.93 to 51.57 | 49.73 to 51.47 | 50.06 to 51.33 | 50.23 to 51.47 | bands | ring and converter extracted, other blocks schematic |
+| Whole circuit with calibration logic, error from 750 MHz at 0.6 V control (cal_tt) | at most 4 % | 1.561 |  |  |  |  | calibration | ring and converter extracted, other blocks schematic |
+| After calibration, error from 750 MHz at 0.6 V control (cal_accuracy) | at most 4 % | 1.561 | 1.51 | 1.677 | 0.8952 | 1.067 | calibration | ring and converter extracted, other blocks schematic |
 | Ring starts, mid-scale code, 0.6 V control, 40 mismatch samples (mismatch_start) | at least 1 |  | 40 of 40 |  |  |  | mismatch | ring and converter extracted, other blocks schematic |
-| Frequency deviation from the run without mismatch, 40 samples (mismatch_freq) | at most 6 % |  | 1.912 |  |  |  | mismatch | ring and converter extracted, other blocks schematic |
-| Divided output at full swing after enable (startup) | at most 20 ns | 2.29 | 3.324 | 3.541 | 2.64 | 1.842 | startup | ring and converter extracted, other blocks schematic |
-| Supply pushing, code and control held (pushing) | at most 0.6 %/% | 0.2545 |  |  |  |  | pushing | ring and converter extracted, other blocks schematic |
-| Analog power at 750 MHz (power) | at most 3 mW | 2.69 |  |  |  |  | calibration | ring and converter extracted, other blocks schematic |
-| Model frequency against transistors, five codes by three control voltages (model) (model_agreement) | at most 3 % | 0.3941 | 0.2613 | 0.28 | 0.4912 | 0.3376 | model | model against the whole circuit |
-| Phase noise at 1 MHz offset, 750 MHz, estimate from the stage's .noise (phase_noise) | at most -85 dBc/Hz | -84.5 |  |  |  |  | noise | estimate from .noise of one stage and of the bias |
+| Frequency deviation from the run without mismatch, 40 samples (mismatch_freq) | at most 6 % |  | 1.662 |  |  |  | mismatch | ring and converter extracted, other blocks schematic |
+| Divided output at full swing after enable (startup) | at most 20 ns | 1.484 | 1.596 | 1.873 | 1.605 | 1.368 | startup | ring and converter extracted, other blocks schematic |
+| Supply pushing, code and control held (pushing) | at most 0.6 %/% | 0.258 |  |  |  |  | pushing | ring and converter extracted, other blocks schematic |
+| Analog power at 750 MHz (power) | at most 3 mW | 2.692 |  |  |  |  | calibration | ring and converter extracted, other blocks schematic |
+| Model frequency against transistors, five codes by three control voltages (model) (model_agreement) | at most 3 % | 0.3681 | 0.2351 | 0.2612 | 0.4923 | 0.343 | model | model against the whole circuit |
+| Phase noise at 1 MHz offset, 750 MHz, estimate from the stage's .noise (phase_noise) | at most -85 dBc/Hz | -85.97 |  |  |  |  | noise | estimate from .noise of one stage and of the bias |
 | Self-checking logic bench around the model, failed cases (logic_bench) | at most 0 | 0 |  |  |  |  | logic_bench | RTL with the model |
 | Reset test in Icarus, outputs unknown after reset (logic_reset) | at most 0 | 0 |  |  |  |  | logic_reset | RTL |
 | Routed logic, worst setup slack at the slow and fast corners, 5% derate (logic_setup) | at least 0 ns | 0.1146 |  |  |  |  | logic_flow | routed logic |
 | Routed logic, worst hold slack at the slow and fast corners, 5% derate (logic_hold) | at least 0 ns | 0.1241 |  |  |  |  | logic_flow | routed logic |
 | Routed logic, violations after detailed routing (logic_route) | at most 0 | 0 |  |  |  |  | logic_flow | routed logic |
-| Frequency when a count window opens, 40 ns after a band step (15 to 16, 16 to 8, 16 to 24), from its settled value (trial_settling) | at most 0.5 % | 0.04176 |  | 0.08239 |  |  | dac_step | ring and converter extracted, other blocks schematic |
-| Highest band at 1.0 V control, read on the running ring, margin for the blocks still to be drawn (band_top_margin) | at least 1100 MHz |  | 1107 | 1161 |  |  | band_ends | ring and converter extracted, other blocks schematic |
-| Highest band at 1.0 V control with the reference current 10% low (9 uA) (band_high_low_reference) | at least 1000 MHz |  | 1071 | 1127 |  |  | band_ends | ring and converter extracted, other blocks schematic |
+| Frequency when a count window opens, 40 ns after a band step (15 to 16, 16 to 8, 16 to 24), from its settled value (trial_settling) | at most 0.5 % | 0.04659 |  | 0.04937 |  |  | dac_step | ring and converter extracted, other blocks schematic |
+| Highest band at 1.0 V control, read on the running ring, margin for the blocks still to be drawn (band_top_margin) | at least 1100 MHz |  | 1107 | 1162 |  |  | band_ends | ring and converter extracted, other blocks schematic |
+| Highest band at 1.0 V control with the reference current 10% low (9 uA) (band_high_low_reference) | at least 1000 MHz |  | 1070 | 1127 |  |  | band_ends | ring and converter extracted, other blocks schematic |
 | N+ areas outside a well farther than 20 um from a substrate tie (LU.b), drawn ring and converter (latchup_ties) | at most 0 | 0 |  |  |  |  | rules | drawn layout |
 | Wide-metal spacing violations (M1.e, Mx.e, Mx.f, TM2.bR), drawn ring and converter (wide_metal_space) | at most 0 | 0 |  |  |  |  | rules | drawn layout |
-| Buffer output node with en low, share of the supply from vss (standby_level) | at most 10 % | 4.107 | 4.944 | 4.228 | 3.895 | 4.478 | standby | ring and converter extracted, other blocks schematic |
-| Calibration with a 1 nF loop filter, discharged at start, error from 750 MHz at 0.6 V control (cal_loop_filter) | at most 4 % | 1.263 |  |  |  |  | calibration | ring and converter extracted, other blocks schematic |
-| Ring output frequency at a forced mirror current of 560 uA, extracted (ring_freq) | 500 to 1330 MHz | 905 |  | 795.9 |  | 1040 | ring_block | ring extracted finger by finger |
-| Tail bias current through a copy of the vbn diode at 0.6 V control with the band current of code 16 (280 uA), extracted (tail_bias) | 90 to 160 uA | 140.2 |  | 120.8 |  | 157.8 | v2i_block | converter extracted finger by finger |
+| Buffer output node with en low, share of the supply from vss (standby_level) | at most 10 % | 4.109 | 4.944 | 4.23 | 3.899 | 4.479 | standby | ring and converter extracted, other blocks schematic |
+| fout with en low, by operating point, share of the supply from vss (standby_fout) | at most 10 % | 5.544e-06 | 9.361e-06 | 2.532e-07 | 8.487e-06 | 0.0003607 | standby | ring and converter extracted, other blocks schematic |
+| Analog supply current in power-down, at the IP's supply pin, by operating point, hold high and low (pd_current) | at most 10 uA | 0.05372 | 0.1263 | 0.0007868 | 0.03143 | 2.184 | power_down | ring and converter extracted, other blocks schematic |
+| Frequency when the first count window opens after power-down, pd falling and en rising as the datasheet asks, from its settled value (pd_exit) | at most 0.5 % | 0.1115 |  | 0.3982 |  | 0.03356 | pd_exit | ring and converter extracted, other blocks schematic |
+| Change of the band current at code 16 when the reference filter's switch opens, by operating points (filter_step) | at most 0.2 % |  | 0.02096 |  |  | 0.1352 | filter_step | ring and converter extracted, other blocks schematic |
+| Phase noise at 1 MHz offset, 750 MHz, estimate with the bias and flicker terms, margin on the stretch row (phase_noise_margin) | at most -85.5 dBc/Hz | -85.97 |  |  |  |  | noise | estimate from .noise of one stage and of the bias |
+| Calibration with a 1 nF loop filter, discharged at start, error from 750 MHz at 0.6 V control (cal_loop_filter) | at most 4 % | 1.305 |  |  |  |  | calibration | ring and converter extracted, other blocks schematic |
+| Ring output frequency at a forced mirror current of 560 uA, extracted (ring_freq) | 500 to 1330 MHz | 904.7 |  | 795.8 |  | 1040 | ring_block | ring extracted finger by finger |
+| Tail bias current through a copy of the vbn diode at 0.6 V control with the band current of code 16 (280 uA), extracted (tail_bias) | 90 to 160 uA | 140.3 |  | 120.9 |  | 157.9 | v2i_block | converter extracted finger by finger |
 
-Every binding row is met at every corner where it is judged, and `signoff` ended with SIGNOFF PASS on each configuration. The stretch row phase_noise, which gates nothing, is missed by 0.5 dB. The four planted faults were caught in the same run:
+Every binding row is met at every corner where it is judged, and `signoff` ended with SIGNOFF PASS on each configuration. The stretch row phase_noise, which gates nothing, is met by 0.97 dB. The five planted faults were caught in the same run:
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| skew_uncrossed | Every stage's skew pair wired uncrossed | band_high, 229.3 MHz at ss_hot (469.1 MHz at most over the corners) |
+| skew_uncrossed | Every stage's skew pair wired uncrossed | band_high, 229.3 MHz at ss_hot (469.5 MHz at most over the corners) |
 | band_bus_order | The two top band bits crossed at the DAC in the analog top | model_agreement, 34.2% to 44.5% over the corners |
 | guard_ring_ties | The ring's substrate mesh drawn without ties | latchup_ties, 89 violations |
-| keep_above_60 | A trial bit kept at a count of 61 | logic_bench, 402 failed checks |
+| keep_above_60 | A trial bit kept at a count of 61 | logic_bench, 403 failed checks |
+| pd_converter_on | The converter left out of power-down, its gate on vmid with hold high, drawn and extracted | pd_current, up to 189.9 uA (ff_cold, hold high) |
 
 | Further figure | Value | Run |
 |---|---|---|
-| Calibrated bands at tt, ss_hot, ss_cold, ff_cold and ff_hot | 10, 17, 19, 4, 3 | calibration |
-| Worst trial of the search, first 4 periods of its count window against its last 8, every calibration run | 0.20% (16 to 8 at tt) | calibration, read by scripts/trial_settling.py |
+| Calibrated bands at tt, ss_hot, ss_cold, ff_cold and ff_hot | 10, 18, 19, 4, 3 | calibration |
+| Worst trial of the search, first 4 periods of its count window against its last 8, every calibration run | 0.13% (16 to 8 at ff_cold) | calibration, read by scripts/trial_settling.py |
 | Calibration time, en to done | 1.27 us, or 1.50 us with the sixth window | calibration |
-| Analog supply current with en low | 1.15 mA at tt, 0.92 to 1.46 mA over the corners | standby |
-| Highest output at code 31 and 0.6 V | 1350.4 MHz at ff_hot | model |
+| Analog supply current with en low, at the IP's supply pin | 1.14 mA at tt, 0.91 to 1.45 mA over the corners | standby |
+| Analog supply current with pd high | 0.05 uA at tt, 2.18 uA at ff_hot | power_down |
+| Highest output at code 31 and 0.6 V | 1349.6 MHz at ff_hot | model |
 | Area of the drawn ring (vco_ring) | 2721 um2 | vco_ring sign-off |
-| Area of the drawn converter (vco_v2i) | 1022 um2 | vco_v2i sign-off |
+| Area of the drawn converter (vco_v2i) | 1381 um2 | vco_v2i sign-off |
 | Routed logic | 299 cells besides fill, core 100.3 um by 102.1 um | logic_flow |
 
 ### Analog power over the corners
 
-The specification limits the analog power at 750 MHz to 3 mW at tt alone. The table gives it at every corner, from the calibration runs of the same CI run, each on the band it chose with vctrl at 0.6 V. It is the mean supply current of vdd over the last 8 periods of fout, times vdd, and leaves out the logic on vddd. The last line is a calibration run at a crossing that the sign-off corners leave out, `signoff sim` of the calibration bench on commit 07113f0, whose circuit and calibration bench are those of d90a49f, with a scratch configuration of that one corner (build/scratch/power/vco_fs.toml, written from signoff/vco.toml with the corner table of scripts/crossings.py).
+The specification limits the analog power at 750 MHz to 3 mW at tt alone. The table gives it at every corner, from the calibration runs of the same CI run, each on the band it chose with vctrl at 0.6 V. It is the mean supply current of vdd over the last 8 periods of fout, times vdd, and leaves out the logic on vddd. The last line is a calibration run at a crossing that the sign-off corners leave out, `signoff sim` of the calibration bench on commit 07113f0, whose circuit and calibration bench are those of d90a49f, before the power-down and the reference filter, with a scratch configuration of that one corner (build/scratch/power/vco_fs.toml, written from signoff/vco.toml with the corner table of scripts/crossings.py).
 
 | Corner | Band | fout (MHz) | Analog power (mW) |
 |---|---|---|---|
-| tt | 10 | 738.0 | 2.69 |
-| ss_hot | 17 | 744.4 | 2.50 |
+| tt | 10 | 738.3 | 2.69 |
+| ss_hot | 18 | 761.3 | 2.58 |
 | ss_cold | 19 | 737.4 | 2.52 |
-| ff_cold | 4 | 742.2 | 2.92 |
-| ff_hot | 3 | 757.9 | 2.69 |
+| ff_cold | 4 | 743.3 | 2.92 |
+| ff_hot | 3 | 758.0 | 2.70 |
 | fs, 1.32 V, -20 C | 11 | 745.8 | 3.37 |
 
 At the fast PMOS corners and the highest supply the power exceeds 3 mW, because the standby part of the bias and the ring's swing grow with the supply. The specification does not limit power there.

@@ -47,11 +47,11 @@ bench/noise.py is a command bench of signoff/vco.toml, run at tt only. It prints
 
 ## The reference filter
 
-The band DAC's unit gate line does not move with a band step, since the units are switched at their drains, so its noise can be filtered where vbp and vbn, which carry the tuning path, cannot. 50 kohm of rppd (XRF, 0.5 um by 98 um) lies between the reference diode and the line, against 23 pF of cap_cmim on the line, a corner near 140 kHz. A switch across the resistor is closed while en is low, while hold is high and in power-down, so the line charges and follows the search at once, and it opens when done rises. The resistor is sized for the line's dc current, the thin-oxide gate current of the units and dummies, 2.8 nA at ff_hot: the own row filter_step holds the band current's step when the switch opens at most 0.2%, by operating points at 85 C (0.134% at ff_hot, 0.019% at ss_hot in the run of the design note on power-down). The capacitance is held to 23 pF, under the 35 to 40 pF that the plan asked, because the line charges from 0 V after power-down and 36 pF left no room for the search in the 5 us budget at ss_cold (design note on power-down).
+The band DAC's unit gate line does not move with a band step, since the units are switched at their drains, so its noise can be filtered where vbp and vbn, which carry the tuning path, cannot. 50 kohm of rppd (XRF, 0.5 um by 98 um) lies between the reference diode and the line, against 23 pF of cap_cmim on the line, a corner near 140 kHz. A switch across the resistor is closed while en is low, while hold is high and in power-down, so the line charges and follows the search at once, and it opens when done rises. The resistor is sized for the line's dc current, the thin-oxide gate current of the units and dummies, 2.8 nA at ff_hot: the own row filter_step holds the band current's step when the switch opens at most 0.2%, by operating points at 85 C (0.135% at ff_hot and 0.021% at ss_hot in the CI run of c7dda8c). The capacitance is held to 23 pF, under the 35 to 40 pF that the plan asked, because the line charges from 0 V after power-down and 36 pF left no room for the search in the 5 us budget at ss_cold (design note on power-down).
 
 ## Results at tt
 
-These figures are from `signoff sim signoff/vco.toml noise --corner tt` on the circuit of commit 604f158, with the ring and the converter extracted and the DAC, buffer and divider schematics; the column before the filter is the bench noise in the CI run of d90a49f. The stage under `.noise` is the schematic with extracted wiring. The ring transients and the stage's `.noise` run do not involve the filter, and they gave the same figures as before it.
+These figures are from the bench noise in the CI run of c7dda8c (`signoff run signoff/vco.toml` on a clean clone), which gave the same figures as `signoff sim signoff/vco.toml noise --corner tt` on the circuit of commit 604f158, with the ring and the converter extracted and the DAC, buffer and divider schematics; the column before the filter is the bench noise in the CI run of d90a49f. The stage under `.noise` is the schematic with extracted wiring. The ring transients and the stage's `.noise` run do not involve the filter, and they gave the same figures as before it.
 
 | Figure | Printed as | Before the filter | With the filter |
 |---|---|---|---|

@@ -22,7 +22,7 @@ The power-down bench (bench/power_down.sp) reads the state by operating point, w
 | ff_cold | 0.031 uA | 6.4 mV | 0 V | 0 V |
 | ff_hot | 2.18 uA | 7.9 mV | 0 V | 0 V |
 
-The currents with hold high and low differ by under 1%. vbp sits at vdd, vbn, vcas, vcasd and the converter's gate lie within 50 uV of vss, and the unit gate line sits on the iref pin, 6 to 11 mV, at every corner. The own row pd_current holds the current at most 10 uA at every corner, the fast hot one included.
+The CI run of c7dda8c read the same currents within 0.02 uA, 2.18 uA at ff_hot. The currents with hold high and low differ by under 1%. vbp sits at vdd, vbn, vcas, vcasd and the converter's gate lie within 50 uV of vss, and the unit gate line sits on the iref pin, 6 to 11 mV, at every corner. The own row pd_current holds the current at most 10 uA at every corner, the fast hot one included.
 
 ## Design failure: the ring's start device in power-down
 
@@ -51,13 +51,15 @@ The sequence the datasheet gives:
 2. Wait 2.5 us, while the reference charges the unit gate line through the closed filter switch and the bias starts.
 3. Raise en. The logic runs its search with hold high, so the filter switch stays closed until done rises.
 
-The power-down exit bench (bench/pd_exit.sp) runs this sequence from the operating point in power-down, with pd falling at 20 ns and en rising 2.5 us later, and reads the frequency over 8 periods of fout from the moment the first count window opens, 200 ns after en, at code 16 with hold high. It compares that with the frequency of the same circuit started with en high from its operating point, which is the settled value. `signoff sim signoff/vco.toml pd_exit -j 3` on commit d6fcb47, with the ring and the converter extracted, read:
+The power-down exit bench (bench/pd_exit.sp) runs this sequence from the operating point in power-down, with pd falling at 20 ns and en rising 2.5 us later, and reads the frequency over 8 periods of fout from the moment the first count window opens, 200 ns after en, at code 16 with hold high. It compares that with the frequency of the same circuit started with en high from its operating point, which is the settled value. In the CI run of c7dda8c, with the ring and the converter extracted, it read:
 
 | Corner | At the first window | Settled | Error | Unit gate line |
 |---|---|---|---|---|
-| tt | 862.2 MHz | 863.2 MHz | 0.116% | 0.06 mV low |
-| ss_cold | 681.55 MHz | 684.17 MHz | 0.383% | 0.52 mV low |
-| ff_hot | 1064.1 MHz | 1064.4 MHz | 0.032% | 0.04 mV low |
+| tt | 862.22 MHz | 863.18 MHz | 0.112% | 0.06 mV low |
+| ss_cold | 681.48 MHz | 684.20 MHz | 0.398% | 0.52 mV low |
+| ff_hot | 1064.05 MHz | 1064.41 MHz | 0.034% | 0.04 mV low |
+
+`signoff sim signoff/vco.toml pd_exit` on commit d6fcb47, before the 1 Tohm node shunts of the last section, read 0.116%, 0.383% and 0.032%.
 
 The search's code 16 lies above 750 MHz at tt and ff_hot and below it at ss_cold, as in the calibration runs. The own row pd_exit holds the error at most 0.5% at tt, ss_cold and ff_hot.
 
