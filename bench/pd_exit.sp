@@ -36,13 +36,10 @@ rgrid grid 0 1k
 .csparam open={ten + window}
 .csparam stop_exit={ten + window + 15n}
 .control
-set wr_singlescale
-set wr_vecnames
-save v(fout) v(xs.xvco.xdac.unit_gate) v(xs.xvco.vbp) v(en)
+save v(fout) v(xs.xvco.xdac.unit_gate)
 tran 50p $&stop_exit 0 1n
 meas tran exit_ns trig v(fout) val=$&half rise=1 td=$&open targ v(fout) val=$&half rise=9 td=$&open
 meas tran gate_at_open find v(xs.xvco.xdac.unit_gate) at=$&open
-wrdata exit_waves.txt v(xs.xvco.xdac.unit_gate) v(xs.xvco.vbp) v(en)
 alterparam exit=0
 reset
 tran 50p 45n 0 1n
