@@ -28,7 +28,7 @@ build/merged/%.spice: build/gds/%.gds scripts/merge_fingers.py
 # so two runs started together (two fault builds, or make -j) can lose each other's devices.
 $(GDS_DIR)/vco_ring.gds: circuit/vco_stage.sp
 
-$(GDS_DIR)/%.gds: layout/%.py layout/kit.py circuit/%.sp
+$(GDS_DIR)/%.gds: layout/%.py layout/kit.py layout/rows.py circuit/%.sp
 	mkdir -p $(@D)
 	scratch=$$(mktemp -d) && TMPDIR=$$scratch KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/$*.py -rd output=$@; \
 	  status=$$?; rm -rf "$$scratch"; exit $$status
