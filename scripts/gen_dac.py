@@ -66,7 +66,9 @@ def netlist(base_current, lsb_current, finger_current):
     if abs(fingers * finger_current - lsb_current) > 1e-6:
         raise SystemExit(f"error: I_lsb of {lsb_current:g} uA is no whole number of {finger_current:g} uA fingers")
     grain_width = WIDTH_PER_MICROAMP * finger_current
-    switch_width = SWITCH_WIDTH * finger_current / 5
+    # Round the switch finger down to the 5 nm layout grid, 0.665 um at the default finger current, because
+    # the kit's PCell draws only whole grid steps and the layout reads every finger from this netlist.
+    switch_width = math.floor(SWITCH_WIDTH * finger_current / 5 / 0.005 + 1e-6) * 0.005
     reference = round(REFERENCE_CURRENT / finger_current)
     if reference < 1 or abs(reference * finger_current - REFERENCE_CURRENT) > 1e-6:
         raise SystemExit(f"error: the reference of {REFERENCE_CURRENT:g} uA is no whole number of {finger_current:.4g} uA fingers")
