@@ -110,10 +110,16 @@ def plan_pair(names, devices, rail):
 
 
 def plan_islands(names, devices, rail, dummies=()):
-    """Islands of abutted fingers: (fingers, column nets, finger width, length). A dummy is None."""
+    """Islands of abutted fingers: (fingers, column nets, finger width, length). A dummy is None.
+    Parallel devices of one finger each share one island, their fingers in the order given."""
     if len(names) == 2 and devices[names[0]].gate != devices[names[1]].gate:
         return plan_pair(names, devices, rail)
-    if len(names) == 1:
+    if len(names) > 1 and all(devices[name].fingers == 1 for name in names) and \
+            len({(devices[name].drain, devices[name].gate, devices[name].source) for name in names}) == 1:
+        device = devices[names[0]]
+        start = device.source
+        sequence = [list(names)]
+    elif len(names) == 1:
         device = devices[names[0]]
         fingers = [device.name] * device.fingers
         start = device.source
@@ -538,6 +544,7 @@ def draw_block(top, devices, ports, spare, plan, beside, dummies):
             kit.label(top, "Metal4", port, spans[port][0], tracks[port])
         else:
             raise ValueError(f"port {port} of {top.name} has no metal to label")
+    return tracks, spans
 
 
 def draw(name, plan, output, root, beside=None, dummies=()):
