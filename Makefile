@@ -25,7 +25,7 @@ test: build generated logic-test
 	$(PYTHON) -m pytest -q tests
 
 # Sign off every configuration, the whole VCO first because its calibration runs are the longest
-CONFIGS := signoff/vco.toml signoff/vco_ring.toml signoff/vco_v2i.toml
+CONFIGS := signoff/vco.toml signoff/vco_ring.toml signoff/vco_v2i.toml signoff/vco_dac.toml
 
 signoff: build
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
@@ -36,7 +36,7 @@ check: test signoff
 # One run with the bench's 10 pF loop filter: --at replaces the rows' own cases, so the 1 nF run of
 # cal_loop_filter is left to the sign-off, and every row line printed here is of this one run.
 calibrate: build
-	$(SIGNOFF) sim signoff/vco.toml calibration --corner tt --at cloop=1e-11 --at tstop=1.58e-6
+	$(SIGNOFF) sim signoff/vco.toml calibration --corner tt --at cloop=1e-11 --at tstop=1.4e-6
 
 # Reproduce the frequency plan's tables in build/plan
 plan: extract

@@ -4,7 +4,12 @@ VCO calibration with the logic
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.param vdd=1.2 vddd=1.2 cloop=10p tstop=1.58u
+.param vdd=1.2 vddd=1.2 cloop=10p tstop=1.4u
+
+* run length
+* done rises 1.27 us after en whatever the corner, since the search's waits and count windows are counts of
+* clk_ref. With the 10 pF filter the output has settled within 0.01% 50 ns later, and the run ends 108 ns after
+* done with the frequency read over its last eight periods.
 
 * supplies
 vsupply vdd 0 {vdd}

@@ -2,7 +2,7 @@ Band DAC block, isum current at the codes around the major carry
 .include ../circuit/vco_dac.sp
 .param vdd=1.2
 .param code=0
-.param vsum=0.65
+.param vsum=0.55
 
 * supply and controls
 * Hold is high, so the filter switch is closed as during the band search, where the carry is taken.
@@ -24,8 +24,8 @@ Rref vdd iref 1meg
 Cref iref 0 1p
 
 * band current into a held isum
-* 0.65 V is the vbp diode's level at tt near code 16, where the carry is taken; the cascode keeps the units'
-* drains near 0.3 V, so the level moves the band current by little.
+* 0.55 V is vbp in the whole VCO at code 16 and 0.6 V control at tt, by operating point. The cascode keeps the
+* units' drains near 0.3 V, so the level moves the band current by little.
 Vsum isum 0 {vsum}
 
 XD b0 b1 b2 b3 b4 iref isum vcasd enb hold pd vdd 0 vco_dac
