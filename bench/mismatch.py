@@ -1,7 +1,10 @@
 """Mismatch sample against the run without mismatch."""
 
+import fcntl
+import hashlib
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -29,7 +32,31 @@ xmid fout en vdd vddd 0 vco_fixture code=16 vctl=0.6
 set wr_singlescale
 set wr_vecnames
 save v(fout) v(vdd)
+
+* stop once fout has risen seven times after the window opens at 8.2 ns
+* The six periods read need no more. The run pauses every nanosecond from 14 ns to count the edges so far.
+stop when time > 14n
 tran 10p 20n
+let level = v(vdd)[0] / 2
+let checks = 0
+while checks < 8
+  let count = length(time)
+  let late = time[0,count-2] gt 8.2n
+  let high = v(fout) gt level
+  let rises = high[1,count-1] * (1 - high[0,count-2]) * late
+  let now = time[count-1]
+  if mean(rises) * length(rises) >= 7
+    break
+  end
+  if now > 19.9n
+    break
+  end
+  let next = now + 1n
+  delete all
+  stop when time > $&next
+  resume
+  let checks = checks + 1
+end
 wrdata WAVES v(fout) v(vdd)
 .endc
 .end
@@ -67,6 +94,27 @@ def simulate(folder, name, header, netlist):
     return measure.read_waves(waves)
 
 
+def reference_run(folder, header, netlist):
+    """Waves of the run without mismatch, simulated once for all samples of a corner and netlist.
+    Every sample folder of a run shares one parent, where the first sample to get the lock leaves the waves.
+    The samples' headers differ only in their title and seed, which the run without mismatch does not use."""
+    plain = nominal(header)
+    unseeded = re.sub(r"(?i)\bseed=\S+", "", "\n".join(line for line in plain.split("\n") if not line.startswith("*")))
+    key = hashlib.sha256((unseeded + Path(netlist).read_text() + deck("", "", Path("nominal.txt"))).encode()).hexdigest()[:16]
+    cache = folder.parent / "nominal_runs"
+    cache.mkdir(exist_ok=True)
+    kept = cache / f"{key}.txt"
+    with open(cache / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if kept.is_file():
+            print(f"reading the run without mismatch from {kept}", file=sys.stderr, flush=True)
+            return measure.read_waves(kept)
+        waves = simulate(folder, "nominal", plain, netlist)
+        shutil.copyfile(folder / "nominal.txt", cache / f"{key}.partial")
+        os.replace(cache / f"{key}.partial", kept)
+        return waves
+
+
 def start(waves):
     """Time from en to full swing in s, or None where the ring does not start."""
     time, values = waves["time"], measure.column(waves, "v(fout)")
@@ -96,7 +144,7 @@ def main():
 
     # run the nominal first, since the sample is judged against it
     try:
-        reference_waves = simulate(folder, "nominal", nominal(header), netlist)
+        reference_waves = reference_run(folder, header, netlist)
         reference_start = start(reference_waves)
         if reference_start is None:
             raise measure.MeasureError("the run without mismatch does not start")

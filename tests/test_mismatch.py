@@ -101,14 +101,33 @@ def test_garbled_waves_fail(name):
 
 # Whole sample with the simulations replaced
 
-def run_sample(tmp_path, monkeypatch, capsys, nominal_waves, sample_waves):
-    header = tmp_path / "header.spice"
-    header.write_text((CASES / "mismatch_header.spice").read_text())
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+def write_waves(path, waves):
+    names = list(waves)
+    rows = [" ".join(names)] + [" ".join(f"{waves[name][k]:.9e}" for name in names) for k in range(len(waves["time"]))]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def fake_simulate(runs, calls):
+    """A stand-in for ngspice that writes the waves of each named run into its folder."""
+    def simulate(folder, name, header, netlist):
+        calls.append((folder.name, name))
+        write_waves(folder / f"{name}.txt", runs[name])
+        return runs[name]
+    return simulate
+
+
+def run_sample(tmp_path, monkeypatch, capsys, nominal_waves, sample_waves, sample="sample_1", netlist_text="* cells\n", calls=None):
+    folder = tmp_path / sample
+    folder.mkdir()
+    header = folder / "header.spice"
+    header.write_text((CASES / "mismatch_header.spice").read_text().replace("seed=70008", f"seed={len(sample)}"))
+    netlist = folder / "netlist.spice"
+    netlist.write_text(netlist_text)
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
-    runs = {"nominal": nominal_waves, "sample": sample_waves}
-    monkeypatch.setattr(mismatch, "simulate", lambda folder, name, header, netlist: runs[name])
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setattr(mismatch, "simulate", fake_simulate({"nominal": nominal_waves, "sample": sample_waves},
+                                                            [] if calls is None else calls))
     status = mismatch.main()
     printed = capsys.readouterr().out
     return status, {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in printed.split("\n") if " = " in line}, printed
@@ -119,7 +138,8 @@ def test_sample_deviation_both_orders(tmp_path, monkeypatch, capsys):
     status, found, _ = run_sample(tmp_path, monkeypatch, capsys, fast, slow)
     assert status == 0 and found["started"] == 1
     assert found["f_dev_pct"] == pytest.approx(4.0, abs=0.02)
-    status, found, _ = run_sample(tmp_path, monkeypatch, capsys, slow, fast)
+    status, found, _ = run_sample(tmp_path, monkeypatch, capsys, slow, fast, sample="sample_2",
+                                  netlist_text="* other cells\n")
     assert status == 0 and found["f_nominal_mhz"] == pytest.approx(720, rel=1e-3)
     assert found["f_dev_pct"] == pytest.approx(4.1667, abs=0.02)
 
@@ -141,3 +161,24 @@ def test_nominal_that_does_not_start_fails(tmp_path, monkeypatch, capsys):
     stopped = ring_waves(713e6, 2.3e-9, swing=0.2)
     status, _, printed = run_sample(tmp_path, monkeypatch, capsys, stopped, ring_waves(713e6, 2.3e-9))
     assert status == 1 and "Error:" in printed and "started" not in printed
+
+
+# Run without mismatch, shared by the samples
+
+def test_samples_share_one_run_without_mismatch(tmp_path, monkeypatch, capsys):
+    calls = []
+    for sample in ("sample_1", "sample_12", "sample_7"):
+        status, found, _ = run_sample(tmp_path, monkeypatch, capsys, ring_waves(750e6, 2.3e-9), ring_waves(720e6, 2.3e-9),
+                                      sample=sample, calls=calls)
+        assert status == 0 and found["f_dev_pct"] == pytest.approx(4.0, abs=0.02)
+    assert [name for _, name in calls].count("nominal") == 1
+    assert [name for _, name in calls].count("sample") == 3
+
+
+def test_other_cells_get_their_own_run_without_mismatch(tmp_path, monkeypatch, capsys):
+    calls = []
+    run_sample(tmp_path, monkeypatch, capsys, ring_waves(750e6, 2.3e-9), ring_waves(720e6, 2.3e-9), sample="sample_1", calls=calls)
+    status, found, _ = run_sample(tmp_path, monkeypatch, capsys, ring_waves(720e6, 2.3e-9), ring_waves(750e6, 2.3e-9),
+                                  sample="sample_2", netlist_text="* other cells\n", calls=calls)
+    assert [name for _, name in calls].count("nominal") == 2
+    assert found["f_nominal_mhz"] == pytest.approx(720, rel=1e-3)
