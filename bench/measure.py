@@ -276,8 +276,43 @@ def calibration(waves):
     say("p_analog_mw", abs(current) * supply * 1e3)
 
 
+# The divider's clock starts at 0.1 ns, and the output is read over eight periods from 3 ns, when the bench has
+# left its operating point well behind.
+DIVIDER_SETTLE = 3e-9
+DIVIDER_PERIODS = 8
+
+
+def divider_block(waves):
+    """Output frequency, the clock's frequency over it, and the output's levels in every period."""
+    time = waves["time"]
+    supply = 2 * level_of(waves, "v(vdd)")
+    clock, output = column(waves, "v(clk)"), column(waves, "v(out)")
+
+    # take the clock over the output's window, two clock periods to each output period
+    edges = rising_window(time, output, supply / 2, DIVIDER_SETTLE, DIVIDER_PERIODS)
+    found = DIVIDER_PERIODS / (edges[-1] - edges[0])
+    clock_found = frequency(time, clock, supply / 2, edges[0], 2 * DIVIDER_PERIODS)
+
+    # find the level reached in every output period
+    lows, highs = [], []
+    for start, stop in zip(edges, edges[1:]):
+        inside = [v for t, v in zip(time, output) if start <= t <= stop]
+        lows.append(min(inside))
+        highs.append(max(inside))
+    low, high = max(lows), min(highs)
+
+    say("f_clk_mhz", clock_found / 1e6)
+    say("f_out_mhz", found / 1e6)
+    say("division_ratio", clock_found / found)
+    say("out_low_v", low)
+    say("out_high_v", high)
+
+    # Count a level past its rail as no gap, because an overshoot by coupling reaches the rail, not short of it.
+    say("out_rail_gap_pct", 100 * max(low, supply - high, 0.0) / supply)
+
+
 BENCHES = {"band_ends": band_ends, "bands": bands, "startup": startup, "pushing": pushing, "calibration": calibration,
-           "power_up": power_up, "enable_settling": enable_settling}
+           "power_up": power_up, "enable_settling": enable_settling, "divider_block": divider_block}
 
 
 def main(argv):

@@ -307,3 +307,64 @@ def test_enable_settling_known_windows(tmp_path, capsys):
     assert float(figures["f_20ns_from_last_pct"]) == pytest.approx(100 * (800 / 860 - 1), abs=0.5)
     assert float(figures["f_80ns_from_last_pct"]) == pytest.approx(0, abs=0.5)
     assert float(figures["vcasd_dip_pct"]) == pytest.approx(8, abs=0.01)
+
+
+def divider_waves(clock_frequency, out_frequency, low=0.0, high=1.2, supply=1.2):
+    time, clock = square(clock_frequency, 50, stop=16e-9)
+    _, out = square(out_frequency, 50, stop=16e-9, delay=40e-12)
+    out = [low + (high - low) * v / 1.2 for v in out]
+    return {"time": time, "v(clk)": clock, "v(out)": out, "v(vdd)": [supply] * len(time)}
+
+
+def test_divider_known_answer(tmp_path, capsys):
+    path = write(tmp_path / "waves.txt", divider_waves(2908e6, 1454e6))
+    assert measure.main(["measure.py", "divider_block", str(path)]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["f_clk_mhz"] == pytest.approx(2908, rel=1e-3)
+    assert found["f_out_mhz"] == pytest.approx(1454, rel=1e-3)
+    assert found["division_ratio"] == pytest.approx(2, abs=2e-3)
+    assert found["out_rail_gap_pct"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("out_frequency, ratio", [(2908e6, 1), (2908e6 / 3, 3)])
+def test_divider_double_or_missed_toggle_reads_off_two(tmp_path, capsys, out_frequency, ratio):
+    path = write(tmp_path / "waves.txt", divider_waves(2908e6, out_frequency))
+    assert measure.main(["measure.py", "divider_block", str(path)]) == 0
+    assert figures(capsys.readouterr().out)["division_ratio"] == pytest.approx(ratio, abs=3e-3)
+
+
+def test_divider_swapped_clock_and_output(tmp_path, capsys):
+    columns = divider_waves(2908e6, 1454e6)
+    columns["v(clk)"], columns["v(out)"] = columns["v(out)"], columns["v(clk)"]
+    assert measure.main(["measure.py", "divider_block", str(write(tmp_path / "waves.txt", columns))]) == 0
+    assert figures(capsys.readouterr().out)["division_ratio"] == pytest.approx(0.5, abs=1e-3)
+
+
+@pytest.mark.parametrize("low, high, gap", [(0.12, 0.96, 20), (0.24, 1.08, 20), (0.0, 1.08, 10), (0.06, 1.2, 5)])
+def test_divider_rail_gap_takes_the_worse_rail(tmp_path, capsys, low, high, gap):
+    path = write(tmp_path / "waves.txt", divider_waves(2908e6, 1454e6, low, high))
+    assert measure.main(["measure.py", "divider_block", str(path)]) == 0
+    assert figures(capsys.readouterr().out)["out_rail_gap_pct"] == pytest.approx(gap, abs=0.1)
+
+
+def test_divider_one_short_period_sets_the_level(tmp_path, capsys):
+    columns = divider_waves(2908e6, 1454e6)
+    columns["v(out)"] = [min(v, 0.9) if 6e-9 < t < 6.7e-9 else v for t, v in zip(columns["time"], columns["v(out)"])]
+    assert measure.main(["measure.py", "divider_block", str(write(tmp_path / "waves.txt", columns))]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["out_high_v"] == pytest.approx(0.9, abs=1e-6)
+    assert found["out_rail_gap_pct"] == pytest.approx(25, abs=0.1)
+
+
+def test_divider_flat_output_fails(tmp_path, capsys):
+    columns = divider_waves(2908e6, 1454e6)
+    columns["v(out)"] = [0.0] * len(columns["time"])
+    assert measure.main(["measure.py", "divider_block", str(write(tmp_path / "waves.txt", columns))]) == 1
+    assert "Error:" in capsys.readouterr().out
+
+
+def test_divider_missing_clock_fails(tmp_path, capsys):
+    columns = divider_waves(2908e6, 1454e6)
+    del columns["v(clk)"]
+    assert measure.main(["measure.py", "divider_block", str(write(tmp_path / "waves.txt", columns))]) == 1
+    assert "Error:" in capsys.readouterr().out
