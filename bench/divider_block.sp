@@ -29,6 +29,7 @@ Xload out_next out vddd 0 sg13g2_inv_1
 
 * output frequency, ratio and levels from the waveforms, in bench/measure.py
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(out) v(vdd)

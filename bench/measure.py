@@ -283,7 +283,7 @@ DIVIDER_PERIODS = 8
 
 
 def divider_block(waves):
-    """Output frequency, the clock's frequency over it, and the output's levels in every period."""
+    """Output frequency and duty, the clock's frequency over it, and the output's levels in every period."""
     time = waves["time"]
     supply = 2 * level_of(waves, "v(vdd)")
     clock, output = column(waves, "v(clk)"), column(waves, "v(out)")
@@ -304,6 +304,7 @@ def divider_block(waves):
     say("f_clk_mhz", clock_found / 1e6)
     say("f_out_mhz", found / 1e6)
     say("division_ratio", clock_found / found)
+    say("out_duty_pct", duty(time, output, supply / 2, DIVIDER_SETTLE, DIVIDER_PERIODS))
     say("out_low_v", low)
     say("out_high_v", high)
 

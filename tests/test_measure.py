@@ -323,6 +323,7 @@ def test_divider_known_answer(tmp_path, capsys):
     assert found["f_clk_mhz"] == pytest.approx(2908, rel=1e-3)
     assert found["f_out_mhz"] == pytest.approx(1454, rel=1e-3)
     assert found["division_ratio"] == pytest.approx(2, abs=2e-3)
+    assert found["out_duty_pct"] == pytest.approx(50, abs=0.5)
     assert found["out_rail_gap_pct"] == pytest.approx(0, abs=1e-6)
 
 
