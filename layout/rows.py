@@ -17,8 +17,6 @@ BUS_OFFSET = 0.35
 BUS_WIDTH = 0.21
 POLY_PAD = 0.3
 STRAP_WIDTH = 0.26
-NARROW_STRAP = 0.2
-NARROW_PAD = 0.31
 ISLAND_GAP = 0.3
 UNIT_GAP = 0.6
 UNIT_MARGIN = 0.3
@@ -57,9 +55,9 @@ class Resistor:
 def read_devices(subckt):
     devices = {}
     for element in subckt["elements"]:
-        if element[2] in ("sg13_lv_nmos", "sg13_lv_pmos"):
+        if element[0].startswith("xm"):
             devices[element[0]] = kit.Mos(element)
-        elif element[2] == "rppd":
+        elif element[0].startswith("xr"):
             devices[element[0]] = Resistor(element)
         else:
             raise ValueError(f"{element[0]}: no layout for {element[2]}")
@@ -275,22 +273,15 @@ class Unit:
                 kit.box(cell, "Metal1", cx - 0.08, rail_edge, cx + 0.08, rail_y + inward * 0.1)
 
         # strap the other diffusion nets on Metal2
-        # A lone strap on a finger too narrow to centre it stands nearer the rail, clear of the gate lane's pad, and
-        # its column's Metal1 runs on towards the rail to make up the minimum area.
         narrow = min(width for _, _, width, _ in self.islands)
         count = len(self.strap_nets)
-        lone = count == 1 and narrow < STRAP_WIDTH + 0.22
-        if count and narrow / count < STRAP_WIDTH + 0.22 and not lone:
+        if count and narrow / count < STRAP_WIDTH + 0.22:
             raise ValueError(f"{' '.join(self.names)}: {count} straps do not fit on {narrow} um fingers")
         for index, net in enumerate(self.strap_nets):
             y = kit.snap(gate_edge + inward * narrow * (2 * index + 1) / (2 * count))
-            if lone:
-                y = kit.snap(gate_edge + inward * NARROW_STRAP)
             for cx, column_net, _ in columns:
                 if column_net == net:
                     kit.box(cell, "Metal1", cx - 0.105, y - 0.145, cx + 0.105, y + 0.145)
-                    if lone:
-                        kit.box(cell, "Metal1", cx - 0.105, y, cx + 0.105, y + inward * NARROW_PAD)
                     via_cut(cell, "Via1", cx, y)
             kit.box(cell, "Metal2", x0_bus, y - STRAP_WIDTH / 2, x1_bus, y + STRAP_WIDTH / 2)
             self.pins.append(Pin(net, "Metal2", y, self.x0 + LANE_EDGE, self.x1 - LANE_EDGE, owner))
