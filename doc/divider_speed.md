@@ -74,17 +74,18 @@ wide-metal violations.
 | ss_cold | 2324 | 2.000 | 50.6% | 51.6% | -0.034 | 1.119 |
 | ff_hot | 3598 | 2.000 | 51.9% | 52.3% | -0.022 | 1.342 |
 
-With the drawn divider in the whole VCO (ring, converter and divider extracted, the rest as schematics), fout's
-duty stays well inside the 45 to 55% row. The band ends and the band top do not move, since the divider only
-loads the buffer.
+With the drawn divider in the whole VCO (ring, converter, band DAC and divider extracted, the buffer and the
+standard cells as schematics), fout's duty stays well inside the 45 to 55% row, about 0.3 to 0.7 points above
+its value with the schematic divider. The band ends and the band top do not move, since the divider only loads the
+buffer.
 
 | Run | Corner | Figure | Schematic divider | Drawn divider |
 |---|---|---|---|---|
 | bands at code 30 | ss_hot | duty | 50.8 to 51.6% | 51.5 to 52.2% |
 | bands at code 30 | ss_hot | band top, overlap | 1091.8 MHz, 26.4% | 1091.8 MHz, 26.4% |
 | band_ends | ss_cold | duty | 49.8 to 51.6% | 50.1 to 52.2% |
-| band_ends | ss_cold | f_high, f_low | 1161.6 MHz, 177.2 MHz | 1161.6 MHz, 177.2 MHz |
-| band_ends, 9 uA reference | ss_cold | f_high, f_low | 1127.5 MHz, 163.7 MHz | 1127.6 MHz, 163.7 MHz |
+| band_ends | ss_cold | f_high, f_low | 1160.9 MHz, 177.0 MHz | 1160.9 MHz, 177.0 MHz |
+| band_ends, 9 uA reference | ss_cold | f_high, f_low | 1126.9 MHz, 163.5 MHz | 1126.9 MHz, 163.5 MHz |
 | standby, en low | tt | fout, share of the supply | 0.0000055% | 0.0000055% |
 
 ## Commands
