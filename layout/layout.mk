@@ -3,7 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 KLAYOUT ?= klayout
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-DRAWN := vco_ring vco_v2i vco_dac vco_divider
+DRAWN := vco_ring vco_v2i vco_dac vco_divider vco_buffer
 GDS_DIR ?= build/gds
 GDS := $(DRAWN:%=$(GDS_DIR)/%.gds)
 
