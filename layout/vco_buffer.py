@@ -81,7 +81,7 @@ STRAP_REACH = 0.41
 POLY_REACH = 0.48
 # A riser passes a row of columns 0.41 um from their straps' pads, so it keeps this far from any column centre.
 RISER_CLEARANCE = 0.41
-RAIL_CLEARANCE = 0.8
+RAIL_CLEARANCE = 1.0
 # The well tie stands closer, to shorten the risers that cross it.
 WELL_CLEARANCE = 0.5
 BAR = 0.5
@@ -89,9 +89,11 @@ TIE_HEIGHT = 1.0
 WELL_ENCLOSURE = 0.31
 EDGE = 0.6
 TAIL_CLEARANCE = 0.6
+PSD_FILL = 1.2
+PSD_ENCLOSURE = 0.3
 DUMMY_TIE = 0.33
-# The contact stack's 0.4 um Metal1 pad keeps 0.2 um from the signal column's end above it.
-UNDER_DROP = 0.4
+# The contact stack's poly pad keeps 0.18 um from the gate ends beside it, which stand 0.18 um below the row.
+UNDER_DROP = 0.55
 GATE_BAR = 0.3
 VSS_STRAP = 0.5
 VSS_GAP = 0.4
@@ -313,6 +315,14 @@ class Tier:
                 for index, _ in enumerate(island.names):
                     kit.finger(cell, kind, island.width, island.length, island.x + index * island.pitch, bottom)
 
+        # fill the pSD between neighbouring PMOS islands
+        # A gap a little wider than the islands' own pSD enclosures leaves a notch under the 0.31 um pSD space.
+        ordered = sorted(self.rows["pmos"], key=lambda island: island.x)
+        for before, after in zip(ordered, ordered[1:]):
+            if after.x - (before.x + before.extent) < PSD_FILL:
+                kit.box(cell, "pSD", before.x + before.extent - 0.01, channel - PSD_ENCLOSURE, after.x + 0.01,
+                        channel + min(before.width, after.width) + PSD_ENCLOSURE)
+
         # draw the rails
         kit.substrate_ring(cell, left, self.bar_top - BAR, right, self.bar_top, BAR)
         if well_tie:
@@ -388,7 +398,8 @@ class Tier:
             cx = island.column_x(side)
             half = island.length / 2
             kit.box(cell, "GatPoly", pin.x - half, self.under_y, pin.x + half, -island.width)
-            kit.box(cell, "GatPoly", min(pin.x, cx) - half, self.under_y - half, max(pin.x, cx) + half, self.under_y + half)
+            pad = GATE_BAR / 2
+            kit.box(cell, "GatPoly", min(pin.x, cx) - pad, self.under_y - pad, max(pin.x, cx) + pad, self.under_y + pad)
             kit.via(cell, "GatPoly", "Metal3", cx, self.under_y, along="x")
             self.under_x.setdefault(pin.net, []).append(cx)
         for net, xs in self.under_x.items():
