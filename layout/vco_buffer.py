@@ -22,7 +22,9 @@ PITCH = 0.51
 # island's finger with the other row's finger. A device of several fingers is named once for each.
 # The lower tier holds the input pair on its loads, with the two conversions as mirror images either side.
 # Each conversion's PMOS stands over its NMOS column for column, so dc, amp, dcb and ampb are straight straps.
-# XMS beside amp and XMSB beside ampb take the same slot on each side, one in each row.
+# XMS beside amp and XMSB beside ampb take the same slot on each side, one in each row. The pair's end dummies
+# stand on diffusions of their own with every terminal on vss, so LVS and the finger merge drop them and the
+# schematic needs no device for them.
 INPUT_NMOS = [
     (["xnd", "xno", "xms"], "dc", None),
     ([DUMMY], "vss", None),
@@ -58,10 +60,11 @@ LATCH_PMOS = [
 RISERS = ("amp", "ampb")
 
 # Channel tracks from the NMOS row up. Each conversion's nets share a track with their mirror image. A free track
-# keeps inp from da, and en keeps da from db, whose opposite swings would otherwise couple twice over.
+# keeps the inputs from da, and en keeps da from db, whose opposite swings would otherwise couple twice over.
+# inp takes the lower track, because inn's gates come up past it: both then carry 0.7 fF.
 INPUT_TRACKS = [["inp", "dc", "dcb"], ["inn", "amp", "ampb"], [], ["da"], ["en"], ["db"]]
 # enb crosses the whole block, so it runs on Metal3 under the NMOS row and leaves the channel's middle free, where
-# a track beside inp alone would load it more than inn.
+# a track beside one input alone would load it more than the other.
 UNDER = ["enb"]
 LATCH_TRACKS = [["amp", "out", "ampb"], ["mid"], ["midb"]]
 
