@@ -25,7 +25,7 @@ test: build generated logic-test
 	$(PYTHON) -m pytest -q tests
 
 # Sign off every configuration, the whole VCO first because its calibration runs are the longest
-CONFIGS := signoff/vco.toml signoff/vco_ring.toml signoff/vco_v2i.toml signoff/vco_dac.toml signoff/vco_divider.toml
+CONFIGS := signoff/vco.toml signoff/vco_ring.toml signoff/vco_v2i.toml signoff/vco_dac.toml signoff/vco_buffer.toml signoff/vco_divider.toml
 
 signoff: build
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status

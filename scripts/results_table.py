@@ -9,7 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
-CONFIGURATIONS = ("vco", "vco_ring", "vco_v2i")
+CONFIGURATIONS = ("vco", "vco_ring", "vco_v2i", "vco_dac", "vco_buffer", "vco_divider")
 SOURCES = {
     "model": "model against the whole circuit",
     "logic_bench": "RTL with the model",
@@ -19,9 +19,12 @@ SOURCES = {
     "rules": "drawn layout",
 }
 CIRCUITS = {
-    "vco": "ring and converter extracted, other blocks schematic",
+    "vco": "all five blocks extracted, fingers joined",
     "vco_ring": "ring extracted finger by finger",
     "vco_v2i": "converter extracted finger by finger",
+    "vco_dac": "DAC extracted finger by finger",
+    "vco_buffer": "buffer extracted finger by finger",
+    "vco_divider": "divider extracted finger by finger",
 }
 
 
