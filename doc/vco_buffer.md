@@ -133,9 +133,9 @@ make build/merged/vco_buffer.spice
 awk '/^Cw/ && ($2 == "amp" || $3 == "amp") {sum += $4} END {print sum * 1e15 " fF"}' build/merged/vco_buffer.spice
 ```
 
-The whole-VCO runs were made with a [[cell]] entry for vco_buffer in the VCO's sign-off configuration, like those
-of the other four drawn blocks, which is left for integration. The schematic buffer's column is from the same
-commands without that entry.
+The whole-VCO runs were made with the [[cell]] entry for vco_buffer that the VCO's sign-off configuration now
+holds, like those of the other four drawn blocks. The schematic buffer's column is from the same commands without
+that entry.
 
 ```
 make extract
