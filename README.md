@@ -17,7 +17,7 @@ nappe-skew is a self-calibrating ring VCO for the synthesizer of a receiver on I
  pd ──► every block: power-down, all currents off
 ```
 
-The circuits are hand-written SPICE on the kit's sg13_lv devices and rppd, one block a file in circuit/. The ring and the converter are drawn by KLayout Python scripts in layout/ from the kit's PCells and signed off extracted. The logic is rtl/vco_cal.sv, co-simulated in ngspice through d_cosim and Icarus, and routed through the kit's stock OpenROAD flow by scripts/logic_flow.py. The benches in bench/ are plain ngspice decks with the chip around the VCO: kit buffers from vddd on every digital input, 20 fF and one sg13g2_inv_1 on fout, a 10 uA reference with 1 Mohm and 1 pF beside it, and vmid through 500 ohm. The real-number model model/vco_model.sv is fitted at each corner by the model bench and runs the logic bench and the long sweeps. en low is a standby that keeps the bias running for a fast enable; pd high turns every current off, and the datasheet gives the sequence to leave it (design note on power-down). The band DAC filters its reference diode's noise with an RC on its unit gate line, switched out while en is low, while hold is high and in power-down.
+The circuits are hand-written SPICE on the kit's sg13_lv devices and rppd, one block a file in circuit/. All five blocks are drawn by KLayout Python scripts in layout/ from the kit's PCells and signed off extracted, each on its own and together in the whole VCO: the ring and the converter in rows, the band DAC as a common-centroid unit array with its filter capacitors, and the buffer and the divider each in a compact placement that keeps its fast nodes short. The logic is rtl/vco_cal.sv, co-simulated in ngspice through d_cosim and Icarus, and routed through the kit's stock OpenROAD flow by scripts/logic_flow.py. The benches in bench/ are plain ngspice decks with the chip around the VCO: kit buffers from vddd on every digital input, 20 fF and one sg13g2_inv_1 on fout, a 10 uA reference with 1 Mohm and 1 pF beside it, and vmid through 500 ohm. The real-number model model/vco_model.sv is fitted at each corner by the model bench and runs the logic bench and the long sweeps. en low is a standby that keeps the bias running for a fast enable; pd high turns every current off, and the datasheet gives the sequence to leave it (design note on power-down). The band DAC filters its reference diode's noise with an RC on its unit gate line, switched out while en is low, while hold is high and in power-down.
 
 ## Results
 
@@ -64,7 +64,7 @@ The five planted faults were caught in the same run: skew_uncrossed (every skew 
 
 You need ngspice 45, Icarus Verilog, KLayout with the kit's PCells, Magic and Netgen, OpenROAD-flow-scripts with FLOW_HOME pointing at its flow folder, Python 3 with pytest and matplotlib, and `signoff`, the project's sign-off command, which holds every figure to the specification. Its last line is its verdict, and only SIGNOFF PASS is signed off.
 
-Draw the ring and the converter, extract them and merge their fingers (a few seconds):
+Draw the five blocks, extract them and merge their fingers (a few seconds):
 
     make layout extract
 
@@ -103,6 +103,6 @@ Longer runs that CI leaves out write their results to doc/ or build/:
 | doc/crossings.md | Whole-circuit benches at the crossings of the ranges (generated) |
 | doc/model_curves.md, doc/calibration_record.md, doc/power_up.md | Model curves, calibration record and power-up runs (generated) |
 | doc/phase_noise.md | The phase-noise estimate and what it leaves out |
-| doc/band_top.md, doc/pushing.md, doc/dac_settling.md, doc/cascode_bias.md, doc/extraction.md, doc/ring_low_current.md, doc/buffer_mismatch.md, doc/standby_level.md, doc/enable_settling.md, doc/power_down.md | Design notes: each failure with its cause and fix |
-| doc/ring_frequency.png, doc/calibration_tt.png, doc/model_curves.png, doc/vco_ring_layout.png, doc/vco_v2i_layout.png | Ring frequency against current, a calibration run at tt, the model's curves, and the drawn ring and converter |
+| doc/band_top.md, doc/pushing.md, doc/dac_settling.md, doc/cascode_bias.md, doc/extraction.md, doc/ring_low_current.md, doc/buffer_mismatch.md, doc/standby_level.md, doc/enable_settling.md, doc/power_down.md, doc/vco_buffer.md, doc/divider_speed.md | Design notes: each failure with its cause and fix |
+| doc/ring_frequency.png, doc/calibration_tt.png, doc/model_curves.png, doc/vco_ring_layout.png, doc/vco_v2i_layout.png, doc/vco_dac_layout.png, doc/vco_buffer_layout.png, doc/vco_divider_layout.png | Ring frequency against current, a calibration run at tt, the model's curves, and the five drawn blocks |
 | signoff/pending | Every figure not met and every part not built yet |

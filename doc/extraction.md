@@ -27,3 +27,34 @@ Two parts add up.
 | Scaled stage, compact layout, fingers joined (signed off) | 13.5 to 18.5 | 1087.7 MHz | 2.55 mW |
 
 The whole-circuit figures are from `signoff sim signoff/vco.toml band_ends` and `calibration` at the corners named, before the final CI run; the README gives the figures of that run.
+
+# The band DAC, the buffer and the divider
+
+All five analog blocks are now drawn, and every whole-circuit bench runs on their extractions, fingers joined as for
+the ring. The wire loads between blocks (8 fF on vbp and on vbn, 6 fF on en and 3 fF on clk) stay as estimates in
+the analog top until the top itself is drawn. Inside the three new blocks the schematics carried junction areas and
+no wiring, so every figure below is wiring that the simulations did not have before. Each sums every extracted
+capacitor on the net, coupling included, in the block's extraction by `signoff extract`.
+
+| Block | Net | Wiring | Note |
+|---|---|---|---|
+| DAC | unit_gate | 388.7 fF | against 23 pF of MIM on the same line |
+| DAC | isum (vbp) | 6.6 fF | adds to vbp's 8 fF estimate |
+| DAC | common | 65.4 fF | the cascode's source, at the switches' shared drain |
+| DAC | vcasd | 30.1 fF | beside about 1 pF of MOS capacitance |
+| DAC | iref | 43.2 fF | the reference pin |
+| DAC | b0 to b4 | 54.0 to 86.6 fF | band bits from the logic, on their units' switches and their inverter |
+| Buffer | inp, inn | 0.71, 0.72 fF | the ring's load |
+| Buffer | da, db | 3.94, 2.98 fF | |
+| Buffer | amp, ampb | 2.21, 2.31 fF | |
+| Buffer | mid, midb | 2.32, 2.05 fF | |
+| Buffer | out (clk) | 0.81 fF | adds to clk's 3 fF estimate |
+| Divider | clk | 1.57 fF | adds to clk's 3 fF estimate |
+| Divider | q, x, y, qb | 1.97, 1.33, 2.09, 1.18 fF | |
+
+The DAC's merged extraction holds 104 transistors, the five filter capacitors and XRF in eight segments, against the
+schematic's 130 transistors. Its 36 units stay one device each on their own drain nets, each bit's 1.77 by 6.86 um
+dummies on the unit gate line are joined into one device a bit, and the 37 tied-off dummy units of the array's edge
+are dropped. The buffer's and the divider's first drawings, on the converter's row generator, put 6 to 9 fF on each
+internal node and stopped the whole VCO from dividing at the slow corners' band top. Both were redrawn compactly
+(design notes on the output buffer and on the divider's speed).
