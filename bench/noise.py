@@ -35,12 +35,12 @@ STOP = 11e-9
 STEP = 2e-12
 
 # resistor check
-# The converter's 38 um rppd, and the DAC's filter resistor at the geometry read from the netlist.
+# The converter's 38 um rppd, and the DAC's filter resistor as the segments read from the netlist, in series.
 RESISTOR_TOLERANCE = 0.03
 RESISTOR_FREQUENCY = 1e6
 RESISTOR_CURRENT = 1e-6
-CONVERTER_RESISTOR = (0.5e-6, 38e-6)
-FILTER_RESISTOR = "xrf"
+CONVERTER_RESISTOR = [(0.5e-6, 38e-6)]
+FILTER_ENDS = ("iref", "unit_gate")
 
 # ring sensitivity to the bias lines
 # Each run moves one line from the final search point: the mirror current, a current added to the vbn
@@ -124,29 +124,46 @@ def wire_capacitance(netlist, pairs=RING_PAIRS):
     return sum(other) / len(other), sum(between) / len(between)
 
 
-def filter_geometry(netlist, instance=FILTER_RESISTOR):
-    """Width and length in m of the rppd filter resistor in the band DAC."""
-    found = [line for line in subcircuit(netlist, "vco_dac") if line.split()[0].lower() == instance]
-    if len(found) != 1:
-        raise NoiseError(f"the band DAC has {len(found)} {instance} resistors")
-    words = re.split(r"[$;]", found[0], maxsplit=1)[0].split()
-    nodes = [word for word in words[1:] if "=" not in word]
-    if not nodes or nodes[-1].lower() != "rppd":
-        raise NoiseError(f"{instance} in the band DAC is not an rppd: '{found[0][:60]}'")
-    parameters = {}
-    for word in words[1:]:
-        if "=" in word:
-            key, _, value = word.partition("=")
-            parameters[key.lower()] = value
-    geometry = []
-    for key in ("w", "l"):
-        if key not in parameters:
-            raise NoiseError(f"{instance} in the band DAC has no {key}")
-        value = spice_value(parameters[key])
-        if not (math.isfinite(value) and value > 0):
-            raise NoiseError(f"{instance} in the band DAC has {key} = {parameters[key]}")
-        geometry.append(value)
-    return tuple(geometry)
+def filter_segments(netlist, ends=FILTER_ENDS):
+    """Instance, width and length in m of each rppd of the band DAC's filter resistor, a series chain between ends.
+    The schematic has one device, XRF; an extraction has one device a segment, under the extractor's names."""
+    segments, nodes = [], []
+    for line in subcircuit(netlist, "vco_dac"):
+        words = re.split(r"[$;]", line, maxsplit=1)[0].split()
+        bare = [word for word in words[1:] if "=" not in word]
+        if not words or words[0][0].lower() != "x" or not bare or bare[-1].lower() != "rppd":
+            continue
+        if len(bare) != 4:
+            raise NoiseError(f"{words[0]} in the band DAC is an rppd with {len(bare) - 1} nodes, not three")
+        parameters = {key.lower(): value for key, _, value in (word.partition("=") for word in words[1:] if "=" in word)}
+        geometry = []
+        for key in ("w", "l"):
+            if key not in parameters:
+                raise NoiseError(f"{words[0]} in the band DAC has no {key}")
+            value = spice_value(parameters[key])
+            if not (math.isfinite(value) and value > 0):
+                raise NoiseError(f"{words[0]} in the band DAC has {key} = {parameters[key]}")
+            geometry.append(value)
+        segments.append((words[0].lower(), *geometry))
+        nodes += [node.lower() for node in bare[:2]]
+    if not segments:
+        raise NoiseError("the band DAC has no rppd filter resistor")
+
+    # check the chain
+    # Every inner node joins two segments, and each end one.
+    counts = {node: nodes.count(node) for node in nodes}
+    if {node for node, count in counts.items() if count == 1} != set(ends) or \
+            any(count != 2 for node, count in counts.items() if node not in ends):
+        raise NoiseError(f"the band DAC's rppd segments do not form one chain from {ends[0]} to {ends[1]}")
+    if len({round(width * 1e9) for _, width, _ in segments}) != 1:
+        raise NoiseError("the band DAC's rppd segments differ in width")
+    return segments
+
+
+def filter_geometry(netlist):
+    """Width and whole length in m of the band DAC's filter resistor."""
+    segments = filter_segments(netlist)
+    return segments[0][1], sum(length for _, _, length in segments)
 
 
 def read_table(path, names):
@@ -263,14 +280,14 @@ def device_shares(vectors, frequency, floor=None):
     return sorted(kept, key=lambda pair: pair[1], reverse=True)
 
 
-def filter_share(vectors, frequency, instance=FILTER_RESISTOR):
-    """Share of the output noise at a swept frequency from the devices of the band DAC's filter resistor."""
-    path = f"{DAC}.{instance}.".lower()
-    found = [share for name, share in device_shares(vectors, frequency) if name.lower().partition(".")[2].startswith(path)]
+def filter_share(vectors, frequency, instances):
+    """Share of the output noise at a swept frequency from the devices of the band DAC's filter resistor segments."""
+    paths = tuple(f"{DAC}.{instance}.".lower() for instance in instances)
+    found = [share for name, share in device_shares(vectors, frequency) if name.lower().partition(".")[2].startswith(paths)]
     if not found:
-        raise NoiseError(f"the noise plot has no device of {DAC}.{instance}")
+        raise NoiseError(f"the noise plot has no device of the filter resistor ({', '.join(instances)} in {DAC})")
     if not sum(found) > 0:
-        raise NoiseError(f"{DAC}.{instance} makes no noise at {frequency:.4g} Hz")
+        raise NoiseError(f"the filter resistor in {DAC} makes no noise at {frequency:.4g} Hz")
     return sum(found)
 
 
@@ -504,7 +521,7 @@ xv2i vctrl vmid hold en 0 vbp vbn vcas vcasd enb start vdd 0 vco_v2i
 RESISTOR = """* rppd noise against 4kTR
 {header}
 itest 0 a dc {current} ac 1
-xr a 0 0 rppd w={width:.6g} l={length:.6g} b=0
+{chain}
 
 .control
 set num_threads=1
@@ -678,17 +695,27 @@ def printed(log, name):
     return value
 
 
-def check_resistor(folder, header, temperature, geometry=CONVERTER_RESISTOR, name="resistor"):
-    """Resistance and noise error in percent from 4kTR of the kit's rppd of a (width, length), failing beyond the tolerance."""
-    width, length = geometry
-    log = simulate(folder, name, RESISTOR.format(header=header, current=RESISTOR_CURRENT, width=width, length=length,
+def resistor_chain(segments):
+    """Device lines of rppd segments in series from node a to ground, each (width, length) in m."""
+    nodes = ["a"] + [f"s{index}" for index in range(1, len(segments))] + ["0"]
+    return "\n".join(f"xr{index} {nodes[index]} {nodes[index + 1]} 0 rppd w={width:.6g} l={length:.6g} b=0"
+                     for index, (width, length) in enumerate(segments))
+
+
+def check_resistor(folder, header, temperature, segments=CONVERTER_RESISTOR, name="resistor"):
+    """Resistance and noise error in percent from 4kTR of the kit's rppd segments in series, each (width, length),
+    failing beyond the tolerance."""
+    if not segments:
+        raise NoiseError(f"{name} has no segments")
+    log = simulate(folder, name, RESISTOR.format(header=header, current=RESISTOR_CURRENT, chain=resistor_chain(segments),
                                                  name=name))
     resistance = printed(log, "resistance")
     table = read_table(folder / f"{name}_noise.txt", ["onoise_spectrum"])
     density = at_frequency(table["frequency"], table["onoise_spectrum"], RESISTOR_FREQUENCY) ** 2
     error = resistor_error(density, resistance, temperature)
     if abs(error) > 100 * RESISTOR_TOLERANCE:
-        raise NoiseError(f"the kit's rppd of {width * 1e6:g} by {length * 1e6:g} um is {error:+.1f}% from 4kTR")
+        shape = " + ".join(f"{width * 1e6:g} by {length * 1e6:g} um" for width, length in segments)
+        raise NoiseError(f"the kit's rppd of {shape} is {error:+.1f}% from 4kTR")
     return resistance, error
 
 
@@ -815,8 +842,10 @@ def main():
         # check the kit's resistor noise first
         resistance, error = check_resistor(folder, header, temperature)
         print(f"rppd of {resistance:.1f} ohm: noise {error:+.2f}% from 4kTR", file=sys.stderr, flush=True)
-        geometry = filter_geometry(cells)
-        filter_resistance, filter_error = check_resistor(folder, header, temperature, geometry, "filter_resistor")
+        segments = filter_segments(cells)
+        filter_resistance, filter_error = check_resistor(folder, header, temperature,
+                                                         [(width, length) for _, width, length in segments],
+                                                         "filter_resistor")
         print(f"filter rppd of {filter_resistance:.1f} ohm: noise {filter_error:+.2f}% from 4kTR", file=sys.stderr,
               flush=True)
 
@@ -843,7 +872,7 @@ def main():
         print(f"bias noise at 1 MHz above {100 * SHARE_FLOOR:g}%: "
               + ", ".join(f"{name} {100 * share:.1f}%" for name, share in device_shares(vectors, OFFSET, SHARE_FLOOR)),
               file=sys.stderr, flush=True)
-        filter_noise = filter_share(vectors, OFFSET)
+        filter_noise = filter_share(vectors, OFFSET, [instance for instance, _, _ in segments])
         frequency_noise = at_frequency(frequencies, total, OFFSET) * SCALE ** 2
         bias_density = at_frequency(frequencies, referred, OFFSET)
         small_signal = math.sqrt(frequency_noise / bias_density)

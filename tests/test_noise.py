@@ -361,7 +361,7 @@ def test_device_shares_of_an_incomplete_plot_fail(change):
 
 def test_filter_share_in_both_orders():
     for devices in (SHARES, SHARES[::-1]):
-        assert noise.filter_share(device_plot(devices), 1e6) == pytest.approx(0.3, rel=1e-9)
+        assert noise.filter_share(device_plot(devices), 1e6, ["xrf"]) == pytest.approx(0.3, rel=1e-9)
 
 
 def test_filter_share_counts_each_source_once():
@@ -369,7 +369,15 @@ def test_filter_share_counts_each_source_once():
     # left out of the sum
     vectors = [(name.replace("onoise_n.x5.nr1", "onoise_n.xdac.xrf.nr1"), values)
                for name, values in noise.read_raw(CASES / "bias_noise_raw.txt")]
-    assert noise.filter_share(vectors, 1e6) == pytest.approx(0.5 / 2.1, rel=1e-9)
+    assert noise.filter_share(vectors, 1e6, ["xrf"]) == pytest.approx(0.5 / 2.1, rel=1e-9)
+
+
+def test_filter_share_adds_every_segment():
+    # two segments under an extractor's names, 3e-16 and 1e-16 of 10e-16, and a third name that is not there
+    devices = [("n.xdac.x39.nr1", 3e-16), ("n.xdac.x230.nr1", 1e-16), ("n.xdac.xmr.nsg13_lv_nmos", 6e-16)]
+    for order in (devices, devices[::-1]):
+        assert noise.filter_share(device_plot(order), 1e6, ["x39", "x230", "x305"]) == pytest.approx(0.4, rel=1e-9)
+    assert noise.filter_share(device_plot(devices), 1e6, ["x230"]) == pytest.approx(0.1, rel=1e-9)
 
 
 @pytest.mark.parametrize("renamed", ["n.xdac.xrfb.nr1", "n.xrf.nr1", "n.xv2i.xrf.nr1", None])
@@ -378,13 +386,13 @@ def test_filter_share_without_the_filter_fails(renamed):
     devices = [(name, density) for name, density in devices if name]
     print(f"filter resistor named {renamed}")
     with pytest.raises(noise.NoiseError, match="xrf"):
-        noise.filter_share(device_plot(devices), 1e6)
+        noise.filter_share(device_plot(devices), 1e6, ["xrf"])
 
 
 def test_filter_share_of_a_silent_filter_fails():
     devices = [(name, 0.0 if name == "n.xdac.xrf.nr1" else density) for name, density in SHARES]
     with pytest.raises(noise.NoiseError, match="no noise"):
-        noise.filter_share(device_plot(devices), 1e6)
+        noise.filter_share(device_plot(devices), 1e6, ["xrf"])
 
 
 def test_noise_parts_without_mos_flicker_fail():
@@ -540,22 +548,32 @@ def test_resistor_at_4ktr_passes(tmp_path, monkeypatch):
     resistance, error = noise.check_resistor(tmp_path, "", 27)
     assert resistance == pytest.approx(19436.9)
     assert error == pytest.approx(0, abs=1e-6)
-    assert "xr a 0 0 rppd w=5e-07 l=3.8e-05 b=0" in decks[0]
+    assert "xr0 a 0 0 rppd w=5e-07 l=3.8e-05 b=0" in decks[0]
 
 
 def test_filter_resistor_at_its_own_geometry(tmp_path, monkeypatch):
     # 4kTR of 49905.6 ohm at 27 C passes and half of it reads -50%, in a deck of its own
     decks = []
     fake_resistor(monkeypatch, 4 * noise.BOLTZMANN * 300.15 * 49905.6, resistance="49905.6", decks=decks)
-    resistance, error = noise.check_resistor(tmp_path, "", 27, (0.5e-6, 98e-6), "filter_resistor")
+    resistance, error = noise.check_resistor(tmp_path, "", 27, [(0.5e-6, 98e-6)], "filter_resistor")
     assert (resistance, error) == (pytest.approx(49905.6), pytest.approx(0, abs=1e-6))
-    assert "xr a 0 0 rppd w=5e-07 l=9.8e-05 b=0" in decks[0]
+    assert "xr0 a 0 0 rppd w=5e-07 l=9.8e-05 b=0" in decks[0]
     assert "wrdata filter_resistor_noise.txt" in decks[0]
     assert (tmp_path / "filter_resistor_noise.txt").is_file()
 
     fake_resistor(monkeypatch, 2 * noise.BOLTZMANN * 300.15 * 49905.6, resistance="49905.6")
     with pytest.raises(noise.NoiseError, match="98"):
-        noise.check_resistor(tmp_path, "", 27, (0.5e-6, 98e-6), "filter_resistor")
+        noise.check_resistor(tmp_path, "", 27, [(0.5e-6, 98e-6)], "filter_resistor")
+
+
+def test_segmented_resistor_is_one_chain(tmp_path, monkeypatch):
+    decks = []
+    fake_resistor(monkeypatch, 4 * noise.BOLTZMANN * 300.15 * 49905.6, resistance="49905.6", decks=decks)
+    noise.check_resistor(tmp_path, "", 27, [(0.5e-6, 12.25e-6)] * 3, "filter_resistor")
+    assert "xr0 a s1 0 rppd w=5e-07 l=1.225e-05 b=0" in decks[0]
+    assert "xr1 s1 s2 0 rppd" in decks[0] and "xr2 s2 0 0 rppd" in decks[0]
+    with pytest.raises(noise.NoiseError):
+        noise.check_resistor(tmp_path, "", 27, [], "filter_resistor")
 
 
 @pytest.mark.parametrize("share", [0.0, 0.5, 0.9, 1.1])
@@ -577,7 +595,8 @@ def test_resistor_without_resistance_fails(tmp_path, monkeypatch):
         noise.check_resistor(tmp_path, "", 27)
 
 
-@pytest.mark.parametrize("geometry, low, high", [((0.5e-6, 38e-6), 15e3, 25e3), ((0.5e-6, 98e-6), 40e3, 60e3)])
+@pytest.mark.parametrize("geometry, low, high", [([(0.5e-6, 38e-6)], 15e3, 25e3), ([(0.5e-6, 98e-6)], 40e3, 60e3),
+                                                 ([(0.5e-6, 12.25e-6)] * 8, 40e3, 60e3)])
 def test_kit_rppd_makes_noise(tmp_path, monkeypatch, geometry, low, high):
     # A short live run of the kit's resistor, since a silent one would read as a quiet circuit.
     osdi = PDK / "libs.tech" / "ngspice" / "osdi" / "r3_cmc.osdi"
@@ -585,7 +604,7 @@ def test_kit_rppd_makes_noise(tmp_path, monkeypatch, geometry, low, high):
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
     header = f".lib {PDK}/libs.tech/ngspice/models/cornerRES.lib res_typ\n.temp 27\n"
     resistance, error = noise.check_resistor(tmp_path, header, 27, geometry)
-    print(f"rppd of {geometry[1] * 1e6:g} um: {resistance:.1f} ohm, {error:+.3f}% from 4kTR")
+    print(f"rppd of {len(geometry)} by {geometry[0][1] * 1e6:g} um: {resistance:.1f} ohm, {error:+.3f}% from 4kTR")
     assert low < resistance < high
     assert abs(error) < 3
 
@@ -660,6 +679,31 @@ def test_filter_geometry_missing_or_garbled_fails(old, new):
         noise.filter_geometry(text)
 
 
+# the filter resistor as an extraction gives it, eight segments under the extractor's names, out of order
+SEGMENTS = [("X39", "n3", "n4"), ("X191", "n1", "n2"), ("X230", "n7", "unit_gate"), ("X281", "n4", "n5"),
+            ("X305", "iref", "n1"), ("X386", "n5", "n6"), ("X469", "n6", "n7"), ("X495", "n2", "n3")]
+EXTRACTED_CELL = ".subckt vco_dac b0 iref isum vss\nX0 vss unit_gate n9 vss sg13_lv_nmos w=2u l=2u\n" + "".join(
+    f"{name} {first} {second} vss rppd l=12.25u w=0.5u b=0\n" for name, first, second in SEGMENTS) + ".ends\n"
+
+
+def test_filter_segments_of_an_extraction():
+    segments = noise.filter_segments(EXTRACTED_CELL)
+    assert sorted(name for name, _, _ in segments) == sorted(name.lower() for name, _, _ in SEGMENTS)
+    assert noise.filter_geometry(EXTRACTED_CELL) == pytest.approx((0.5e-6, 98e-6), rel=1e-9)
+    assert noise.filter_segments(DAC_CELL) == [("xrf", pytest.approx(0.5e-6), pytest.approx(98e-6))]
+
+
+@pytest.mark.parametrize("old, new", [("X230 n7 unit_gate", "X230 n7 stray"), ("X39 n3 n4", "X39 n3 n9"),
+                                      ("X281 n4 n5 vss rppd l=12.25u w=0.5u", "X281 n4 n5 vss rppd l=12.25u w=1u"),
+                                      ("X305 iref n1 vss", "X305 iref n1"), ("X191 n1 n2 vss rppd", "C191 n1 n2 1f")])
+def test_filter_segments_broken_chain_fails(old, new):
+    text = EXTRACTED_CELL.replace(old, new)
+    print(f"segment '{old}' made '{new}'")
+    assert text != EXTRACTED_CELL
+    with pytest.raises(noise.NoiseError):
+        noise.filter_segments(text)
+
+
 def test_wire_capacitance_without_ring_fails():
     with pytest.raises(noise.NoiseError):
         noise.wire_capacitance(".subckt vco_v2i a b\nCx a b 1f\n.ends vco_v2i\n")
@@ -676,7 +720,7 @@ def test_bench_without_environment_fails(monkeypatch, capsys):
 
 def test_bench_without_filter_resistor_fails(tmp_path, monkeypatch, capsys):
     (tmp_path / "header.spice").write_text("* tt\n")
-    (tmp_path / "cells.spice").write_text(DAC_CELL.replace("XRF iref", "XRS iref"))
+    (tmp_path / "cells.spice").write_text(DAC_CELL.replace("vss rppd w=0.5u l=98u", "vss rhigh w=0.5u l=98u"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
@@ -684,7 +728,7 @@ def test_bench_without_filter_resistor_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(noise, "check_resistor", lambda *arguments: (19436.9, 0.0))
     assert noise.main() == 1
     output = capsys.readouterr().out
-    assert output.startswith("Error: the band DAC has 0 xrf resistors")
+    assert output.startswith("Error: the band DAC has no rppd filter resistor")
     assert "pn_1mhz_dbc" not in output
 
 
