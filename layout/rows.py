@@ -34,6 +34,7 @@ LANE_CLEARANCE = 0.3
 TRACK_WIDTH = 0.3
 TRACK_PITCH = 0.7
 SEGMENT_SPACING = 2.0
+APART_PITCHES = 3
 MAX_SPARE = 12.0
 
 
@@ -361,7 +362,14 @@ def kit_resistor(cell, device, x, y, segments):
 
 # routing
 
-def assign_tracks(pins, ports):
+def spacing(net, other, pitch, apart):
+    """The least distance between the routes of two nets, APART_PITCHES pitches for a pair kept apart."""
+    if other in apart.get(net, ()) or net in apart.get(other, ()):
+        return APART_PITCHES * pitch
+    return pitch
+
+
+def assign_tracks(pins, ports, apart={}):
     """One Metal4 track a net near the middle of its pins, nets with overlapping spans kept a pitch apart."""
     nets = {}
     for pin in pins:
@@ -376,7 +384,8 @@ def assign_tracks(pins, ports):
         wanted = kit.snap(statistics.median(p.y for p in members))
         for step in range(400):
             y = kit.snap(wanted + (step + 1) // 2 * 0.05 * (1 if step % 2 else -1))
-            clash = any(abs(y - ty) < TRACK_PITCH and low < th and tl < high for ty, tl, th in tracks.values())
+            clash = any(abs(y - ty) < spacing(net, other, TRACK_PITCH, apart) and low < th and tl < high
+                        for other, (ty, tl, th) in tracks.items())
             if not clash:
                 break
         else:
@@ -389,7 +398,7 @@ class NoLane(ValueError):
     pass
 
 
-def assign_lanes(pins, tracks):
+def assign_lanes(pins, tracks, apart={}):
     """A vertical Metal3 lane for every pin, within its own span and clear of every lane that overlaps it in y.
     The pin with the fewest free places left goes first, the longer lane first among equals, and it takes the
     place that blocks the fewest places of the lanes beside it."""
@@ -410,13 +419,15 @@ def assign_lanes(pins, tracks):
 
         # take the least blocking place, nearest the middle among equals
         def blocked(x):
-            return sum(bisect.bisect_right(free[id(other)], x + LANE_PITCH - 1e-9)
-                       - bisect.bisect_left(free[id(other)], x - LANE_PITCH + 1e-9) for other in beside)
+            return sum(bisect.bisect_right(free[id(other)], x + spacing(pin.net, other.net, LANE_PITCH, apart) - 1e-9)
+                       - bisect.bisect_left(free[id(other)], x - spacing(pin.net, other.net, LANE_PITCH, apart) + 1e-9)
+                       for other in beside)
 
         centre = (pin.low + pin.high) / 2
         pin.x = min(free[id(pin)], key=lambda x: (blocked(x), abs(x - centre), x))
         for other in beside:
-            free[id(other)] = [x for x in free[id(other)] if abs(x - pin.x) >= LANE_PITCH - 1e-9]
+            distance = spacing(pin.net, other.net, LANE_PITCH, apart)
+            free[id(other)] = [x for x in free[id(other)] if abs(x - pin.x) >= distance - 1e-9]
 
 
 def lane_extent(y, track_y):
@@ -447,7 +458,7 @@ def draw_routes(cell, pins, tracks):
 
 # block assembly
 
-def draw_block(top, devices, ports, spare, plan, beside, dummies):
+def draw_block(top, devices, ports, spare, plan, beside, dummies, apart={}):
     # plan the groups
     print("planning the device groups")
     rows = []
@@ -531,8 +542,8 @@ def draw_block(top, devices, ports, spare, plan, beside, dummies):
     print("routing")
     if any(pin.net == "vss" for pin in pins):
         raise ValueError("a vss pin off the substrate ring has no route")
-    tracks = assign_tracks(pins, ports)
-    assign_lanes(pins, tracks)
+    tracks = assign_tracks(pins, ports, apart)
+    assign_lanes(pins, tracks, apart)
     spans = draw_routes(top, pins, tracks)
     print(f"  {len(pins)} lanes on {len(tracks)} tracks")
 

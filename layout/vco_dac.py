@@ -22,6 +22,9 @@ ROWS = [
                      DUMMY_GROUPS[4]]),
 ]
 BESIDE = "xrf"
+# Keep the bit lines' tracks and lanes a few pitches from the unit gate line's. A band step swings them rail to rail,
+# and beside unit_gate they kicked it by up to 15 fF, which the filter took well over 40 ns to settle.
+QUIET = {"unit_gate": [f"{prefix}{bit}" for prefix in ("b", "nb") for bit in range(5)]}
 
 # unit array: 3 rows of 13 slots, a ring of tied-off dummy units around them
 # Slots that mirror each other through the centre hold the same bit, so a linear gradient cancels in every bit.
@@ -410,7 +413,7 @@ def main():
     # common and feed leave the rows for the array, so they are passed as ports and their labels removed after.
     inner = ["common", "feed", "unit_gate"]
     tracks, spans = rows.draw_block(top, {name: devices[name] for name in in_rows}, ports + inner, 0.0, ROWS,
-                                    BESIDE, ())
+                                    BESIDE, (), QUIET)
     rows_box = top.dbbox()
     print(f"  rows {rows_box.width():.2f} x {rows_box.height():.2f} um")
 
