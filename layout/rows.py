@@ -34,7 +34,8 @@ LANE_CLEARANCE = 0.3
 TRACK_WIDTH = 0.3
 TRACK_PITCH = 0.7
 SEGMENT_SPACING = 2.0
-APART_PITCHES = 3
+APART_PITCHES = 6
+OUTSIDE_STRAP = 0.5
 MAX_SPARE = 12.0
 
 
@@ -195,8 +196,8 @@ class Pin:
 class Unit:
     """One group of devices drawn in place: fingers, gate bus, diffusion straps and rail ties."""
 
-    def __init__(self, layout, names, devices, ports, kind, rail_side, dummies=()):
-        self.layout, self.names, self.devices = layout, names, devices
+    def __init__(self, layout, names, devices, ports, kind, rail_side, dummies=(), apart={}):
+        self.layout, self.names, self.devices, self.apart = layout, names, devices, apart
         self.kind, self.rail, self.rail_side = kind, RAILS[kind], rail_side
         self.resistor = isinstance(devices[names[0]], Resistor)
         if self.resistor:
@@ -274,14 +275,23 @@ class Unit:
                 kit.box(cell, "Metal1", cx - 0.08, rail_edge, cx + 0.08, rail_y + inward * 0.1)
 
         # strap the other diffusion nets on Metal2
+        # A strap kept apart from the group's gate net runs beyond the diffusion on the rail side, so that it
+        # crosses no gate of that net.
         narrow = min(width for _, _, width, _ in self.islands)
         count = len(self.strap_nets)
         if count and narrow / count < STRAP_WIDTH + 0.22:
             raise ValueError(f"{' '.join(self.names)}: {count} straps do not fit on {narrow} um fingers")
+        outside = any(spacing(net, gate, 1, self.apart) > 1 for net in self.strap_nets for gate in self.gate_nets)
+        if outside and (count != 1 or any(None in fingers for fingers, _, _, _ in self.islands)):
+            raise ValueError(f"{' '.join(self.names)}: only a single strap and no dummy fit beyond the diffusion")
         for index, net in enumerate(self.strap_nets):
             y = kit.snap(gate_edge + inward * narrow * (2 * index + 1) / (2 * count))
-            for cx, column_net, _ in columns:
+            if outside:
+                y = kit.snap(gate_edge + inward * (self.height + OUTSIDE_STRAP))
+            for cx, column_net, rail_edge in columns:
                 if column_net == net:
+                    if outside:
+                        kit.box(cell, "Metal1", cx - 0.08, min(rail_edge, y), cx + 0.08, max(rail_edge, y))
                     kit.box(cell, "Metal1", cx - 0.105, y - 0.145, cx + 0.105, y + 0.145)
                     via_cut(cell, "Via1", cx, y)
             kit.box(cell, "Metal2", x0_bus, y - STRAP_WIDTH / 2, x1_bus, y + STRAP_WIDTH / 2)
@@ -463,7 +473,7 @@ def draw_block(top, devices, ports, spare, plan, beside, dummies, apart={}):
     print("planning the device groups")
     rows = []
     for kind, rail_side, groups in plan:
-        units = [Unit(top.layout(), group, devices, ports, kind, rail_side, dummies) for group in groups]
+        units = [Unit(top.layout(), group, devices, ports, kind, rail_side, dummies, apart) for group in groups]
         rows.append({"kind": kind, "rail_side": rail_side, "units": units,
                      "height": max(unit.height for unit in units),
                      "width": sum(unit.width for unit in units) + UNIT_GAP * (len(units) - 1)})

@@ -22,8 +22,9 @@ ROWS = [
                      DUMMY_GROUPS[4]]),
 ]
 BESIDE = "xrf"
-# Keep the bit lines' tracks and lanes a few pitches from the unit gate line's. A band step swings them rail to rail,
-# and beside unit_gate they kicked it by up to 15 fF, which the filter took well over 40 ns to settle.
+# Keep the bit lines' tracks and lanes six pitches from the unit gate line's, and the complementary dummies' drain
+# straps off their gates. A band step swings these lines rail to rail, and at one pitch they kicked unit_gate by up
+# to 15 fF, which took well over 40 ns to settle.
 QUIET = {"unit_gate": [f"{prefix}{bit}" for prefix in ("b", "nb") for bit in range(5)]}
 
 # unit array: 3 rows of 13 slots, a ring of tied-off dummy units around them
