@@ -113,3 +113,49 @@ In the CI run of d90a49f, trial_settling read 0.042% at tt and 0.082% at ss_cold
 
 - The residual from the move of common sets the figure's floor at about 0.1% at ss_cold. Holding common stiller would need a wider shared cascode.
 - The dummies add 376 um2 of gate area to the iref line, which the DAC's layout must place beside the units.
+
+## In the drawn DAC
+
+### Failure
+
+With the DAC drawn and extracted, trial_settling read 0.39% at tt and 0.40% at ss_cold, against 0.05% on the schematic DAC. The extraction coupled the complement lines to the unit gate line by 14.8 fF (nb3), 8.8 fF (nb2), 8.4 fF (nb4) and 1.0 fF (nb1). A band step swings these lines rail to rail, and the kick on unit_gate had not settled when the count window opened 40 ns later.
+
+### Cause
+
+The rows under the unit array gave each net a Metal4 track near the middle of its pins, one track pitch (0.7 um) from the next. The complement tracks took the places on either side of unit_gate's track and ran beside it for up to 100 um. The dummies' drain straps also crossed every one of their own 6.86 um gates on Metal2.
+
+### Fix
+
+layout/rows.py takes an optional map of nets to keep apart. Their Metal4 tracks stand six track pitches (4.2 um) apart and their Metal3 lanes six lane pitches (3.6 um) apart, so the quiet tracks of other nets fall between them. A group whose drain strap is kept apart from its gate net has the strap beyond the diffusion on the rail side, clear of the gates. The band DAC asks this for unit_gate against b0 to b4 and nb0 to nb4. The converter passes no map and draws the same GDS as before (XOR empty on every layer).
+
+What remains on the complement lines comes from inside the dummies. It grows with their number, about 0.27 fF a dummy, from 0.36 fF on nb0 (one dummy) to 4.4 fF on nb4 (sixteen), and no route reaches it. Each b line now takes its place beside unit_gate's track at 4.2 um with no track between them, which is why b4 rose from 1.5 to 1.9 fF.
+
+Coupling to unit_gate in build/extracted/vco_dac.spice after `make extract`:
+
+| Net | Before (fF) | After (fF) |
+|---|---|---|
+| nb0 | 0.604 | 0.363 |
+| nb1 | 1.043 | 0.775 |
+| nb2 | 8.757 | 1.258 |
+| nb3 | 14.763 | 2.373 |
+| nb4 | 8.354 | 4.373 |
+| b0 | 0.098 | 0.184 |
+| b1 | 0.082 | 0.342 |
+| b2 | 0.112 | 0.103 |
+| b3 | 0.185 | 0.179 |
+| b4 | 1.498 | 1.873 |
+
+### Results
+
+`signoff sim signoff/vco.toml dac_step --corner CORNER` with the DAC drawn, after `make extract`:
+
+| Case | Corner | Before (%) | After (%) |
+|---|---|---|---|
+| 1, 15 to 16 | tt | 0.39 | 0.066 |
+| 2, 16 to 8 | tt | | 0.109 |
+| 3, 16 to 24 | tt | | 0.007 |
+| 1, 15 to 16 | ss_cold | 0.40 | 0.059 |
+| 2, 16 to 8 | ss_cold | | 0.059 |
+| 3, 16 to 24 | ss_cold | | 0.021 |
+
+The step from 16 to 8 at tt is not set by the bit lines. With every b and nb coupling to unit_gate deleted from the merged netlist, that case read 0.112%. `signoff sim signoff/vco.toml filter_step --corner ff_hot` read a step of 0.139% (limit 0.2%), and `signoff run signoff/vco_dac.toml` passes, with carry_step at least 0.887 LSB.
