@@ -34,6 +34,8 @@ LANE_CLEARANCE = 0.3
 TRACK_WIDTH = 0.3
 TRACK_PITCH = 0.7
 SEGMENT_SPACING = 2.0
+APART_PITCHES = 6
+OUTSIDE_STRAP = 0.5
 MAX_SPARE = 12.0
 
 
@@ -194,8 +196,8 @@ class Pin:
 class Unit:
     """One group of devices drawn in place: fingers, gate bus, diffusion straps and rail ties."""
 
-    def __init__(self, layout, names, devices, ports, kind, rail_side, dummies=()):
-        self.layout, self.names, self.devices = layout, names, devices
+    def __init__(self, layout, names, devices, ports, kind, rail_side, dummies=(), apart={}):
+        self.layout, self.names, self.devices, self.apart = layout, names, devices, apart
         self.kind, self.rail, self.rail_side = kind, RAILS[kind], rail_side
         self.resistor = isinstance(devices[names[0]], Resistor)
         if self.resistor:
@@ -273,14 +275,23 @@ class Unit:
                 kit.box(cell, "Metal1", cx - 0.08, rail_edge, cx + 0.08, rail_y + inward * 0.1)
 
         # strap the other diffusion nets on Metal2
+        # A strap kept apart from the group's gate net runs beyond the diffusion on the rail side, so that it
+        # crosses no gate of that net.
         narrow = min(width for _, _, width, _ in self.islands)
         count = len(self.strap_nets)
         if count and narrow / count < STRAP_WIDTH + 0.22:
             raise ValueError(f"{' '.join(self.names)}: {count} straps do not fit on {narrow} um fingers")
+        outside = any(spacing(net, gate, 1, self.apart) > 1 for net in self.strap_nets for gate in self.gate_nets)
+        if outside and (count != 1 or any(None in fingers for fingers, _, _, _ in self.islands)):
+            raise ValueError(f"{' '.join(self.names)}: only a single strap and no dummy fit beyond the diffusion")
         for index, net in enumerate(self.strap_nets):
             y = kit.snap(gate_edge + inward * narrow * (2 * index + 1) / (2 * count))
-            for cx, column_net, _ in columns:
+            if outside:
+                y = kit.snap(gate_edge + inward * (self.height + OUTSIDE_STRAP))
+            for cx, column_net, rail_edge in columns:
                 if column_net == net:
+                    if outside:
+                        kit.box(cell, "Metal1", cx - 0.08, min(rail_edge, y), cx + 0.08, max(rail_edge, y))
                     kit.box(cell, "Metal1", cx - 0.105, y - 0.145, cx + 0.105, y + 0.145)
                     via_cut(cell, "Via1", cx, y)
             kit.box(cell, "Metal2", x0_bus, y - STRAP_WIDTH / 2, x1_bus, y + STRAP_WIDTH / 2)
@@ -361,7 +372,14 @@ def kit_resistor(cell, device, x, y, segments):
 
 # routing
 
-def assign_tracks(pins, ports):
+def spacing(net, other, pitch, apart):
+    """The least distance between the routes of two nets, APART_PITCHES pitches for a pair kept apart."""
+    if other in apart.get(net, ()) or net in apart.get(other, ()):
+        return APART_PITCHES * pitch
+    return pitch
+
+
+def assign_tracks(pins, ports, apart={}):
     """One Metal4 track a net near the middle of its pins, nets with overlapping spans kept a pitch apart."""
     nets = {}
     for pin in pins:
@@ -376,7 +394,8 @@ def assign_tracks(pins, ports):
         wanted = kit.snap(statistics.median(p.y for p in members))
         for step in range(400):
             y = kit.snap(wanted + (step + 1) // 2 * 0.05 * (1 if step % 2 else -1))
-            clash = any(abs(y - ty) < TRACK_PITCH and low < th and tl < high for ty, tl, th in tracks.values())
+            clash = any(abs(y - ty) < spacing(net, other, TRACK_PITCH, apart) and low < th and tl < high
+                        for other, (ty, tl, th) in tracks.items())
             if not clash:
                 break
         else:
@@ -389,7 +408,7 @@ class NoLane(ValueError):
     pass
 
 
-def assign_lanes(pins, tracks):
+def assign_lanes(pins, tracks, apart={}):
     """A vertical Metal3 lane for every pin, within its own span and clear of every lane that overlaps it in y.
     The pin with the fewest free places left goes first, the longer lane first among equals, and it takes the
     place that blocks the fewest places of the lanes beside it."""
@@ -410,13 +429,15 @@ def assign_lanes(pins, tracks):
 
         # take the least blocking place, nearest the middle among equals
         def blocked(x):
-            return sum(bisect.bisect_right(free[id(other)], x + LANE_PITCH - 1e-9)
-                       - bisect.bisect_left(free[id(other)], x - LANE_PITCH + 1e-9) for other in beside)
+            return sum(bisect.bisect_right(free[id(other)], x + spacing(pin.net, other.net, LANE_PITCH, apart) - 1e-9)
+                       - bisect.bisect_left(free[id(other)], x - spacing(pin.net, other.net, LANE_PITCH, apart) + 1e-9)
+                       for other in beside)
 
         centre = (pin.low + pin.high) / 2
         pin.x = min(free[id(pin)], key=lambda x: (blocked(x), abs(x - centre), x))
         for other in beside:
-            free[id(other)] = [x for x in free[id(other)] if abs(x - pin.x) >= LANE_PITCH - 1e-9]
+            distance = spacing(pin.net, other.net, LANE_PITCH, apart)
+            free[id(other)] = [x for x in free[id(other)] if abs(x - pin.x) >= distance - 1e-9]
 
 
 def lane_extent(y, track_y):
@@ -447,12 +468,12 @@ def draw_routes(cell, pins, tracks):
 
 # block assembly
 
-def draw_block(top, devices, ports, spare, plan, beside, dummies):
+def draw_block(top, devices, ports, spare, plan, beside, dummies, apart={}):
     # plan the groups
     print("planning the device groups")
     rows = []
     for kind, rail_side, groups in plan:
-        units = [Unit(top.layout(), group, devices, ports, kind, rail_side, dummies) for group in groups]
+        units = [Unit(top.layout(), group, devices, ports, kind, rail_side, dummies, apart) for group in groups]
         rows.append({"kind": kind, "rail_side": rail_side, "units": units,
                      "height": max(unit.height for unit in units),
                      "width": sum(unit.width for unit in units) + UNIT_GAP * (len(units) - 1)})
@@ -531,8 +552,8 @@ def draw_block(top, devices, ports, spare, plan, beside, dummies):
     print("routing")
     if any(pin.net == "vss" for pin in pins):
         raise ValueError("a vss pin off the substrate ring has no route")
-    tracks = assign_tracks(pins, ports)
-    assign_lanes(pins, tracks)
+    tracks = assign_tracks(pins, ports, apart)
+    assign_lanes(pins, tracks, apart)
     spans = draw_routes(top, pins, tracks)
     print(f"  {len(pins)} lanes on {len(tracks)} tracks")
 
