@@ -147,15 +147,15 @@ Coupling to unit_gate in build/extracted/vco_dac.spice after `make extract`:
 
 ### Results
 
-`signoff sim signoff/vco.toml dac_step --corner CORNER` with the DAC drawn, after `make extract`:
+The Before column is from the CI run of fbf9190, the first with all five blocks extracted. The After column is from `signoff sim signoff/vco.toml dac_step --corner CORNER` with the fixed drawing, after `make extract`:
 
 | Case | Corner | Before (%) | After (%) |
 |---|---|---|---|
 | 1, 15 to 16 | tt | 0.39 | 0.066 |
-| 2, 16 to 8 | tt | | 0.109 |
-| 3, 16 to 24 | tt | | 0.007 |
+| 2, 16 to 8 | tt | 0.26 | 0.109 |
+| 3, 16 to 24 | tt | 0.26 | 0.007 |
 | 1, 15 to 16 | ss_cold | 0.40 | 0.059 |
-| 2, 16 to 8 | ss_cold | | 0.059 |
-| 3, 16 to 24 | ss_cold | | 0.021 |
+| 2, 16 to 8 | ss_cold | 0.21 | 0.059 |
+| 3, 16 to 24 | ss_cold | 0.28 | 0.021 |
 
 The step from 16 to 8 at tt is not set by the bit lines. With every b and nb coupling to unit_gate deleted from the merged netlist, that case read 0.112%. `signoff sim signoff/vco.toml filter_step --corner ff_hot` read a step of 0.139% (limit 0.2%), and `signoff run signoff/vco_dac.toml` passes, with carry_step at least 0.887 LSB.

@@ -25,6 +25,8 @@ The analog top is the subcircuit `vco` in circuit/vco.sp (ports vctrl vmid iref 
 
 The mirror current at the vbp diode is the sum of the band DAC (a base of 66.7 uA and 31 steps of 13.3 uA, copies of iref) and the converter's current, which grows with vctrl above its threshold. The vbp diode biases the ring's loads, and a third of its current, copied into the vbn diode, sets the tails, so the ring's current follows the band code and vctrl together. Above each tail sits a cascode whose gate vcas follows vcasd, about 0.9 V at tt, so the tail current does not follow the supply. The DAC draws its current through one shared cascode with the same gate.
 
+The buffer turns the ring's differential output into the divider's clock through two conversions, each the mirror image of the other, and a latch between their restoring inverters, which switches where the two cross, half a period apart. The clock's duty thus holds 49 to 52% at the ring's highest frequency at tt, ss_cold and ff_hot (block rows clock_duty and clock_swing), and the TSPC divider halves it to fout.
+
 ### Calibration
 
 After en rises, the logic runs the steps below and then hands vctrl back to your loop.
