@@ -87,8 +87,9 @@ of the pending list, named below, until those parts exist. A reading of the marg
    * - R10
      - The uncrossed-skew fault can still oscillate in a slower mode and start within a few ns.
      - moderate
-     - The fault is aimed at band_high.
-     - The fault skew_uncrossed, caught with band_high at 229.3 MHz at ss_hot in the CI run of d90a49f.
+     - The fault is aimed at the band top, first band_high and now band_top_margin, the same figure held to
+       1.10 GHz at the two slow corners, which its fault run needs alone.
+     - The fault skew_uncrossed, caught with band_top_margin at 229.9 MHz at ss_hot in the CI run of 434a1a8.
    * - R11
      - The fold order 0, 4, 1, 3, 2 does not give equal output wire lengths.
      - moderate
@@ -180,8 +181,10 @@ of the pending list, named below, until those parts exist. A reading of the marg
      - The planted fault band_bus_order crosses the two top band bits at the DAC in the analog top, which
        the block fits do not read. It moved model.f_error_pct from 1.9% to 40.6% at tt in a run on a patched
        copy. The model bench reruns a point that gives too few periods for longer, so a far-off circuit still
-       gives its figure.
-     - The fault band_bus_order, aimed at model_agreement.
+       gives its figure. The own row band_order, the band current's rise at every code step at the analog top
+       by operating point, now catches the same slip directly and in a fraction of the model bench's time.
+     - model_agreement at every corner, and the fault band_bus_order, aimed at band_order (-15.16 LSB at
+       ss_cold in the CI run of 434a1a8).
    * - N1
      - At ss, -20 C, code 31 and 1.0 V the converter sized at 5.6 um by 1 um sits in triode under vbp of
        0.34 V, and the top band lands between 880 and 960 MHz.

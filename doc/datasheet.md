@@ -79,67 +79,76 @@ To use the model, load a corner with the plusargs `+vco_parameters=model/paramet
 
 rtl/vco_cal.sv is synthesisable SystemVerilog with 51 flip-flops. The logic bench (tests/logic/tb_vco_cal.sv) runs it with the model over 280 cases, among them the fitted parameters of every corner, parameters scattered around them, 750 MHz exactly on a band and between two, trials that count exactly 60 and 61, unreachable frequencies, a dead or stuck fout and en dropped in every phase. The reset test (tests/logic/tb_reset.sv) fails on any unknown output after reset.
 
-scripts/logic_flow.py runs the kit's stock OpenROAD flow on vco_cal with flow/vco_cal/config.mk and constraint.sdc. clk_ref is constrained at 100 MHz and fout at 1.5 GHz, above the highest output at code 31 and 0.6 V of the five corners (1349.6 MHz at ff_hot in the model bench of the CI run of c7dda8c), with fout/2 derived on a buffer after the divider flop, the reference and VCO domains asynchronous, and a 5% derate. It is timed after detailed routing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, each in its own session. The routed block holds 299 cells besides fill, in a core of 100.3 um by 102.1 um at 49% utilisation.
+scripts/logic_flow.py runs the kit's stock OpenROAD flow on vco_cal with flow/vco_cal/config.mk and constraint.sdc. clk_ref is constrained at 100 MHz and fout at 1.5 GHz, above the highest output at code 31 and 0.6 V of the five corners (1353.6 MHz at ff_hot in the model bench of the CI run of 434a1a8), with fout/2 derived on a buffer after the divider flop, the reference and VCO domains asynchronous, and a 5% derate. It is timed after detailed routing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, each in its own session. The routed block holds 299 cells besides fill, in a core of 100.3 um by 102.1 um at 49% utilisation.
 
 ## Results
 
-Every figure below is from one run of `.ci/run` on a clean clone of commit c7dda8c, which ran `signoff run` on signoff/vco.toml, signoff/vco_ring.toml and signoff/vco_v2i.toml. The Netlist column says what each figure was measured on. In the whole-circuit rows the ring and the converter are extracted (Magic through `signoff extract`, with parallel fingers joined into multi-finger devices, see the design note on the drawn ring), and the DAC, buffer and divider are schematics with junction areas and the estimated wire loads of circuit/vco.sp. The block rows ring_freq and tail_bias are on `signoff`'s own finger-by-finger extraction of each drawn block. The limits are the specification's, apart from the own rows trial_settling, band_top_margin, band_high_low_reference, latchup_ties, wide_metal_space, standby_level, standby_fout, pd_current, pd_exit, filter_step, phase_noise_margin and cal_loop_filter. The table is written by `scripts/results_table.py` from the run's build/signoff folder.
+Every figure below is from one run of `.ci/run` on a clean clone of commit 434a1a8, which ran `signoff run` on signoff/vco.toml and on the five block configurations (signoff/vco_ring.toml, signoff/vco_v2i.toml, signoff/vco_dac.toml, signoff/vco_buffer.toml and signoff/vco_divider.toml). The Netlist column says what each figure was measured on. In the whole-circuit rows all five analog blocks are extracted (Magic through `signoff extract`, with parallel fingers joined into multi-finger devices and tied-off dummies dropped, see the design note on the drawn ring), with the estimated wire loads between blocks of circuit/vco.sp, and the kit's standard cells around the VCO are schematics. The block rows ring_freq, tail_bias, carry_step, clock_duty, clock_swing, division_ratio and out_rail_gap are on `signoff`'s own finger-by-finger extraction of each drawn block. The limits are the specification's, apart from the block rows and the own rows trial_settling, band_order, band_top_margin, band_high_low_reference, latchup_ties, wide_metal_space, standby_level, standby_fout, pd_current, pd_exit, filter_step, phase_noise_margin and cal_loop_filter. The table is written by `scripts/results_table.py` from the run's build/signoff folder.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| Lowest band at 0.2 V control reaches down to (band_low) | at most 500 MHz | 240.8 | 214.3 | 177.2 | 269.5 | 353.4 | band_ends | ring and converter extracted, other blocks schematic |
-| Highest band at 1.0 V control reaches up to (band_high) | at least 1000 MHz | 1454 | 1107 | 1162 | 1799 | 1669 | band_ends | ring and converter extracted, other blocks schematic |
-| Band k at 1.0 V lies above band k+1 at 0.2 V, every adjacent pair (band_overlap) | at least 0 % | 46.49 | 26.42 | 40.88 | 67.58 | 41.41 | bands | ring and converter extracted, other blocks schematic |
-| Divided output duty cycle at both ends of every band (duty) | 45 to 55 % | 50.02 to 51.35 | 49.93 to 51.57 | 49.73 to 51.47 | 50.06 to 51.33 | 50.23 to 51.47 | bands | ring and converter extracted, other blocks schematic |
-| Whole circuit with calibration logic, error from 750 MHz at 0.6 V control (cal_tt) | at most 4 % | 1.561 |  |  |  |  | calibration | ring and converter extracted, other blocks schematic |
-| After calibration, error from 750 MHz at 0.6 V control (cal_accuracy) | at most 4 % | 1.561 | 1.51 | 1.677 | 0.8952 | 1.067 | calibration | ring and converter extracted, other blocks schematic |
-| Ring starts, mid-scale code, 0.6 V control, 40 mismatch samples (mismatch_start) | at least 1 |  | 40 of 40 |  |  |  | mismatch | ring and converter extracted, other blocks schematic |
-| Frequency deviation from the run without mismatch, 40 samples (mismatch_freq) | at most 6 % |  | 1.662 |  |  |  | mismatch | ring and converter extracted, other blocks schematic |
-| Divided output at full swing after enable (startup) | at most 20 ns | 1.484 | 1.596 | 1.873 | 1.605 | 1.368 | startup | ring and converter extracted, other blocks schematic |
-| Supply pushing, code and control held (pushing) | at most 0.6 %/% | 0.258 |  |  |  |  | pushing | ring and converter extracted, other blocks schematic |
-| Analog power at 750 MHz (power) | at most 3 mW | 2.692 |  |  |  |  | calibration | ring and converter extracted, other blocks schematic |
-| Model frequency against transistors, five codes by three control voltages (model) (model_agreement) | at most 3 % | 0.3681 | 0.2351 | 0.2612 | 0.4923 | 0.343 | model | model against the whole circuit |
-| Phase noise at 1 MHz offset, 750 MHz, estimate from the stage's .noise (phase_noise) | at most -85 dBc/Hz | -85.97 |  |  |  |  | noise | estimate from .noise of one stage and of the bias |
+| Lowest band at 0.2 V control reaches down to (band_low) | at most 500 MHz | 240.5 | 214.1 | 177 | 269.1 | 353.1 | band_ends | all five blocks extracted, fingers joined |
+| Highest band at 1.0 V control reaches up to (band_high) | at least 1000 MHz | 1454 | 1107 | 1162 | 1800 | 1669 | band_ends | all five blocks extracted, fingers joined |
+| Band k at 1.0 V lies above band k+1 at 0.2 V, every adjacent pair (band_overlap) | at least 0 % | 46.71 | 26.41 | 40.83 | 67.74 | 41.27 | bands | all five blocks extracted, fingers joined |
+| Divided output duty cycle at both ends of every band (duty) | 45 to 55 % | 50.25 to 51.85 | 50.24 to 52.04 | 50.09 to 51.73 | 50.27 to 51.77 | 50.4 to 52.06 | bands | all five blocks extracted, fingers joined |
+| Whole circuit with calibration logic, error from 750 MHz at 0.6 V control (cal_tt) | at most 4 % | 1.529 |  |  |  |  | calibration | all five blocks extracted, fingers joined |
+| After calibration, error from 750 MHz at 0.6 V control (cal_accuracy) | at most 4 % | 1.529 | 0.732 | 1.654 | 0.8271 | 1.133 | calibration | all five blocks extracted, fingers joined |
+| Ring starts, mid-scale code, 0.6 V control, 40 mismatch samples (mismatch_start) | at least 1 |  | 40 of 40 |  |  |  | mismatch | all five blocks extracted, fingers joined |
+| Frequency deviation from the run without mismatch, 40 samples (mismatch_freq) | at most 6 % |  | 2.658 |  |  |  | mismatch | all five blocks extracted, fingers joined |
+| Divided output at full swing after enable (startup) | at most 20 ns | 2.411 | 2.203 | 2.163 | 1.785 | 1.881 | startup | all five blocks extracted, fingers joined |
+| Supply pushing, code and control held (pushing) | at most 0.6 %/% | 0.2585 |  |  |  |  | pushing | all five blocks extracted, fingers joined |
+| Analog power at 750 MHz (power) | at most 3 mW | 2.77 |  |  |  |  | calibration | all five blocks extracted, fingers joined |
+| Model frequency against transistors, five codes by three control voltages (model) (model_agreement) | at most 3 % | 0.3737 | 0.2378 | 0.2545 | 0.4797 | 0.3458 | model | model against the whole circuit |
+| Phase noise at 1 MHz offset, 750 MHz, estimate from the stage's .noise (phase_noise) | at most -85 dBc/Hz | -85.96 |  |  |  |  | noise | estimate from .noise of one stage and of the bias |
 | Self-checking logic bench around the model, failed cases (logic_bench) | at most 0 | 0 |  |  |  |  | logic_bench | RTL with the model |
 | Reset test in Icarus, outputs unknown after reset (logic_reset) | at most 0 | 0 |  |  |  |  | logic_reset | RTL |
 | Routed logic, worst setup slack at the slow and fast corners, 5% derate (logic_setup) | at least 0 ns | 0.1146 |  |  |  |  | logic_flow | routed logic |
 | Routed logic, worst hold slack at the slow and fast corners, 5% derate (logic_hold) | at least 0 ns | 0.1241 |  |  |  |  | logic_flow | routed logic |
 | Routed logic, violations after detailed routing (logic_route) | at most 0 | 0 |  |  |  |  | logic_flow | routed logic |
-| Frequency when a count window opens, 40 ns after a band step (15 to 16, 16 to 8, 16 to 24), from its settled value (trial_settling) | at most 0.5 % | 0.04659 |  | 0.04937 |  |  | dac_step | ring and converter extracted, other blocks schematic |
-| Highest band at 1.0 V control, read on the running ring, margin for the blocks still to be drawn (band_top_margin) | at least 1100 MHz |  | 1107 | 1162 |  |  | band_ends | ring and converter extracted, other blocks schematic |
-| Highest band at 1.0 V control with the reference current 10% low (9 uA) (band_high_low_reference) | at least 1000 MHz |  | 1070 | 1127 |  |  | band_ends | ring and converter extracted, other blocks schematic |
-| N+ areas outside a well farther than 20 um from a substrate tie (LU.b), drawn ring and converter (latchup_ties) | at most 0 | 0 |  |  |  |  | rules | drawn layout |
-| Wide-metal spacing violations (M1.e, Mx.e, Mx.f, TM2.bR), drawn ring and converter (wide_metal_space) | at most 0 | 0 |  |  |  |  | rules | drawn layout |
-| Buffer output node with en low, share of the supply from vss (standby_level) | at most 10 % | 4.109 | 4.944 | 4.23 | 3.899 | 4.479 | standby | ring and converter extracted, other blocks schematic |
-| fout with en low, by operating point, share of the supply from vss (standby_fout) | at most 10 % | 5.544e-06 | 9.361e-06 | 2.532e-07 | 8.487e-06 | 0.0003607 | standby | ring and converter extracted, other blocks schematic |
-| Analog supply current in power-down, at the IP's supply pin, by operating point, hold high and low (pd_current) | at most 10 uA | 0.05372 | 0.1263 | 0.0007868 | 0.03143 | 2.184 | power_down | ring and converter extracted, other blocks schematic |
-| Frequency when the first count window opens after power-down, pd falling and en rising as the datasheet asks, from its settled value (pd_exit) | at most 0.5 % | 0.1115 |  | 0.3982 |  | 0.03356 | pd_exit | ring and converter extracted, other blocks schematic |
-| Change of the band current at code 16 when the reference filter's switch opens, by operating points (filter_step) | at most 0.2 % |  | 0.02096 |  |  | 0.1352 | filter_step | ring and converter extracted, other blocks schematic |
-| Phase noise at 1 MHz offset, 750 MHz, estimate with the bias and flicker terms, margin on the stretch row (phase_noise_margin) | at most -85.5 dBc/Hz | -85.97 |  |  |  |  | noise | estimate from .noise of one stage and of the bias |
-| Calibration with a 1 nF loop filter, discharged at start, error from 750 MHz at 0.6 V control (cal_loop_filter) | at most 4 % | 1.305 |  |  |  |  | calibration | ring and converter extracted, other blocks schematic |
+| Frequency when a count window opens, 40 ns after a band step (15 to 16, 16 to 8, 16 to 24), from its settled value (trial_settling) | at most 0.5 % | 0.109 |  | 0.05857 |  |  | dac_step | all five blocks extracted, fingers joined |
+| Smallest rise of the IP's supply current from one band code to the next, over the mean rise, en low, by operating point (band_order) | at least 0.5 LSB | 0.9423 | 0.9083 | 0.916 | 0.9522 | 0.9503 | dac_order | all five blocks extracted, fingers joined |
+| Highest band at 1.0 V control, read on the running ring, margin for the loads still to come on the ring (band_top_margin) | at least 1100 MHz |  | 1107 | 1162 |  |  | band_ends | all five blocks extracted, fingers joined |
+| Highest band at 1.0 V control with the reference current 10% low (9 uA) (band_high_low_reference) | at least 1000 MHz |  | 1071 | 1128 |  |  | band_ends | all five blocks extracted, fingers joined |
+| N+ areas outside a well farther than 20 um from a substrate tie (LU.b), every drawn block (latchup_ties) | at most 0 | 0 |  |  |  |  | rules | drawn layout |
+| Wide-metal spacing violations (M1.e, Mx.e, Mx.f, TM2.bR), every drawn block (wide_metal_space) | at most 0 | 0 |  |  |  |  | rules | drawn layout |
+| Buffer output node with en low, share of the supply from vss (standby_level) | at most 10 % | 2.312 | 2.763 | 2.329 | 2.222 | 2.584 | standby | all five blocks extracted, fingers joined |
+| fout with en low, by operating point, share of the supply from vss (standby_fout) | at most 10 % | 5.487e-06 | 9.334e-06 | 2.44e-07 | 8.35e-06 | 0.0003603 | standby | all five blocks extracted, fingers joined |
+| Analog supply current in power-down, at the IP's supply pin, by operating point, hold high and low (pd_current) | at most 10 uA | 0.06454 | 0.1418 | 0.0008855 | 0.03965 | 2.609 | power_down | all five blocks extracted, fingers joined |
+| Frequency when the first count window opens after power-down, pd falling and en rising as the datasheet asks, from its settled value (pd_exit) | at most 0.5 % | 0.1054 |  | 0.4557 |  | 0.09347 | pd_exit | all five blocks extracted, fingers joined |
+| Change of the band current at code 16 when the reference filter's switch opens, by operating points (filter_step) | at most 0.2 % |  | 0.02108 |  |  | 0.1392 | filter_step | all five blocks extracted, fingers joined |
+| Phase noise at 1 MHz offset, 750 MHz, estimate with the bias and flicker terms, margin on the stretch row (phase_noise_margin) | at most -85.5 dBc/Hz | -85.96 |  |  |  |  | noise | estimate from .noise of one stage and of the bias |
+| Calibration with a 1 nF loop filter, discharged at start, error from 750 MHz at 0.6 V control (cal_loop_filter) | at most 4 % | 1.352 |  |  |  |  | calibration | all five blocks extracted, fingers joined |
 | Ring output frequency at a forced mirror current of 560 uA, extracted (ring_freq) | 500 to 1330 MHz | 904.7 |  | 795.8 |  | 1040 | ring_block | ring extracted finger by finger |
 | Tail bias current through a copy of the vbn diode at 0.6 V control with the band current of code 16 (280 uA), extracted (tail_bias) | 90 to 160 uA | 140.3 |  | 120.9 |  | 157.9 | v2i_block | converter extracted finger by finger |
+| Isum step from code 15 to 16 over the mean step from 0 to 31, isum held at 0.55 V, worst of 10 mismatch samples, extracted (carry_step) | at least 0.5 LSB | 0.9072 |  | 0.8868 |  | 0.9233 | dac_block | DAC extracted finger by finger |
+| Buffer output duty at half the supply at the ring's highest frequency, ring-shaped inputs, into the divider's clock input, extracted (clock_duty) | 45 to 55 % | 50.05 |  | 51.88 |  | 49.17 | buffer_block | buffer extracted finger by finger |
+| Buffer output at the same point, the larger of its low level and its shortfall from vdd, share of the supply (clock_swing) | at most 10 % | 0 |  | 0 |  | 0 | buffer_block | buffer extracted finger by finger |
+| Clock frequency over output frequency at twice the band top, into fout's load, extracted (division_ratio) | 1.99 to 2.01 | 2 |  | 2 |  | 2 | divider_block | divider extracted finger by finger |
+| Output level reached in every period, the worse of low above vss and high below vdd, at twice the band top, extracted (out_rail_gap) | at most 10 % | 0 |  | 0 |  | 0 | divider_block | divider extracted finger by finger |
 
 Every binding row is met at every corner where it is judged, and `signoff` ended with SIGNOFF PASS on each configuration. The stretch row phase_noise, which gates nothing, is met by 0.97 dB. The five planted faults were caught in the same run:
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| skew_uncrossed | Every stage's skew pair wired uncrossed | band_high, 229.3 MHz at ss_hot (469.5 MHz at most over the corners) |
-| band_bus_order | The two top band bits crossed at the DAC in the analog top | model_agreement, 34.2% to 44.5% over the corners |
+| skew_uncrossed | Every stage's skew pair wired uncrossed | band_top_margin, 229.9 MHz at ss_hot and 253.2 MHz at ss_cold |
+| band_bus_order | The two top band bits crossed at the DAC in the analog top | band_order, -15.16 to -14.91 LSB over the corners |
 | guard_ring_ties | The ring's substrate mesh drawn without ties | latchup_ties, 89 violations |
 | keep_above_60 | A trial bit kept at a count of 61 | logic_bench, 403 failed checks |
 | pd_converter_on | The converter left out of power-down, its gate on vmid with hold high, drawn and extracted | pd_current, up to 189.9 uA (ff_cold, hold high) |
 
 | Further figure | Value | Run |
 |---|---|---|
-| Calibrated bands at tt, ss_hot, ss_cold, ff_cold and ff_hot | 10, 18, 19, 4, 3 | calibration |
-| Worst trial of the search, first 4 periods of its count window against its last 8, every calibration run | 0.13% (16 to 8 at ff_cold) | calibration, read by scripts/trial_settling.py |
+| Calibrated bands at tt, ss_hot, ss_cold, ff_cold and ff_hot | 10, 17, 19, 4, 3 | calibration |
+| Worst trial of the search, first 4 periods of its count window against its last 8, every calibration run | 0.18% (16 to 8 at ff_cold) | calibration, read by scripts/trial_settling.py |
 | Calibration time, en to done | 1.27 us, or 1.50 us with the sixth window | calibration |
 | Analog supply current with en low, at the IP's supply pin | 1.14 mA at tt, 0.91 to 1.45 mA over the corners | standby |
-| Analog supply current with pd high | 0.05 uA at tt, 2.18 uA at ff_hot | power_down |
-| Highest output at code 31 and 0.6 V | 1349.6 MHz at ff_hot | model |
+| Analog supply current with pd high | 0.06 uA at tt, 2.61 uA at ff_hot | power_down |
+| Highest output at code 31 and 0.6 V | 1353.6 MHz at ff_hot | model |
 | Area of the drawn ring (vco_ring) | 2721 um2 | vco_ring sign-off |
 | Area of the drawn converter (vco_v2i) | 1381 um2 | vco_v2i sign-off |
+| Area of the drawn band DAC (vco_dac), its 23 pF of filter capacitors included | 34734 um2 | vco_dac sign-off |
+| Area of the drawn buffer (vco_buffer) | 272 um2 | vco_buffer sign-off |
+| Area of the drawn divider (vco_divider) | 107 um2 | vco_divider sign-off |
 | Routed logic | 299 cells besides fill, core 100.3 um by 102.1 um | logic_flow |
 
 ### Analog power over the corners
@@ -148,14 +157,14 @@ The specification limits the analog power at 750 MHz to 3 mW at tt alone. The ta
 
 | Corner | Band | fout (MHz) | Analog power (mW) |
 |---|---|---|---|
-| tt | 10 | 738.3 | 2.69 |
-| ss_hot | 18 | 761.3 | 2.58 |
-| ss_cold | 19 | 737.4 | 2.52 |
-| ff_cold | 4 | 743.3 | 2.92 |
-| ff_hot | 3 | 758.0 | 2.70 |
+| tt | 10 | 738.5 | 2.77 |
+| ss_hot | 17 | 744.5 | 2.56 |
+| ss_cold | 19 | 737.6 | 2.57 |
+| ff_cold | 4 | 743.8 | 3.04 |
+| ff_hot | 3 | 758.5 | 2.82 |
 | fs, 1.32 V, -20 C | 11 | 745.8 | 3.37 |
 
-At the fast PMOS corners and the highest supply the power exceeds 3 mW, because the standby part of the bias and the ring's swing grow with the supply. The specification does not limit power there.
+At ff_cold, at the crossing fs and at the highest supply the power exceeds 3 mW, because the standby part of the bias and the ring's swing grow with the supply. The specification does not limit power there. The buffer's second conversion and its latch take about 0.08 mW of each figure (2.77 mW at tt against 2.69 mW with the earlier buffer in the CI run of c7dda8c); the fs line predates them.
 
 ## Longer records
 
@@ -172,7 +181,8 @@ These are make targets outside CI. Their pages say which run made each figure.
 ## Known limits of this version
 
 - The band step at 0.6 V near 750 MHz is 3.40% at ff_hot, over the 3.3% that the frequency plan budgets. The calibration error there stays within half a step plus one count, 3.37%.
-- The band top at ss_hot keeps only 0.7% above the own row band_top_margin (1.10 GHz). The blocks still to be drawn add load to the ring and will need more current at the band top.
+- The band top at ss_hot keeps only 0.65% above the own row band_top_margin (1107.2 MHz against 1.10 GHz), with all five blocks drawn. The quadrature divider and the macro's wiring will add load to the ring and will need more current at the band top.
+- The frequency at the first count window after power-down reads 0.46% from its settled value at ss_cold, against the own row pd_exit's 0.5%.
 - Phase noise is an estimate from `.noise`, the power sum of one stage's white noise through the ring's ISF and of the bias lines' noise, flicker included, through the ring's measured sensitivities. With the band DAC's reference filter the sum meets the stretch row at tt with about 0.5 dB beyond the own row phase_noise_margin; the bias term still dominates, 71% of it flicker of the converter's mirrors, which only longer loads and tails would lower (design note on the phase-noise estimate). At ff_hot, where no row judges it, the estimate read -84.5 dBc/Hz in a run with 36 pF on the line, before it was cut to 23 pF.
 - After power-up or power-down, the unit gate line charges from 0 V, so en must rise 2.5 us after the supplies and iref are valid or after pd falls. The runs of the power-up record (`make power-up`) predate the filter.
 - signoff/pending lists every open item with its reason.

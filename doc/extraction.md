@@ -38,12 +38,12 @@ capacitor on the net, coupling included, in the block's extraction by `signoff e
 
 | Block | Net | Wiring | Note |
 |---|---|---|---|
-| DAC | unit_gate | 388.7 fF | against 23 pF of MIM on the same line |
+| DAC | unit_gate | 368.1 fF | against 23 pF of MIM on the same line; 9.2 fF of it to the bit lines nb0 to nb4 |
 | DAC | isum (vbp) | 6.6 fF | adds to vbp's 8 fF estimate |
-| DAC | common | 65.4 fF | the cascode's source, at the switches' shared drain |
-| DAC | vcasd | 30.1 fF | beside about 1 pF of MOS capacitance |
-| DAC | iref | 43.2 fF | the reference pin |
-| DAC | b0 to b4 | 54.0 to 86.6 fF | band bits from the logic, on their units' switches and their inverter |
+| DAC | common | 63.9 fF | the cascode's source, at the switches' shared drain |
+| DAC | vcasd | 30.4 fF | beside about 1 pF of MOS capacitance |
+| DAC | iref | 42.9 fF | the reference pin |
+| DAC | b0 to b4 | 53.0 to 84.4 fF | band bits from the logic, on their units' switches and their inverter |
 | Buffer | inp, inn | 0.71, 0.72 fF | the ring's load |
 | Buffer | da, db | 3.94, 2.98 fF | |
 | Buffer | amp, ampb | 2.21, 2.31 fF | |
@@ -58,3 +58,33 @@ dummies on the unit gate line are joined into one device a bit, and the 37 tied-
 are dropped. The buffer's and the divider's first drawings, on the converter's row generator, put 6 to 9 fF on each
 internal node and stopped the whole VCO from dividing at the slow corners' band top. Both were redrawn compactly
 (design notes on the output buffer and on the divider's speed).
+
+The first drawing of the DAC ran the complement bit lines nb0 to nb4 beside the unit gate line, 33 fF of coupling
+in all, and trial_settling rose from 0.05% to 0.40%. Their tracks are now kept apart, and what remains comes from
+the complementary dummies themselves (design note on slow settling after a band change, In the drawn DAC).
+
+## What moved
+
+The table compares the CI run of 434a1a8, with all five blocks extracted, against the CI run of c7dda8c, where
+the DAC, the buffer and the divider were schematics. Every row of the specification and every own row is met at
+every corner in both. Rows that moved by more than 2% at some corner:
+
+| Row | Corner | c7dda8c | 434a1a8 | Why |
+|---|---|---|---|---|
+| cal_accuracy | ss_hot | 1.51% (band 18) | 0.73% (band 17) | the search kept the neighbouring band |
+| cal_accuracy | ff_cold, ff_hot | 0.90%, 1.07% | 0.83%, 1.13% | same bands, fout moved by 0.1% |
+| cal_tt, cal_accuracy | tt | 1.561% | 1.529% | same band, fout moved by 0.03% |
+| cal_loop_filter | tt | 1.305% | 1.352% | the bench's loop stand-in now settles through 10 ohm, and the run ends 108 ns after done |
+| power | tt | 2.69 mW | 2.77 mW | the buffer's second conversion and latch |
+| startup | every corner | 1.07 to 1.87 ns | 1.36 to 2.41 ns | the redesigned buffer and the drawn blocks; not separated by a run |
+| trial_settling | tt, ss_cold | 0.047%, 0.049% | 0.109%, 0.059% | the drawn DAC; with every bit line's coupling to the unit gate line deleted, the step from 16 to 8 at tt still read 0.112%, and the rest was not separated by a run |
+| mismatch_freq | ss_hot | 1.66% worst, 0.88% rms | 2.66% worst, 0.98% rms | the extracted netlists hold other devices in another order, so each seed draws other values for each device |
+| model_agreement | ss_cold, ff_cold | 0.261%, 0.492% | 0.255%, 0.480% | 0.01 points |
+| standby_level | every corner | 3.9 to 4.9% | 2.2 to 2.8% | the buffer's pull-up copy XPO is half as wide as before, against the same XMS |
+| standby_fout | ss_cold | 2.53e-7% | 2.44e-7% | a leakage level |
+| pd_current | every corner | 0.0008 to 2.18 uA | 0.0009 to 2.61 uA | leakage of the redesigned buffer and the drawn blocks; not separated by a run |
+| pd_exit | tt, ss_cold, ff_hot | 0.112%, 0.398%, 0.034% | 0.105%, 0.456%, 0.093% | the drawn blocks; not separated by a run |
+| filter_step | ff_hot | 0.135% | 0.139% | the drawn DAC; not separated by a run |
+
+The band ends, the band overlap, fout's duty, pushing, the phase-noise estimate and the logic rows moved by less
+than 2% at every corner. The figures are from spec/values.csv of each run's build/signoff/vco folder.
