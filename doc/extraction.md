@@ -38,7 +38,7 @@ capacitor on the net, coupling included, in the block's extraction by `signoff e
 
 | Block | Net | Wiring | Note |
 |---|---|---|---|
-| DAC | unit_gate | 368.1 fF | against 23 pF of MIM on the same line; 9.2 fF of it to the bit lines nb0 to nb4 |
+| DAC | unit_gate | 368.1 fF | against 23 pF of MIM on the same line; 9.1 fF of it to the bit lines nb0 to nb4 |
 | DAC | isum (vbp) | 6.6 fF | adds to vbp's 8 fF estimate |
 | DAC | common | 63.9 fF | the cascode's source, at the switches' shared drain |
 | DAC | vcasd | 30.4 fF | beside about 1 pF of MOS capacitance |
