@@ -16,6 +16,9 @@ METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 CUTS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
 LABEL_PURPOSE = 25
 
+# body nets of the two device kinds
+RAILS = {"nmos": "vss", "pmos": "vdd"}
+
 # rules in um
 CONT, CONT_SPACE, CONT_ENCLOSURE = 0.16, 0.18, 0.07
 VIA = 0.19
@@ -231,3 +234,56 @@ def spread(counts, order):
     slots = sorted((((index + 0.5) / count, order.index(name), name)
                     for name, count in counts.items() for index in range(count)))
     return [name for _, _, name in slots]
+
+
+def diffusion_after(device, net):
+    """The diffusion net of a device on the far side from net, which must be its drain or its source."""
+    if net == device.source:
+        return device.drain
+    if net == device.drain:
+        return device.source
+    raise ValueError(f"{device.name} does not continue the diffusion from {net}")
+
+
+def chain(names, first, devices):
+    """Diffusion nets along an island's fingers from first, each finger sharing a net with its neighbours."""
+    nets = [first]
+    for name in names:
+        nets.append(diffusion_after(devices[name], nets[-1]))
+    return nets
+
+
+class Island:
+    """Abutted fingers of one kind and one size on a shared diffusion, placed by its left Activ edge x."""
+
+    def __init__(self, names, first, devices, kind):
+        self.names, self.kind = names, kind
+        self.nets = chain(names, first, devices)
+        widths = {devices[name].finger_width for name in names}
+        lengths = {devices[name].length for name in names}
+        if len(widths) != 1 or len(lengths) != 1 or any(devices[name].kind != kind for name in names):
+            raise ValueError(f"{' '.join(names)}: an island holds {kind} fingers of one size")
+        for name in names:
+            if devices[name].body != RAILS[kind]:
+                raise ValueError(f"{name}: body {devices[name].body} is not {RAILS[kind]}")
+        self.width, self.length = widths.pop(), lengths.pop()
+        self.x = None
+
+    def shape(self, layout):
+        """Column pitch, column width and each gate's centre from the island's left Activ edge."""
+        probe = layout.create_cell("probe")
+        placed = finger(probe, self.kind, self.width, self.length, 0, 0)
+        layout.delete_cell(probe.cell_index())
+        self.column = 2 * placed["columns"][0]
+        self.pitch = placed["columns"][1] - placed["columns"][0]
+        self.gate = sum(placed["gate"]) / 2
+        self.extent = len(self.names) * self.pitch + self.column
+
+    def column_x(self, index):
+        return snap(self.x + self.column / 2 + index * self.pitch)
+
+    def finger_x(self, index):
+        return snap(self.x + index * self.pitch + self.gate)
+
+    def gate_x(self, name):
+        return self.finger_x(self.names.index(name))

@@ -85,13 +85,7 @@ def column_nets(fingers, devices, start, rail):
                 raise ValueError(f"a dummy beside {nets[-1]} would not be tied off to {rail}")
             nets.append(rail)
             continue
-        device = devices[name]
-        if nets[-1] == device.source:
-            nets.append(device.drain)
-        elif nets[-1] == device.drain:
-            nets.append(device.source)
-        else:
-            raise ValueError(f"{name} does not continue the diffusion of {nets[-1]}")
+        nets.append(kit.diffusion_after(devices[name], nets[-1]))
     return nets
 
 

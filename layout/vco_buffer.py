@@ -11,7 +11,7 @@ sys.path.insert(0, HERE)
 import kit  # noqa: E402
 
 NAME = "vco_buffer"
-RAILS = {"nmos": "vss", "pmos": "vdd"}
+RAILS = kit.RAILS
 DUMMY = "dummy"
 
 ISLAND_GAP = 0.3
@@ -124,54 +124,6 @@ def read_devices():
     return subckt["ports"], devices
 
 
-def chain(names, first, devices):
-    """Diffusion nets along an island's fingers, which must share a diffusion net with their neighbours."""
-    nets = [first]
-    for name in names:
-        device = devices[name]
-        if nets[-1] == device.source:
-            nets.append(device.drain)
-        elif nets[-1] == device.drain:
-            nets.append(device.source)
-        else:
-            raise ValueError(f"{name} does not continue the diffusion from {nets[-1]}")
-    return nets
-
-
-class Island:
-    def __init__(self, names, first, devices, kind):
-        self.names, self.kind = names, kind
-        self.nets = chain(names, first, devices)
-        widths = {devices[name].finger_width for name in names}
-        lengths = {devices[name].length for name in names}
-        if len(widths) != 1 or len(lengths) != 1 or any(devices[name].kind != kind for name in names):
-            raise ValueError(f"{' '.join(names)}: an island holds {kind} fingers of one size")
-        for name in names:
-            if devices[name].body != RAILS[kind]:
-                raise ValueError(f"{name}: body {devices[name].body} is not {RAILS[kind]}")
-        self.width, self.length = widths.pop(), lengths.pop()
-        self.x = None
-
-    def shape(self, layout):
-        """Column pitch, column width and each gate's centre from the island's left Activ edge."""
-        probe = layout.create_cell("probe")
-        placed = kit.finger(probe, self.kind, self.width, self.length, 0, 0)
-        layout.delete_cell(probe.cell_index())
-        self.column = 2 * placed["columns"][0]
-        self.pitch = placed["columns"][1] - placed["columns"][0]
-        self.gate = sum(placed["gate"]) / 2
-        self.extent = len(self.names) * self.pitch + self.column
-
-    def column_x(self, index):
-        return kit.snap(self.x + self.column / 2 + index * self.pitch)
-
-    def finger_x(self, index):
-        return kit.snap(self.x + index * self.pitch + self.gate)
-
-    def gate_x(self, name):
-        return self.finger_x(self.names.index(name))
-
-
 class Pin:
     def __init__(self, net, kind, layer, x, island, riser=False):
         self.net, self.kind, self.layer, self.x, self.island = net, kind, layer, kit.snap(x), island
@@ -185,8 +137,8 @@ class Tier:
     def __init__(self, layout, devices, ports, nmos, pmos, order, local=(), under=()):
         self.layout, self.devices, self.ports, self.order = layout, devices, ports, order
         self.under = set(under)
-        self.rows = {"nmos": [Island(names, first, devices, "nmos") for names, first, _ in nmos],
-                     "pmos": [Island(names, first, devices, "pmos") for names, first, _ in pmos]}
+        self.rows = {"nmos": [kit.Island(names, first, devices, "nmos") for names, first, _ in nmos],
+                     "pmos": [kit.Island(names, first, devices, "pmos") for names, first, _ in pmos]}
         self.plans = {"nmos": nmos, "pmos": pmos}
         self.local = set(local)
         for island in self.islands():
@@ -415,7 +367,7 @@ class Tier:
 
 def draw_tail(cell, tier, devices):
     """The tail device under the pair, its drains joined to the pair's sources on Metal2 over the substrate bar."""
-    island = Island(TAIL[0], TAIL[1], devices, "nmos")
+    island = kit.Island(TAIL[0], TAIL[1], devices, "nmos")
     island.shape(cell.layout())
     pair = next(island for island in tier.rows["nmos"] if "xma" in island.names)
     island.x = kit.snap(pair.x + pair.extent / 2 - island.extent / 2)

@@ -11,7 +11,7 @@ sys.path.insert(0, HERE)
 import kit  # noqa: E402
 
 NAME = "vco_divider"
-RAILS = {"nmos": "vss", "pmos": "vdd"}
+RAILS = kit.RAILS
 
 # Islands from left to right, each a chain of devices on one diffusion from its first net. An island either follows
 # the one before it at the island gap, or stands so that its device's gate lines up with the other row's device.
@@ -63,52 +63,10 @@ def read_devices():
     return subckt["ports"], devices
 
 
-def chain(names, first, devices):
-    """Diffusion nets along an island's devices, which must share a diffusion net with their neighbours."""
-    nets = [first]
-    for name in names:
-        device = devices[name]
-        if nets[-1] == device.source:
-            nets.append(device.drain)
-        elif nets[-1] == device.drain:
-            nets.append(device.source)
-        else:
-            raise ValueError(f"{name} does not continue the diffusion from {nets[-1]}")
-    return nets
-
-
-class Island:
-    def __init__(self, names, first, devices, kind):
-        self.names, self.kind = names, kind
-        self.nets = chain(names, first, devices)
-        widths = {devices[name].finger_width for name in names}
-        lengths = {devices[name].length for name in names}
-        if len(widths) != 1 or len(lengths) != 1 or any(devices[name].kind != kind for name in names):
-            raise ValueError(f"{' '.join(names)}: an island holds {kind} devices of one size")
-        for name in names:
-            if devices[name].body != RAILS[kind]:
-                raise ValueError(f"{name}: body {devices[name].body} is not {RAILS[kind]}")
-        self.width, self.length = widths.pop(), lengths.pop()
-        self.x = None
-
-    def shape(self, layout):
-        """Column pitch, column width and each gate's centre from the island's left Activ edge."""
-        probe = layout.create_cell("probe")
-        placed = kit.finger(probe, self.kind, self.width, self.length, 0, 0)
-        layout.delete_cell(probe.cell_index())
-        self.column = 2 * placed["columns"][0]
-        self.pitch = placed["columns"][1] - placed["columns"][0]
-        self.gate = sum(placed["gate"]) / 2
-        self.extent = len(self.names) * self.pitch + self.column
-
-    def gate_x(self, name):
-        return kit.snap(self.x + self.names.index(name) * self.pitch + self.gate)
-
-
 def place(layout, devices):
     """Islands of both rows at their x positions."""
-    rows = {"nmos": [Island(names, first, devices, "nmos") for names, first, _ in NMOS],
-            "pmos": [Island(names, first, devices, "pmos") for names, first, _ in PMOS]}
+    rows = {"nmos": [kit.Island(names, first, devices, "nmos") for names, first, _ in NMOS],
+            "pmos": [kit.Island(names, first, devices, "pmos") for names, first, _ in PMOS]}
     for island in rows["nmos"] + rows["pmos"]:
         island.shape(layout)
     owner = {name: island for island in rows["nmos"] + rows["pmos"] for name in island.names}
