@@ -7,7 +7,7 @@ names the test or run that covers it. A second reading of the plan added C1 and 
 the circuit. The first whole circuit was then rerun and read (V1 to V7), the changed plan was read once more
 (W1 to W5), and the rework of the bias and stage topology was read by one reviewer given only the
 specification and the changed plan (N1 to N4). The built specification was then rerun on a clean clone and
-with corners, reference currents and wiring that no bench in CI used (X1 to X7), and the plan beyond the
+with corners, reference currents and wiring that no bench in CI used (X1 to X8), and the plan beyond the
 specification was read by hand (B1 to B7). Findings of B that concern parts not built yet are covered by rows
 of the pending list, named below, until those parts exist. A reading of the margin work and the bias term
 (Y1 to Y7) led to the power-down input, the defined standby state and the reference filter of the band DAC.
@@ -273,6 +273,12 @@ of the pending list, named below, until those parts exist. A reading of the marg
      - The datasheet gives the analog power at 750 MHz at every sign-off corner from the calibration runs,
        and says that the specification's limit is at tt.
      - The calibration runs of the whole CI run, and one calibration run at that crossing.
+   * - X8
+     - The documents left the reference's 1 Mohm and 1 pF unplaced. From iref to vss, the model read over 3%
+       fast (run outside CI).
+     - minor
+     - Placed across the source, from vdd to iref.
+     - model_agreement, run with that placement.
    * - B1
      - A recalibration on a 1 nF filter left at 1.0 V would search with the converter at about 0.9 V.
      - checked, wrong for the circuit

@@ -17,7 +17,7 @@ nappe-skew is a self-calibrating ring VCO for the synthesizer of a receiver on I
  pd ──► every block: power-down, all currents off
 ```
 
-The circuits are hand-written SPICE on the kit's sg13_lv devices and rppd, one block a file in circuit/. All five blocks are drawn by KLayout Python scripts in layout/ from the kit's PCells and signed off extracted, each on its own and together in the whole VCO: the ring and the converter in rows, the band DAC as a common-centroid unit array with its filter capacitors, and the buffer and the divider each in a compact placement that keeps its fast nodes short. The logic is rtl/vco_cal.sv, co-simulated in ngspice through d_cosim and Icarus, and routed through the kit's stock OpenROAD flow by scripts/logic_flow.py. The benches in bench/ are plain ngspice decks with the chip around the VCO: kit buffers from vddd on every digital input, 20 fF and one sg13g2_inv_1 on fout, a 10 uA reference with 1 Mohm and 1 pF beside it, and vmid through 500 ohm. The real-number model model/vco_model.sv is fitted at each corner by the model bench and runs the logic bench and the long sweeps. en low is a standby that keeps the bias running for a fast enable; pd high turns every current off, and the datasheet gives the sequence to leave it (design note on power-down). The band DAC filters its reference diode's noise with an RC on its unit gate line, switched out while en is low, while hold is high and in power-down.
+The circuits are hand-written SPICE on the kit's sg13_lv devices and rppd, one block a file in circuit/. All five blocks are drawn by KLayout Python scripts in layout/ from the kit's PCells and signed off extracted, each on its own and together in the whole VCO: the ring and the converter in rows, the band DAC as a common-centroid unit array with its filter capacitors, and the buffer and the divider each in a compact placement that keeps its fast nodes short. The logic is rtl/vco_cal.sv, co-simulated in ngspice through d_cosim and Icarus, and routed through the kit's stock OpenROAD flow by scripts/logic_flow.py. The benches in bench/ are plain ngspice decks with the chip around the VCO: kit buffers from vddd on every digital input, 20 fF and one sg13g2_inv_1 on fout, a 10 uA reference with 1 Mohm and 1 pF across it, from vdd to the iref pin, and vmid through 500 ohm. The real-number model model/vco_model.sv is fitted at each corner by the model bench and runs the logic bench and the long sweeps. en low is a standby that keeps the bias running for a fast enable; pd high turns every current off, and the datasheet gives the sequence to leave it (design note on power-down). The band DAC filters its reference diode's noise with an RC on its unit gate line, switched out while en is low, while hold is high and in power-down.
 
 ## Results
 

@@ -13,11 +13,11 @@ nappe-skew is a self-calibrating ring VCO for a receiver's frequency synthesizer
 | clk_ref | in | 100 MHz, vddd | Calibration reference |
 | vctrl | in | 0.2 to 1.0 V | Control from the loop filter |
 | vmid | in | 0.6 V | Mid-control reference, used while hold is high |
-| iref | in | 10 uA | Reference current sourced into the IP |
+| iref | in | 10 uA source, 1 Mohm across it | Reference current sourced into the IP |
 | fout | out | digital, vdd | Divided output, 0.5 to 1.0 GHz |
 | band[4:0], done | out | digital, vddd | Selected band, calibration finished |
 
-Every row of the results was run with iref at 10 uA, apart from the own row band_high_low_reference, which runs the band top at 9 uA at ss_hot and ss_cold. The calibration record of the model covers 9 to 11 uA. The IP is not characterised outside 9 to 11 uA.
+Every row of the results, and the model's parameters, were run with a 10 uA source that has 1 Mohm and 1 pF across it, from vdd to the iref pin, so that the pin receives 10 uA plus (vdd - v(iref)) / 1 Mohm. The own row band_high_low_reference sets the same source to 9 uA. The calibration record of the model covers 9 to 11 uA. The IP is not characterised outside 9 to 11 uA.
 
 The analog top is the subcircuit `vco` in circuit/vco.sp (ports vctrl vmid iref en hold pd b0 b1 b2 b3 b4 fout vdd vss), and the logic is the module `vco_cal` in rtl/vco_cal.sv (clk_ref en fout band hold done). You connect band to b[4:0] and hold to hold.
 
@@ -73,7 +73,7 @@ where the control is vmid while hold is high and vctrl otherwise, and G is a tab
 
 The parameters of each corner come from the model bench (bench/model.py), which fits them on the transistors at that corner. It fits I_b and the bit currents by least squares to the DAC's current at twelve codes, G from sweeps of the converter beside the DAC through the vbp diode's law, and the law from eight ring runs on the converter and DAC blocks at settings that bracket the span and are not among the compared points. It then compares the model in Icarus with the whole VCO at codes 0, 8, 16, 24 and 31 by 0.2, 0.6 and 1.0 V. `make model-parameters` gathers the five corners into model/parameters.txt, the table that the logic bench and the sweeps read.
 
-To use the model, load a corner with the plusargs `+vco_parameters=model/parameters.txt +vco_corner=tt`, or call `load(path, corner)` from your testbench. The model has no supply, temperature or iref input, because each corner fixes them. To model iref, scale i_base and i_bit by iref / 10 uA from your testbench, as `make calibration-record` does. The model does not show the DAC's settling after a band step or the frequency's settling after enable.
+To use the model, load a corner with the plusargs `+vco_parameters=model/parameters.txt +vco_corner=tt`, or call `load(path, corner)` from your testbench. The model has no supply, temperature or iref input, because each corner fixes them. To model another reference, scale i_base and i_bit by the current into the iref pin over the current that this source delivers. For a source of the same kind set to iref, that is close to iref / 10 uA, as `make calibration-record` does. The model does not show the DAC's settling after a band step or the frequency's settling after enable.
 
 ## Calibration logic
 
