@@ -83,7 +83,7 @@ Run the logic bench around the model and the reset test, or route the logic thro
     make logic-test
     make logic-flow
 
-Run the project's tests and then the whole sign-off of every configuration in signoff/ (this is what CI runs; on a clean clone of 720bd0c it took 38 min 10 s of wall time on 8 cores and 184 CPU-minutes, 10960 s of user and 81 s of system time, over the 180 that the chip machine allows, where the same benches took 171 CPU-minutes on a clean clone of 434a1a8 (pending as ci_time)):
+Run the project's tests and then the whole sign-off of every configuration in signoff/ (this is what CI runs; on a clean clone of 720bd0c it took 184 CPU-minutes and 38 min 10 s of wall time on 8 cores, over the 180 that the chip machine allows, which the pending row ci_time explains):
 
     make check
 
